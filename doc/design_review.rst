@@ -1,0 +1,431 @@
+=======================
+ignis-cml design review
+=======================
+
+This document holds the faults found in the architecture before design work
+started (R1 to R10) and the cases of the second review (S1 to S4). Each row
+gives the failing case, its severity, the fix or the reason there is none, and
+the check that covers it.
+
+1 Findings
+==========
+
+Severity is high where a case breaks a shipped cell, medium where it breaks a
+limit of the specification, and low where it affects only a report. The
+findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - cml_and2_x1 at ss with A = B = 1, 8 µm pairs and the replica set
+       point at 0.25·VDD drew 81 µA and swung 215 mV. The swing also shrank
+       along a chain, because cells were characterised with a stronger
+       drive than any cell can produce.
+     - high
+     - The set point is 0.28·VDD. The level limits are closed, and inputs
+       are characterised at VDD − 40 mV and VDD − 250 mV. Stacked lower
+       pairs start at 160 µm per mA, which S2 replaces.
+     - pending: signoff logic at tt and ss with the closed levels, the spec
+       rows for swing of every CML output (written in
+       signoff/cml.limits.toml, pending until the bias cell and benches
+       exist), the five-stage chain bench (not built).
+   * - R2
+     - The platform grid places Via1 and Via2 stacks on the rails under
+       each stripe, with Metal2 pads 0.29 µm tall. With the bias line on
+       track 1 the pad came 0.175 µm from it, below M2.b (0.21 µm), in any
+       CML cell under a VSS stripe.
+     - high
+     - The bias line is moved to track 2 (y = 0.74 to 0.94 µm), 0.595 µm
+       from the pad, and signal pins start at track 3.
+     - tests/test_template.py (bias line clear of a 0.29 um rail via pad in
+       both row orientations); routed block with a CML cell under a stripe
+       (not built).
+   * - R3
+     - With a tail of 0.25·VDD/R the three-level gate drew 78.9 µA at ss and
+       122 µA at ff against an 80 to 125 µA window. The study load of
+       5.2 µm was 2.78 kΩ and not 3.0 kΩ.
+     - medium
+     - The load is drawn 5.63 µm long (3.0 kΩ typical) and the window is
+       taken from 0.28·VDD/R over the resistor corners with margin (85 to
+       145 µA).
+     - pending: the bias cell's bench rows and hand calculation
+       (cml_bias_x1, not built).
+   * - R4
+     - A bias cell fed from the same VDD source as the cell under test adds
+       the replica current to the leakage figure. An x1 cell then showed
+       240 µW against 120 µW, a ratio of 2.0 where 1.35 is allowed.
+     - medium
+     - The fixture's bias cell has a supply node of its own at the corner's
+       VDD, VBN is declared an open bias port, and the characteriser uses
+       the same fixture.
+     - pending: arcs leakage on cml_buf_x1 at both corners
+       (characterisation, not built).
+   * - R5
+     - An NMOS band starting at y = 0.36 µm left a full-band finger's
+       Gat.c end cap 0.03 µm from the tie Activ (Gat.d is 0.07 µm). A Via1
+       tap on the track 1 bias line put Metal1 0.095 µm from the VSS rail
+       (M1.b is 0.18 µm).
+     - high
+     - The band starts at y = 0.40 µm. The bias line on track 2 needs no
+       tap next to the rail.
+     - the compactor's own check (Gat.d) and kit DRC on cml_buf_x1 in
+       signoff run; tests/test_template.py (band edges against the rule
+       table).
+   * - R6
+     - Inside the NWell band the resistor band held a single rppd region,
+       so the two loads lay end to end. An x1 cell needed 28 slices or
+       more, and an and2 with 8 µm pairs about 41.
+     - medium
+     - CML logic cells carry no NWell. Both load bodies sit side by side in
+       one region from y = 1.82 to 3.42 µm, so an x1 cell needs 14 slices
+       or more. A double-height template is kept in reserve for a stacked
+       x1 cell over 40 slices.
+     - kit DRC on cml_buf_x1 in signoff run; cell width in the closing table
+       of doc/spec.rst.
+   * - R7
+     - The kit deck stores the Metal2 to Metal5 rules once under Mn names.
+       A test that rejects every unknown name therefore fails on M2.a and
+       M2.b of a correct table.
+     - low
+     - An explicit map from the Metal2 to Metal5 names to the deck's Mn
+       names, with a test of its own.
+     - tests/test_rules.py (Mn map test and a made-up rule name that must
+       fail).
+   * - R8
+     - In a device row the Metal1 strap spacing is set by the gate and
+       Cnt.f (0.35 µm). Lowering M1.b to 0.175 µm can therefore leave every
+       GDS unchanged and never reach DRC.
+     - low
+     - The rule-table test is the named catch. DRC is named only where a
+       cell shows Metal1 spacing binding, and no cell is altered to make it
+       bind.
+     - [[fault]] m1_spacing in signoff/cml.toml, caught by
+       tests/test_rules.py.
+   * - R9
+     - cml_dlat_x1 keeps its state on Q and Q_N, and a pulse on an internal
+       net only strengthens it. A fixed-step bisection with no bracket check
+       then returns its upper end as a critical charge, and the cell passes
+       the margin regardless.
+     - medium
+     - Every storage net is struck, ports included, in both states and both
+       clock phases with D opposite to the state. The upper end must upset
+       the cell first, and a node that does not upset is reported as no
+       upset up to that charge.
+     - pending: hardening bench (next release).
+   * - R10
+     - Full 5 by 5 tables over every sensitised side state and 5 by 5
+       constraint tables at two corners came to about 85 minutes of
+       characterisation on two cores.
+     - medium
+     - Scalar setup and hold, ten bisection steps from a checked bracket,
+       a ceiling of 2,000 ngspice runs a corner, one signoff run in CI and
+       a stage budget printed by the CI script.
+     - the stage times printed by .ci/run; characterisation budget pending.
+   * - S1 (second review)
+     - The OpenROAD flow can place sg13g2 buffers on CML and VBN nets by
+       port buffering, repair of slow or high-fan-out nets, or clock-tree
+       synthesis. A kit buffer switches near mid-supply, so on a CML net
+       it always reads 1 and on VBN it drives the bias to a rail, while
+       LVS, DRC and timing still pass. The routed block is not built yet,
+       and nothing was simulated.
+     - high
+     - The block must set dont_touch on every CML and VBN net and keep port
+       buffering and clock-tree synthesis off them. The block fails if any
+       kit cell's pin is on such a net.
+     - pending row for the routed block (not built).
+   * - S2 (second review)
+     - The closed levels allow V_OH − V_OL of 210 mV, but every output must
+       swing 250 mV. At ss with the weakest legal drive the and2 with 16 µm
+       pairs gives VDD − V_OL of 266.6 mV and V_OH − V_OL of only 229.8 mV,
+       so a bench that takes swing as VDD − V_OL passes it. The 24 µm and2
+       gives 249.1 mV, and 32 µm is the first width that meets both levels
+       and 250 mV (259.7 mV). cml_buf_x1 swings 257.7 mV at ss and 295.7 mV
+       at tt. The figures are in section 2.1.
+     - medium
+     - Swing is measured as V_OH − V_OL. Stacked x1 cells start from 32 µm
+       lower and upper pairs, about 290 µm per mA of typical tail current,
+       in place of 16 µm.
+     - Swing is V_OH − V_OL everywhere in the project, as the spec rows
+       state. The cml_and2_x1 width row is pending at 32 µm pairs.
+   * - S3 (second review)
+     - VBN is set against the bias cell's VSS, so a cell whose local VSS
+       sits dV higher loses tail current. In cml_buf_x1 V_OL rises by
+       1.04 mV per mV of dV at tt and by 0.77 mV per mV at ss. At ss the
+       swing falls below 250 mV and the tail current below 85 µA between
+       10 and 20 mV of rise. A 0.44 µm Metal1 rail under x1 buffers rises
+       2.32 mV at tt between straps 75.6 µm apart (one row). The figures
+       are in sections 2.2 and 2.3.
+     - medium
+     - VSS straps tied to the bias cell's VSS must lie no more than 68 µm
+       apart to keep the rise under 2 mV, or 108 µm for 5 mV. Where the
+       row across the rail also holds CML cells the spacings are 48 µm and
+       76 µm.
+     - pending: the bias cell's forty-cell bench with rail resistance, and a
+       strap-spacing rule in doc/spec.rst.
+   * - S4 (second review)
+     - No limit holds the library to a rate of several Gb/s. The divider
+       study of the architecture (ignis-cml architecture, section 2.6) kept
+       250 mV at ss only with a 1 GHz clock.
+     - low
+     - None yet. cml_dff_x1 is not built and the specification states no
+       link bit rate, so the toggle-rate limit cannot be derived. The item
+       stays open and listed.
+     - pending: no bit rate in the specification.
+
+2 Second-review simulations
+===========================
+
+The figures of S2 and S3 are printed by ``sh benches/review/run_review.sh``,
+which runs each deck with ngspice on one thread at tt (mos_tt, res_typ,
+1.20 V, 25 °C) and ss (mos_ss, res_wcs, 1.08 V, 125 °C). cml_bias_x1 is not
+built, so each deck stands in for it with a replica loop. The replica is an
+x1 half-gate (tail sg13_lv_nmos 1.4 µm by 0.5 µm in two fingers, a 5.6 µm pair
+device held on at VDD and an rppd load of 0.5 µm by 5.63 µm), and an ideal
+amplifier drives VBN until the replica's load node sits at VDD − 0.28·VDD.
+Inputs are at the weakest legal levels, VDD − 40 mV for a 1 and VDD − 250 mV
+for a 0.
+
+2.1 Output levels
+-----------------
+
+cml_buf_x1 has the tail above, pairs of 5.6 µm in eight fingers and rppd loads
+of 0.5 µm by 5.63 µm. The and2 has the same tail and loads, A = B = 1, and
+lower and upper pairs of equal width in 1 µm fingers. Levels are given in mV
+below VDD in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Tail (µA)
+     - V_OH
+     - V_OL
+     - V_OH − V_OL
+     - VDD − V_OL
+     - Closed levels and 250 mV
+   * - ss
+     - cml_buf_x1
+     - 88.5
+     - 18.9
+     - 276.6
+     - 257.7
+     - 276.6
+     - pass
+   * - ss
+     - and2, 16 µm
+     - 90.9
+     - 36.8
+     - 266.6
+     - 229.8
+     - 266.6
+     - fail
+   * - ss
+     - and2, 24 µm
+     - 92.6
+     - 30.0
+     - 279.1
+     - 249.1
+     - 279.1
+     - fail
+   * - ss
+     - and2, 32 µm
+     - 93.6
+     - 26.3
+     - 286.0
+     - 259.7
+     - 286.0
+     - pass
+   * - ss
+     - and2, 48 µm
+     - 94.8
+     - 22.5
+     - 293.7
+     - 271.2
+     - 293.7
+     - pass
+   * - tt
+     - cml_buf_x1
+     - 111.0
+     - 18.6
+     - 314.3
+     - 295.7
+     - 314.3
+     - pass
+   * - tt
+     - and2, 16 µm
+     - 112.1
+     - 31.5
+     - 304.6
+     - 273.1
+     - 304.6
+     - pass
+   * - tt
+     - and2, 24 µm
+     - 112.9
+     - 22.9
+     - 315.7
+     - 292.8
+     - 315.7
+     - pass
+   * - tt
+     - and2, 32 µm
+     - 113.4
+     - 18.5
+     - 321.5
+     - 303.0
+     - 321.5
+     - pass
+   * - tt
+     - and2, 48 µm
+     - 114.0
+     - 14.4
+     - 327.5
+     - 313.1
+     - 327.5
+     - pass
+
+Note that the tail current differs from cell to cell at ss (88.5 µA in the
+buffer, 90.9 to 94.8 µA in the and2). The tail device runs with little drain
+voltage at ss, so its current follows the drain, which sits higher in a
+stacked cell.
+
+2.2 Local ground rise
+---------------------
+
+The bias loop runs on an ideal VSS while the buffer's own VSS (tail source,
+every bulk and the resistor substrate) is raised by dV. The buffer's levels
+against dV are listed below in mV below VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dV (mV)
+     - Tail (µA)
+     - V_OH
+     - V_OL
+     - V_OH − V_OL
+   * - tt
+     - 0
+     - 111.0
+     - 18.6
+     - 314.3
+     - 295.7
+   * - tt
+     - 5
+     - 109.0
+     - 17.7
+     - 309.1
+     - 291.3
+   * - tt
+     - 10
+     - 107.0
+     - 16.9
+     - 303.8
+     - 286.9
+   * - tt
+     - 20
+     - 103.0
+     - 15.4
+     - 293.4
+     - 278.1
+   * - tt
+     - 38
+     - 96.0
+     - 12.8
+     - 274.9
+     - 262.1
+   * - ss
+     - 0
+     - 88.5
+     - 18.9
+     - 276.6
+     - 257.7
+   * - ss
+     - 5
+     - 87.2
+     - 18.2
+     - 272.6
+     - 254.4
+   * - ss
+     - 10
+     - 85.8
+     - 17.6
+     - 268.7
+     - 251.2
+   * - ss
+     - 20
+     - 83.1
+     - 16.3
+     - 260.9
+     - 244.6
+   * - ss
+     - 38
+     - 78.3
+     - 14.3
+     - 247.1
+     - 232.8
+
+The least-squares slope of V_OL over the five points is 1.04 mV per mV at tt
+and 0.77 mV per mV at ss.
+
+2.3 VSS rail between straps
+---------------------------
+
+The Metal1 sheet resistance is 0.135 Ω per square in the kit's technology LEF,
+which is the maximum of the range 85 to 135 mΩ per square (110 mΩ typical) in
+the SG13G2 Process Specification, section 2.13. At ss it is scaled to 125 °C
+with that section's 3400 ppm/K from 27 °C. The rail is 0.44 µm wide and
+carries one x1 buffer (22 slices, 10.56 µm) per cell pitch, at 112 µA at tt
+and at the simulated 88.5 µA at ss. Between two straps at spacing S that both
+tie VSS to the bias cell's VSS, the worst rise is I·R/8 of the span. Where the
+flipped row across the rail also holds CML cells the current doubles. The rise
+at the platform's TopMetal1 stripe pitch (75.6 µm) and the spacings for 2 mV
+and 5 mV are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rows on the rail
+     - Sheet resistance (Ω/sq)
+     - Rail current per cell pitch (µA)
+     - Rise at 75.6 µm (mV)
+     - S for 2 mV (µm)
+     - S for 5 mV (µm)
+   * - tt
+     - one
+     - 0.135
+     - 112.0
+     - 2.32
+     - 70.1
+     - 110.9
+   * - ss
+     - one
+     - 0.180
+     - 88.5
+     - 2.45
+     - 68.3
+     - 108.0
+   * - tt
+     - two
+     - 0.135
+     - 224.0
+     - 4.65
+     - 49.6
+     - 78.4
+   * - ss
+     - two
+     - 0.180
+     - 177.1
+     - 4.90
+     - 48.3
+     - 76.4

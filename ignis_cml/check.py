@@ -1,0 +1,134 @@
+#-------------------------------------------------------------------------------
+# check.py            compactor's own check of finished shapes
+#-------------------------------------------------------------------------------
+
+import klayout.db as db
+
+from .layers import FORBIDDEN
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def region(cell, name):
+    shapes = db.Region()
+    for x0, y0, x1, y1, _ in cell.boxes.get(name, []):
+        shapes.insert(db.Box(x0, y0, x1, y1))
+    shapes.merge()
+    return shapes
+
+
+def _where(pairs, limit=3):
+    places = []
+    for pair in pairs.each():
+        box = pair.bbox()
+        places.append(f"({box.left / 1000:.3f}, {box.bottom / 1000:.3f})")
+        if len(places) == limit:
+            break
+    return ", ".join(places)
+
+
+def _report(problems, rule, pairs):
+    if not pairs.is_empty():
+        problems.append(f"{rule}: {pairs.count()} at {_where(pairs)}")
+
+
+def _enclosed(inner, outer, either):
+    """Shapes of inner not enclosed by outer with `either` on two opposite sides."""
+    misses = db.Region()
+    for polygon in inner.each():
+        box = polygon.bbox()
+        wide = db.Region(box.enlarged(either, 0)) - outer
+        tall = db.Region(box.enlarged(0, either)) - outer
+        if not wide.is_empty() and not tall.is_empty():
+            misses.insert(box)
+    return misses
+
+
+def check(cell, rules):
+    r = {name: nm(value) for name, value in rules.items()}
+    problems = []
+
+    activ = region(cell, "Activ")
+    poly = region(cell, "GatPoly")
+    contact = region(cell, "Cont")
+    metal1 = region(cell, "Metal1")
+    metal2 = region(cell, "Metal2")
+    via1 = region(cell, "Via1")
+    salblock = region(cell, "SalBlock")
+    extblock = region(cell, "EXTBlock")
+    implant = region(cell, "pSD")
+
+    #=== Width and spacing =====================================================
+
+    for name, shapes, width, space in (
+            ("Act", activ, "Act.a", "Act.b"),
+            ("Gat", poly, "Gat.a", "Gat.b"),
+            ("M1", metal1, "M1.a", "M1.b"),
+            ("M2", metal2, "M2.a", "M2.b"),
+            ("Sal", salblock, "Sal.a", "Sal.b"),
+            ("EXTB", extblock, "EXTB.a", "EXTB.b"),
+            ("pSD", implant, "pSD.a", "pSD.b")):
+        _report(problems, width, shapes.width_check(r[width]))
+        _report(problems, space, shapes.space_check(r[space]))
+
+    for name, shapes, least in (("M1.d", metal1, "M1.d"), ("M2.d", metal2, "M2.d")):
+        limit = int(round(rules[least] * 1e6))
+        for polygon in shapes.each():
+            if polygon.area() < limit:
+                box = polygon.bbox()
+                problems.append(f"{name}: area {polygon.area() / 1e6:.4f} um2 at "
+                                f"({box.left / 1000:.3f}, {box.bottom / 1000:.3f})")
+
+    for name, shapes, size, space in (("Cnt", contact, "Cnt.a", "Cnt.b"),
+                                      ("V1", via1, "V1.a", "V1.b")):
+        for polygon in shapes.each():
+            box = polygon.bbox()
+            if not polygon.is_box() or box.width() != r[size] or box.height() != r[size]:
+                problems.append(f"{size}: cut of {box.width() / 1000:.3f} by "
+                                f"{box.height() / 1000:.3f} at ({box.left / 1000:.3f}, "
+                                f"{box.bottom / 1000:.3f})")
+        _report(problems, space, shapes.space_check(r[space]))
+
+    #=== Enclosure =============================================================
+
+    on_activ = contact & activ
+    on_poly = contact - activ
+    _report(problems, "Cnt.c", activ.enclosing_check(on_activ, r["Cnt.c"]))
+    _report(problems, "Cnt.d", poly.enclosing_check(on_poly, r["Cnt.d"]))
+    outside = (contact - metal1)
+    if not outside.is_empty():
+        problems.append(f"M1.c: {outside.count()} contacts not under Metal1")
+    _report(problems, "M1.c1", _enclosed(contact, metal1, r["M1.c1"]))
+    _report(problems, "V1.c", metal1.enclosing_check(via1, r["V1.c"]))
+    _report(problems, "V1.c1", _enclosed(via1, metal1, r["V1.c1"]))
+    _report(problems, "M2.c", metal2.enclosing_check(via1, r["M2.c"]))
+    _report(problems, "M2.c1", _enclosed(via1, metal2, r["M2.c1"]))
+
+    #=== Devices ===============================================================
+
+    gates = poly & activ
+    _report(problems, "Gat.d", poly.separation_check(activ, r["Gat.d"]))
+    endcap = (gates.sized(0, r["Gat.c"]) - poly)
+    if not endcap.is_empty():
+        problems.append(f"Gat.c: {endcap.count()} gate ends short of the end cap")
+    _report(problems, "Cnt.f", on_activ.separation_check(poly, r["Cnt.f"]))
+    _report(problems, "Cnt.e", on_poly.separation_check(activ, r["Cnt.e"]))
+    _report(problems, "Sal.e", salblock.separation_check(contact, r["Sal.e"]))
+    touching = contact & salblock
+    if not touching.is_empty():
+        problems.append(f"Sal.e: {touching.count()} contacts inside SalBlock")
+
+    #=== Pins and layers =======================================================
+
+    for pin, metal in (("Metal1.pin", metal1), ("Metal2.pin", metal2)):
+        loose = region(cell, pin) - metal
+        if not loose.is_empty():
+            problems.append(f"Pin.e: {pin} shape outside its metal at "
+                            f"{loose.bbox().left / 1000:.3f}, {loose.bbox().bottom / 1000:.3f}")
+
+    for name in FORBIDDEN:
+        if cell.boxes.get(name):
+            problems.append(f"forbidden layer {name} drawn")
+    return problems

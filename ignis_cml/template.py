@@ -1,0 +1,140 @@
+#-------------------------------------------------------------------------------
+# template.py         row template of the CML cells
+#-------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+from . import rules as rule_table
+
+TEMPLATE_GRID = 0.02
+MANUFACTURING_GRID = 0.005
+
+
+def up(value, grid):
+    return round(math.ceil(round(value / grid, 6)) * grid, 6)
+
+
+def down(value, grid):
+    return round(math.floor(round(value / grid, 6)) * grid, 6)
+
+
+def snap(value, grid=MANUFACTURING_GRID):
+    return round(round(value / grid) * grid, 6)
+
+
+@dataclass(frozen=True)
+class Band:
+    bottom: float
+    top: float
+
+    @property
+    def height(self):
+        return round(self.top - self.bottom, 6)
+
+
+@dataclass
+class Template:
+    rules: dict = field(default_factory=lambda: dict(rule_table.RULES))
+    bias_track: int = 2
+
+    #=== Row and site ==========================================================
+
+    site_width: float = 0.48
+    row_height: float = 3.78
+    rail_width: float = 0.44
+    kit_nwell_bottom: float = 1.75
+    kit_nwell_overhang: float = 0.24
+    rail_via_pad: float = 0.29
+
+    def __post_init__(self):
+        r = self.rules
+
+        # tracks
+        self.track_pitch = up(r["M2.a"] + r["M2.b"], TEMPLATE_GRID)
+        self.track_count = int(round(self.row_height / self.track_pitch))
+        self.vertical_pitch = self.site_width
+        self.signal_tracks = tuple(range(3, 8))
+
+        # rails and ties
+        self.vss_rail = Band(-self.rail_width / 2, self.rail_width / 2)
+        self.vdd_rail = Band(self.row_height - self.rail_width / 2,
+                             self.row_height + self.rail_width / 2)
+        self.tie_activ = Band(-0.15, 0.15)
+        self.tie_psd = Band(-0.15 - r["pSD.c1"], 0.15 + r["pSD.c1"])
+        self.tie_psd_overhang = 0.065
+        self.ntap_activ = Band(3.63, 3.93)
+
+        # NMOS band: the lower edge clears Gat.d below a Gat.c end cap and
+        # pSD.j from the tie's implant; the upper edge keeps NW.d from a
+        # neighbouring kit cell's NWell
+        by_poly = self.tie_activ.top + r["Gat.d"] + r["Gat.c"]
+        by_implant = self.tie_psd.top + r["pSD.j"]
+        self.nmos = Band(up(max(by_poly, by_implant), TEMPLATE_GRID),
+                         down(self.kit_nwell_bottom - r["NW.d"], TEMPLATE_GRID))
+        self.poly_top = round(self.nmos.top + r["Gat.c"], 6)
+
+        # resistor band: two rppd bodies side by side, Sal.d from the gates
+        self.resistor = Band(up(self.poly_top + r["Sal.d"], TEMPLATE_GRID),
+                             down(self.ntap_activ.bottom - r["Sal.d"], TEMPLATE_GRID))
+        self.resistor_stack = round(2 * r["Rppd.a"] + r["Gat.b"] + 2 * r["Sal.c"], 6)
+
+        # NWell of cells with PMOS
+        self.nwell = Band(self.kit_nwell_bottom, self.row_height + 0.39)
+
+        # bias line
+        self.bias_y = self.track_y(self.bias_track)
+        self.bias_width = r["M2.a"]
+        self.bias = Band(round(self.bias_y - self.bias_width / 2, 6),
+                         round(self.bias_y + self.bias_width / 2, 6))
+
+    #=== Derived positions =====================================================
+
+    def track_y(self, track):
+        return round(track * self.track_pitch, 6)
+
+    def rail_pad_clearance(self):
+        """Least Metal2 gap from the bias line to a rail via pad, either flip."""
+        half = self.rail_via_pad / 2
+        gaps = []
+        for bias in (self.bias, Band(self.row_height - self.bias.top,
+                                     self.row_height - self.bias.bottom)):
+            for rail_y in (0.0, self.row_height):
+                pad = Band(rail_y - half, rail_y + half)
+                if bias.top <= pad.bottom:
+                    gaps.append(pad.bottom - bias.top)
+                elif bias.bottom >= pad.top:
+                    gaps.append(bias.bottom - pad.top)
+                else:
+                    gaps.append(-1.0)
+        return round(min(gaps), 6)
+
+    def validate(self):
+        """Refuse a template that breaks its own rules."""
+        r = self.rules
+        problems = []
+        if abs(self.track_count * self.track_pitch - self.row_height) > 1e-9:
+            problems.append(f"{self.track_count} tracks of {self.track_pitch} do not fill the row")
+        if self.bias.bottom < self.vss_rail.top or self.bias.top > self.vdd_rail.bottom:
+            problems.append(f"bias line on track {self.bias_track} overlaps a rail")
+        if self.rail_pad_clearance() < r["M2.b"]:
+            problems.append(f"bias line {self.rail_pad_clearance()} um from a rail via pad, "
+                            f"M2.b is {r['M2.b']}")
+        if self.bias_track in self.signal_tracks:
+            problems.append(f"bias line on signal track {self.bias_track}")
+        if self.resistor.height < self.resistor_stack:
+            problems.append(f"resistor band {self.resistor.height} um holds no two rppd bodies "
+                            f"({self.resistor_stack} um)")
+        if self.nmos.height < r["Act.a"]:
+            problems.append("NMOS band is empty")
+        return problems
+
+    def check(self):
+        problems = self.validate()
+        if problems:
+            raise ValueError("template refused: " + "; ".join(problems))
+        return self
+
+
+def default():
+    return Template().check()

@@ -1,0 +1,144 @@
+#-------------------------------------------------------------------------------
+# test_template.py    row template limits and refusals
+#-------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from ignis_cml import rules
+from ignis_cml.template import Band, Template
+
+STEP = 0.005
+EPSILON = 1e-9
+
+
+def with_rules(changes):
+    return Template(rules={**rules.RULES, **changes})
+
+
+def nmos_clearances(rows, bottom, top):
+    r = rows.rules
+    return {"Gat.d": bottom - r["Gat.c"] - rows.tie_activ.top,
+            "pSD.j": bottom - rows.tie_psd.top,
+            "NW.d":  rows.kit_nwell_bottom - top}
+
+
+#=== Tracks ====================================================================
+
+
+def test_track_pitch(rows):
+    r = rows.rules
+    pitch = math.ceil(round((r["M2.a"] + r["M2.b"]) / 0.02, 6)) * 0.02
+    assert rows.track_pitch == pytest.approx(pitch)
+    assert rows.track_pitch >= r["M2.a"] + r["M2.b"] - EPSILON
+
+
+def test_nine_tracks_fill_row(rows):
+    assert rows.track_count == 9
+    assert rows.track_count * rows.track_pitch == pytest.approx(rows.row_height)
+    assert rows.row_height == pytest.approx(3.78)
+    assert rows.validate() == []
+
+
+@pytest.mark.parametrize("space, fills", [(0.22, True), (0.225, False)])
+def test_track_pitch_limit(space, fills):
+    problems = with_rules({"M2.b": space}).validate()
+    assert any("do not fill the row" in message for message in problems) is not fills, problems
+
+
+#=== NMOS band =================================================================
+
+
+def test_nmos_band_clears(rows):
+    assert rows.kit_nwell_bottom == pytest.approx(1.75)
+    clearances = nmos_clearances(rows, rows.nmos.bottom, rows.nmos.top)
+    for name, value in clearances.items():
+        assert value >= rows.rules[name] - EPSILON, f"{name}: {value:.3f} um"
+
+
+# Each case makes its rule the one that sets the band edge.
+@pytest.mark.parametrize("name, changes", [("Gat.d", {"pSD.j": 0.20}),
+                                           ("pSD.j", {}),
+                                           ("NW.d",  {})])
+def test_nmos_band_limit(name, changes):
+    rows = with_rules(changes)
+    limit = rows.rules[name]
+    at = nmos_clearances(rows, rows.nmos.bottom, rows.nmos.top)[name]
+    past = nmos_clearances(rows, rows.nmos.bottom - STEP, rows.nmos.top + STEP)[name]
+    assert at >= limit - EPSILON
+    assert at == pytest.approx(limit), f"{name} does not set the band edge"
+    assert past < limit - EPSILON
+
+
+#=== Resistor band =============================================================
+
+
+def test_resistor_stack(rows):
+    r = rows.rules
+    stack = 2 * r["Rppd.a"] + r["Gat.b"] + 2 * r["Sal.c"]
+    assert rows.resistor_stack == pytest.approx(stack)
+    assert rows.resistor.height >= stack - EPSILON
+    assert rows.validate() == []
+
+
+# The band is 1.60 um and the stack 1.58 um, so a band 0.02 um shorter
+# still holds the stack exactly and the case past the limit is 0.025 um.
+@pytest.mark.parametrize("shorter, holds", [(0.02, True), (0.025, False)])
+def test_resistor_band_limit(shorter, holds):
+    rows = Template()
+    rows.resistor = Band(rows.resistor.bottom, round(rows.resistor.top - shorter, 6))
+    problems = rows.validate()
+    assert any("holds no two rppd bodies" in message for message in problems) is not holds, problems
+
+
+#=== Bias line =================================================================
+
+
+def pad_gap(rows):
+    half = rows.rail_via_pad / 2
+    gaps = []
+    for bias in (rows.bias, Band(rows.row_height - rows.bias.top, rows.row_height - rows.bias.bottom)):
+        for rail in (0.0, rows.row_height):
+            gaps.append(max(rail - half - bias.top, bias.bottom - rail - half))
+    return min(gaps)
+
+
+def test_bias_clears_rail_pads(rows):
+    assert rows.bias_track == 2
+    assert rows.rail_via_pad == pytest.approx(0.29)
+    assert rows.rail_pad_clearance() >= rows.rules["M2.b"] - EPSILON
+    assert rows.rail_pad_clearance() == pytest.approx(pad_gap(rows))
+
+
+@pytest.mark.parametrize("track", [1, 8])
+def test_bias_too_near_rail_pad(track):
+    rows = Template(bias_track=track)
+    assert rows.rail_pad_clearance() < rows.rules["M2.b"]
+    with pytest.raises(ValueError, match="from a rail via pad"):
+        rows.check()
+
+
+# A wider pad brings the rail to exactly M2.b from the line, then past it.
+@pytest.mark.parametrize("pad, holds", [(1.06, True), (1.07, False)])
+def test_rail_pad_limit(pad, holds):
+    rows = Template(rail_via_pad=pad)
+    assert (rows.rail_pad_clearance() >= rows.rules["M2.b"] - EPSILON) is holds
+    assert rows.rail_pad_clearance() == pytest.approx(pad_gap(rows))
+    assert any("from a rail via pad" in message for message in rows.validate()) is not holds
+
+
+@pytest.mark.parametrize("track", [0, 9])
+def test_bias_on_rail_refused(track):
+    with pytest.raises(ValueError, match="overlaps a rail"):
+        Template(bias_track=track).check()
+
+
+@pytest.mark.parametrize("rail, overlaps", [(1.48, False), (1.49, True)])
+def test_rail_overlap_limit(rail, overlaps):
+    problems = Template(rail_width=rail).validate()
+    assert any("overlaps a rail" in message for message in problems) is overlaps, problems
+
+
+def test_default_template_accepted(rows):
+    assert rows.check() is rows

@@ -1,0 +1,47 @@
+# ignis-cml
+
+## 1 Overview
+
+ignis-cml is a library of MOS current-mode logic (CML) cells for the IHP SG13G2 process at a 1.2 V supply. Each cell is described by an Hdl21 schematic and a layout generator, from which its SPICE netlist, GDS and LEF views are built. The first cell is cml_buf_x1, a differential buffer with an NMOS pair, an NMOS tail current source and rppd polysilicon loads.
+
+## 2 Building and testing
+
+Two commands are run from the top of the repository.
+
+| Command     | Action                                                            |
+|-------------|-------------------------------------------------------------------|
+| `make`      | builds the venvs and every view of every cell, then runs sign-off |
+| `make test` | builds as `make` does, runs the tests, then runs sign-off         |
+
+PDK_ROOT must be set in the environment, and the build stops if it is not. PDK is set to ihp-sg13g2 by the Makefile, because the kit's ngspice start-up file reads it and the environment may name another kit.
+
+Views are written under build/. `make views` copies the SPICE and LEF views into views/, where they are committed after a deliberate change.
+
+The library is signed off only when the last line printed by `signoff` is SIGNOFF PASS. Items that are not met yet are listed in signoff/pending.
+
+## 3 Tools from the machine
+
+The following tools are expected on the machine and are not installed by the project.
+
+| Tool                  | Found as                                   |
+|-----------------------|--------------------------------------------|
+| signoff               | `signoff` on PATH (the project's sign-off) |
+| ngspice               | `ngspice` on PATH                          |
+| KLayout               | `klayout` on PATH                          |
+| Magic                 | `magic` on PATH                            |
+| netgen                | `netgen` on PATH                           |
+| OpenROAD flow scripts | `openroad` on PATH, flow in $FLOW_HOME     |
+| IHP SG13G2 kit        | $PDK_ROOT/ihp-sg13g2                       |
+| Python 3.11 and 3.12  | on PATH or under $PYENV_ROOT/versions      |
+
+## 4 Python environments
+
+The Makefile builds three venvs under .venv/ from pinned requirement files, and rebuilds one only when its file changes.
+
+| Venv        | Python | Requirements           | Used for                                                           |
+|-------------|--------|------------------------|--------------------------------------------------------------------|
+| .venv/hdl21 | 3.11   | requirements/hdl21.txt | schematics (Hdl21 7.0.0, ihp-hdl21 7.0.0)                          |
+| .venv/main  | 3.11   | requirements/main.txt  | layout generator and tests (KLayout 0.30.12, gdstk, NumPy, pytest) |
+| .venv/kpex  | 3.12   | requirements/kpex.txt  | parasitic extraction (KLayout-PEX 0.6.12)                          |
+
+The interpreters are set by PYTHON311 and PYTHON312. By default each is the interpreter of that version on PATH if it runs, and otherwise the one under $PYENV_ROOT/versions.
