@@ -3,9 +3,10 @@ ignis-cml design review
 =======================
 
 This document holds the faults found in the architecture before design work
-started (R1 to R10) and the cases of the second review (S1 to S4). Each row
-gives the failing case, its severity, the fix or the reason there is none, and
-the check that covers it.
+started (R1 to R10), the cases of the second review (S1 to S4) and the faults
+found in the first cell's departures from the plan (B1 to B4). Each row gives
+the failing case, its severity, the fix or the reason there is none, and the
+check that covers it.
 
 1 Findings
 ==========
@@ -73,8 +74,8 @@ findings are listed in the table below.
        tap on the track 1 bias line put Metal1 0.095 µm from the VSS rail
        (M1.b is 0.18 µm).
      - high
-     - The band starts at y = 0.40 µm. The bias line on track 2 needs no
-       tap next to the rail.
+     - The band starts at y = 0.40 µm (later 0.48 µm, see B1). The bias
+       line on track 2 needs no tap next to the rail.
      - the compactor's own check (Gat.d) and kit DRC on cml_buf_x1 in
        signoff run; tests/test_template.py (band edges against the rule
        table).
@@ -178,6 +179,58 @@ findings are listed in the table below.
        link bit rate, so the toggle-rate limit cannot be derived. The item
        stays open and listed.
      - pending: no bit rate in the specification.
+
+   * - B1 (first cell)
+     - With the NMOS band at y = 0.40 µm the kit's deck flags pSD.j: 18
+       gates lie 0.22 µm from the tie's pSD (ending at 0.18 µm), where
+       0.30 µm is required. It also flags M1.e, because the tail bus then
+       runs 0.20 µm from the 0.44 µm VSS rail over 8.3 µm (0.22 µm
+       required), and M1.e was in neither the rule table nor the
+       compactor's own check.
+     - high
+     - The template derives the band's lower edge from pSD.j as well as
+       Gat.d, which gives 0.48 µm. M1.e (with its 0.30 µm width and 1 µm
+       run qualifiers) is in the rule table and the own check. Fingers are
+       at most 0.70 µm, and the buffer stays 22 slices wide.
+     - tests/test_template.py (band edge against pSD.j and Gat.d);
+       tests/test_compact.py (M1.e cases either side of 0.22 µm and of a
+       1 µm run); kit DRC on cml_buf_x1 in signoff run.
+   * - B2 (first cell)
+     - The loads' pSD and EXTBlock started 0.44 µm from the cell side.
+       sg13g2_buf_2, buf_8, slgcp_1 and decap_4 carry pSD 0.16 µm past
+       their own side at those heights, which left 0.28 µm against pSD.b
+       and EXTB.c (0.31 µm). decap_4 is a filler the platform inserts. The
+       abutment check's default sample of kit cells did not include them.
+     - high
+     - The template keeps pSD and EXTBlock 0.48 µm from a cell side
+       (0.16 µm of kit overhang plus 0.31 µm, on the 0.02 µm grid). The
+       sign-off configuration names the kit cells that come closest to
+       their sides in library.abuts.
+     - signoff abutment with library.abuts (39 junctions in 11 rows);
+       tests/test_template.py (the kit's largest pSD overhang, read from
+       its GDS, and the keep-out against it).
+   * - B3 (first cell)
+     - The and2's swing at ss is set by its upper (A) pair, not its lower
+       one. With the bias loop, a 1.4 µm by 0.5 µm tail and a buffer and
+       5 fF as load, an upper pair of 16.8 µm gives 230.6 mV with a lower
+       pair of 16.8 µm and 225.6 mV with 48.3 µm. An upper pair of 32.2 µm
+       with a lower one of 16.8 µm gives 251.5 mV. With 0.70 µm fingers the
+       pairs need about 140 fingers, far past 40 slices.
+     - medium
+     - None yet, because cml_and2_x1 is not built. Its pending row states
+       the upper pair of about 32 µm, and the double-height template is to
+       be decided before the stacked cells are drawn.
+     - pending (cml_and2_x1).
+   * - B4 (first cell)
+     - At ss the tail of cml_buf_x1 works in the triode region (0.385 V
+       across it) with VBN at 0.914 V, and its current falls by 18.7 %
+       when the inputs' common level moves from VDD − 40 mV to VDD −
+       250 mV. Every level limit still holds.
+     - low
+     - None in the buffer. The bias cell's OTA must drive VBN to within
+       about 165 mV of VDD at ss, and its bench must show it. A 4.2 µm
+       tail would halve the sensitivity at a cost of about 8 slices.
+     - pending (the bias cell's bench).
 
 2 Second-review simulations
 ===========================
@@ -429,3 +482,51 @@ and 5 mV are given in the table below.
      - 4.90
      - 48.3
      - 76.4
+
+3 First-cell simulations
+========================
+
+The chain below is printed by ``sh benches/review/run_chain.sh`` after
+``signoff extract signoff/cml.toml cml_buf_x1``. Six extracted buffers are
+chained at ss, each net carries 5 fF of wiring, and the bias comes from the
+same replica loop as in section 2. The first input is driven at the weakest
+legal levels. The operating point of the first stage is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - VBN
+     - 914.0 mV
+   * - Tail drain of stage 1
+     - 384.6 mV
+   * - VDD − V_OH, stage 1
+     - 18.9 mV
+   * - VDD − V_OL, stage 1
+     - 276.6 mV
+   * - Swing, stage 1
+     - 257.7 mV
+   * - Swing, stage 5
+     - 293.8 mV
+
+The swing grows along the chain, because each stage drives the next harder than
+the weakest legal levels. With a square wave of 30 ps edges on the first input,
+the swing of Z over the last two of twelve periods is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Toggle rate
+     - Stage 1
+     - Stage 5
+   * - 1.5 GHz
+     - 259.7 mV
+     - 257.0 mV
+   * - 1.6 GHz
+     - 257.6 mV
+     - 247.2 mV
+
+At 1.6 GHz the fifth stage falls below 250 mV. The script fails if the first
+stage's toggling swing differs from its DC swing by more than 10 %.
+

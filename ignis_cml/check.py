@@ -5,6 +5,7 @@
 import klayout.db as db
 
 from .layers import FORBIDDEN
+from .rules import PARAMETERS
 
 
 def nm(value):
@@ -46,8 +47,9 @@ def _enclosed(inner, outer, either):
     return misses
 
 
-def check(cell, rules):
+def check(cell, rules, qualifiers=None):
     r = {name: nm(value) for name, value in rules.items()}
+    parameters = {name: nm(value) for name, value in (qualifiers or PARAMETERS).items()}
     problems = []
 
     activ = region(cell, "Activ")
@@ -72,6 +74,10 @@ def check(cell, rules):
             ("pSD", implant, "pSD.a", "pSD.b")):
         _report(problems, width, shapes.width_check(r[width]))
         _report(problems, space, shapes.space_check(r[space]))
+
+    wide = metal1.sized(-parameters["M1_e_w"] // 2).sized(parameters["M1_e_w"] // 2)
+    _report(problems, "M1.e", metal1.separation_check(
+        wide, r["M1.e"], False, db.Metrics.Projection, None, parameters["M1_e_cr"] + 1, None))
 
     for name, shapes, least in (("M1.d", metal1, "M1.d"), ("M2.d", metal2, "M2.d")):
         limit = int(round(rules[least] * 1e6))

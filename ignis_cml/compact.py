@@ -63,18 +63,6 @@ PAIR_RULES = {
     ("Via1", "Via1"):       "V1.b",
 }
 
-EDGE_MARGINS = {
-    "Activ":    0.105,
-    "GatPoly":  0.09,
-    "PolyRes":  0.09,
-    "Cont":     0.09,
-    "Metal1":   0.09,
-    "Via1":     0.11,
-    "SalBlock": 0.21,
-    "pSD":      0.375,
-    "EXTBlock": 0.375,
-}
-
 CONDUCTORS = {"GatPoly", "Metal1", "Activ"}
 
 
@@ -291,7 +279,6 @@ class Compactor:
             self.shape("GatPoly", net, *span(0, head), *body, here)
             self.shape("Cont", net, *span(r["Rppd.c"], r["Rppd.c"] + contact),
                        centre - contact // 2, centre + contact // 2, here, role="resistor")
-            low, high = body[0] + r["M1.b"] // 9, body[1] - r["M1.b"] // 9
             low, high = body[0] + 20, body[1] - 20
             if net == "VDD":
                 high = nm(t.vdd_rail.bottom) + r["M1.a"]
@@ -344,7 +331,7 @@ class Compactor:
         shapes = [s for s in self.shapes]
 
         for s in shapes:
-            margin = nm(EDGE_MARGINS[s.layer])
+            margin = nm(self.template.edge_margin(s.layer))
             edges.append((LEFT, s.left[0], margin - s.left[1]))
             edges.append((s.right[0], RIGHT, s.right[1] + margin))
 
@@ -369,39 +356,37 @@ class Compactor:
                     continue
                 if {s.layer, t.layer} == {"GatPoly", "Activ"} and s.strip == t.strip >= 0:
                     continue
-                if s.layer == "Cont" and t.layer == "Cont" and s.net == t.net and \
-                        s.element == t.element:
+                edge = self.spacing(s, t, r[rule])
+                if edge is None or edge:
+                    edges.extend(edge or [])
                     continue
-                space = r[rule]
-                if s.top + space <= t.bottom or t.top + space <= s.bottom:
+                if s.net and s.net == t.net and s.layer in CONDUCTORS:
                     continue
-                if s.right[0] < t.left[0]:
-                    edges.append((s.right[0], t.left[0], s.right[1] + space - t.left[1]))
-                elif t.right[0] < s.left[0]:
-                    edges.append((t.right[0], s.left[0], t.right[1] + space - s.left[1]))
-                elif s.net and s.net == t.net and s.layer in CONDUCTORS:
-                    continue
-                else:
-                    raise CompactionError(
-                        f"{self.stick.path}: {s.layer} of {s.net or 'device'} and {t.layer} of "
-                        f"{t.net or 'device'} share columns {s.columns} and {t.columns} within "
-                        f"{rule}")
+                raise CompactionError(
+                    f"{self.stick.path}: {s.layer} of {s.net or 'device'} and {t.layer} of "
+                    f"{t.net or 'device'} share columns {s.columns} and {t.columns} within "
+                    f"{rule}")
 
         # contact and gate within a strip
         for s in shapes:
             if s.layer != "Cont" or s.role != "active":
                 continue
             for t in shapes:
-                if t.layer != "GatPoly" or t.element == s.element:
-                    continue
-                space = r["Cnt.f"]
-                if s.top + space <= t.bottom or t.top + space <= s.bottom:
-                    continue
-                if s.right[0] < t.left[0]:
-                    edges.append((s.right[0], t.left[0], s.right[1] + space - t.left[1]))
-                elif t.right[0] < s.left[0]:
-                    edges.append((t.right[0], s.left[0], t.right[1] + space - s.left[1]))
+                if t.layer == "GatPoly" and t.element != s.element:
+                    edges.extend(self.spacing(s, t, r["Cnt.f"]) or [])
         return edges
+
+    @staticmethod
+    def spacing(s, t, space):
+        """Edge that keeps two shapes apart: None if their rows are clear, [] if
+        their columns overlap."""
+        if s.top + space <= t.bottom or t.top + space <= s.bottom:
+            return None
+        if s.right[0] < t.left[0]:
+            return [(s.right[0], t.left[0], s.right[1] + space - t.left[1])]
+        if t.right[0] < s.left[0]:
+            return [(t.right[0], s.left[0], t.right[1] + space - s.left[1])]
+        return []
 
     def solve(self, edges):
         nodes = {LEFT, RIGHT}
@@ -489,7 +474,7 @@ class Compactor:
             if not shapes:
                 raise CompactionError(f"{self.stick.path}: pin {net} has no pin shape")
             x0, y0, x1, y1, _ = max(shapes, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-            cell.labels.append(("Metal1.text", net, (x0 + x1) // 2, (y0 + y1) // 2))
+            cell.labels.append(("Metal1.text", net, (x0 + x1) // 10 * 5, (y0 + y1) // 10 * 5))
 
 
 def compact(source, template=None):

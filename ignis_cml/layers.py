@@ -36,9 +36,6 @@ FORBIDDEN = {
     "ColWind": (139, 0),
 }
 
-PIN_LAYER = {"Metal1": "Metal1.pin", "Metal2": "Metal2.pin"}
-TEXT_LAYER = {"Metal1": "Metal1.text", "Metal2": "Metal2.text"}
-
 
 def forbidden_numbers():
     return {number: name for name, number in FORBIDDEN.items()}

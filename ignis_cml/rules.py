@@ -52,6 +52,7 @@ RULES = {
     "M1.c":    0.00,
     "M1.c1":   0.05,
     "M1.d":    0.09,
+    "M1.e":    0.22,
     "V1.a":    0.19,
     "V1.b":    0.22,
     "V1.c":    0.01,
@@ -61,6 +62,13 @@ RULES = {
     "M2.c":    0.005,
     "M2.c1":   0.05,
     "M2.d":    0.144,
+}
+
+# Qualifiers of rules, under the value file's own keys: M1.e applies where a
+# line is wider than M1_e_w and runs parallel for more than M1_e_cr.
+PARAMETERS = {
+    "M1_e_w":  0.30,
+    "M1_e_cr": 1.00,
 }
 
 #=== Deck names ================================================================
@@ -136,7 +144,3 @@ def compare(table, values, literals=None):
         if not isinstance(deck, (int, float)) or abs(deck - value) > 1e-9:
             problems.append(f"{name}: table {value}, deck {deck}")
     return problems
-
-
-def rule(name):
-    return RULES[name]

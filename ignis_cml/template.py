@@ -47,6 +47,10 @@ class Template:
     kit_nwell_overhang: float = 0.24
     rail_via_pad: float = 0.29
 
+    # kit cells' pSD reaches up to this far past their sides at the heights
+    # of the resistor band (sg13g2_buf_2 among others)
+    kit_psd_overhang: float = 0.16
+
     def __post_init__(self):
         r = self.rules
 
@@ -87,6 +91,21 @@ class Template:
         self.bias_width = r["M2.a"]
         self.bias = Band(round(self.bias_y - self.bias_width / 2, 6),
                          round(self.bias_y + self.bias_width / 2, 6))
+
+    #=== Cell edges ============================================================
+
+    def edge_margin(self, layer):
+        """Least distance of a layer's shapes from a cell side."""
+        r = self.rules
+        half = {"Activ": "Act.b", "GatPoly": "Gat.b", "PolyRes": "Gat.b", "Cont": "Cnt.b",
+                "Metal1": "M1.b", "Via1": "V1.b", "SalBlock": "Sal.b"}
+        if layer in half:
+            return up(r[half[layer]] / 2, MANUFACTURING_GRID)
+        if layer == "pSD":
+            return up(self.kit_psd_overhang + r["pSD.b"], TEMPLATE_GRID)
+        if layer == "EXTBlock":
+            return up(self.kit_psd_overhang + r["EXTB.c"], TEMPLATE_GRID)
+        raise KeyError(f"no edge margin for {layer}")
 
     #=== Derived positions =====================================================
 

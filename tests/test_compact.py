@@ -62,6 +62,30 @@ PLANTS = [
     ("forbidden layer NoDRC",  "NoDRC",   (8000, 2400, 8400, 2800),  True),
 ]
 
+# A 0.44 um wide line with a thin one above it: M1.e needs 0.22 um where the
+# parallel run exceeds 1 um.
+WIDE = (7700, 2100, 9800, 2540)
+
+#  gap  run   faulty
+SIDE_RUNS = [
+    (215, 1200, True),
+    (220, 1200, False),
+    (200, 1000, False),
+    (200, 1005, True),
+]
+
+
+@pytest.mark.parametrize("gap, run, faulty", SIDE_RUNS)
+def test_wide_metal_spacing(buf_cell, rows, gap, run, faulty):
+    cell = planted(buf_cell, "Metal1", WIDE)
+    bottom = WIDE[3] + gap
+    cell.add("Metal1", (WIDE[0], bottom, WIDE[0] + run, bottom + 160))
+    found = check.check(cell, rows.rules)
+    if faulty:
+        assert any(message.startswith("M1.e") for message in found), found
+    else:
+        assert found == []
+
 
 def plant_id(plant):
     return f"{plant[1]}-{plant[0].split()[-1]}-{'fault' if plant[3] else 'pass'}"

@@ -70,3 +70,11 @@ def test_missing_figure_fails(tmp_path):
     result = run(copy)
     assert result.returncode != 0
     assert "buf_vol_mv" in result.stderr
+
+
+def test_chain_needs_extraction(tmp_path):
+    env = dict(os.environ, EXTRACTED=str(tmp_path / "absent.spice"))
+    result = subprocess.run(["sh", str(REVIEW / "run_chain.sh")], capture_output=True,
+                            text=True, env=env, timeout=60)
+    assert result.returncode != 0
+    assert "signoff extract" in result.stderr

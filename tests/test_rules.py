@@ -48,6 +48,11 @@ def test_value_matches_kit(values, literals, name):
     assert not problems, "; ".join(problems)
 
 
+@pytest.mark.parametrize("key", sorted(rules.PARAMETERS))
+def test_parameter_matches_kit(values, key):
+    assert values.get(key) == pytest.approx(rules.PARAMETERS[key]), key
+
+
 def test_literal_from_rule_text(literals):
     assert "M2.c1" not in rules.METAL_N
     assert literals["M2.c1"] == pytest.approx(0.05)

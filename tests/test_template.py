@@ -142,3 +142,53 @@ def test_rail_overlap_limit(rail, overlaps):
 
 def test_default_template_accepted(rows):
     assert rows.check() is rows
+
+
+#=== Keep-out from kit neighbours ==============================================
+
+
+def kit_psd_overhang(rows):
+    import os
+
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref",
+                             "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds"))
+    implant, boundary = layout.find_layer(14, 0), layout.find_layer(189, 4)
+    assert implant is not None and boundary is not None
+    band = (int(rows.resistor.bottom * 1000), int(rows.resistor.top * 1000))
+    worst = None
+    for cell in layout.each_cell():
+        frame = db.Region(cell.begin_shapes_rec(boundary)).bbox()
+        if frame.empty():
+            continue
+        window = db.Box(frame.left - 1000, band[0], frame.right + 1000, band[1])
+        shapes = db.Region(cell.begin_shapes_rec(implant)) & db.Region(window)
+        if shapes.is_empty():
+            continue
+        box = shapes.bbox()
+        overhang = max(frame.left - box.left, box.right - frame.right)
+        worst = overhang if worst is None else max(worst, overhang)
+    assert worst is not None, "no kit cell with pSD in the resistor band"
+    return worst / 1000
+
+
+def test_kit_overhang_is_the_kits(rows):
+    assert kit_psd_overhang(rows) == pytest.approx(rows.kit_psd_overhang)
+
+
+@pytest.mark.parametrize("layer, rule", [("pSD", "pSD.b"), ("EXTBlock", "EXTB.c")])
+def test_resistor_implant_keeps_clear_of_kit_cells(rows, layer, rule):
+    assert rows.edge_margin(layer) - rows.kit_psd_overhang >= rows.rules[rule] - 1e-9
+
+
+def test_larger_kit_overhang_moves_the_keep_out():
+    wider = Template(kit_psd_overhang=0.175)
+    assert wider.edge_margin("pSD") - 0.175 >= wider.rules["pSD.b"] - 1e-9
+    assert wider.edge_margin("pSD") > Template().edge_margin("pSD")
+
+
+def test_unknown_layer_has_no_margin(rows):
+    with pytest.raises(KeyError):
+        rows.edge_margin("TopMetal2")

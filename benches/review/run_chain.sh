@@ -1,0 +1,76 @@
+#!/bin/sh
+#-------------------------------------------------------------------------------
+# run_chain.sh        extracted buffer chain at ss, two rates
+#-------------------------------------------------------------------------------
+set -eu
+
+cd "$(dirname "$0")"
+
+#=== Environment ===============================================================
+export PDK=ihp-sg13g2
+export OMP_NUM_THREADS=1
+
+fail() {
+  echo "run_chain: $*" >&2
+  exit 1
+}
+
+[ -n "${PDK_ROOT:-}" ]                 || fail "PDK_ROOT is not set"
+command -v ngspice >/dev/null 2>&1     || fail "ngspice not found"
+spiceinit="$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit"
+extracted="${EXTRACTED:-../../build/extracted/cml_buf_x1.spice}"
+[ -f "$spiceinit" ]                    || fail "missing $spiceinit"
+[ -f buf_chain.sp ]                    || fail "missing buf_chain.sp"
+[ -f "$extracted" ]                    || fail "missing $extracted (run: signoff extract signoff/cml.toml cml_buf_x1)"
+
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT INT TERM
+cp "$spiceinit" "$work/.spiceinit"
+cp "$extracted" "$work/cml_buf_x1_extracted.spice"
+
+figure() {
+  value=$(awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1")
+  case "$value" in
+    ""|*[!0-9eE.+-]*) fail "figure $2 missing in $(basename "$1")" ;;
+  esac
+  echo "$value"
+}
+
+#=== Runs at ss ================================================================
+for rate in 1.5g 1.6g; do
+  sed -e "s/^\.lib cornerMOSlv\.lib mos_tt\$/.lib cornerMOSlv.lib mos_ss/" \
+      -e "s/^\.lib cornerRES\.lib res_typ\$/.lib cornerRES.lib res_wcs/" \
+      -e "s/^\.temp 25\$/.temp 125/" \
+      -e "s/^\.param vdd=1\.2\$/.param vdd=1.08/" \
+      -e "s/ freq=1\.5g / freq=$rate /" \
+      buf_chain.sp > "$work/chain_$rate.sp"
+  grep -q "freq=$rate " "$work/chain_$rate.sp" || fail "rate $rate not set"
+  grep -qx ".lib cornerMOSlv.lib mos_ss" "$work/chain_$rate.sp" || fail "corner not set"
+  if ! (cd "$work" && ngspice -b "chain_$rate.sp") > "$work/chain_$rate.log" 2>&1; then
+    cat "$work/chain_$rate.log" >&2
+    fail "ngspice failed at $rate"
+  fi
+  if grep -qi '^error' "$work/chain_$rate.log"; then
+    grep -i '^error' "$work/chain_$rate.log" >&2
+    fail "ngspice reported an error at $rate"
+  fi
+done
+
+#=== Summary ===================================================================
+log="$work/chain_1.5g.log"
+echo "cml_buf_x1 chain, extracted, ss (mos_ss, res_wcs, 1.08 V, 125 C), 5 fF a net"
+for name in vbn_mv tail_vds_mv stage1_voh_mv stage1_vol_mv stage1_swing_mv stage5_swing_mv; do
+  printf "%-18s %9.1f\n" "$name" "$(figure "$log" "$name")"
+done
+printf "%-8s %14s %14s\n" rate stage1_mV stage5_mV
+for rate in 1.5g 1.6g; do
+  printf "%-8s %14.1f %14.1f\n" "$rate" \
+    "$(figure "$work/chain_$rate.log" toggle_stage1_mv)" \
+    "$(figure "$work/chain_$rate.log" toggle_stage5_mv)"
+done
+
+# the first stage is driven by sharp edges, so its toggle swing must be its
+# DC swing; a factor of two or a swapped edge shows here
+awk -v dc="$(figure "$log" stage1_swing_mv)" -v ac="$(figure "$log" toggle_stage1_mv)" \
+  'BEGIN { if (ac < 0.9 * dc || ac > 1.1 * dc) exit 1 }' \
+  || fail "stage 1 toggles $(figure "$log" toggle_stage1_mv) mV against $(figure "$log" stage1_swing_mv) mV at DC"

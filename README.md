@@ -19,6 +19,13 @@ Views are written under build/. `make views` copies the SPICE and LEF views into
 
 The library is signed off only when the last line printed by `signoff` is SIGNOFF PASS. Items that are not met yet are listed in signoff/pending.
 
+`make check` runs the tests and the scan of every written GDS for forbidden layers (`make layerscan`). The design review's studies are run apart from the build, as listed below. Their results are kept in doc/design_review.rst.
+
+| Command                               | Needs first                                    |
+|---------------------------------------|------------------------------------------------|
+| `sh benches/review/run_review.sh`     | nothing                                        |
+| `sh benches/review/run_chain.sh`      | `signoff extract signoff/cml.toml cml_buf_x1` |
+
 ## 3 Tools from the machine
 
 The following tools are expected on the machine and are not installed by the project.
