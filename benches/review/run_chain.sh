@@ -7,34 +7,13 @@ set -eu
 cd "$(dirname "$0")"
 
 #=== Environment ===============================================================
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
+script=run_chain
+. ./common.sh
 
-fail() {
-  echo "run_chain: $*" >&2
-  exit 1
-}
-
-[ -n "${PDK_ROOT:-}" ]                 || fail "PDK_ROOT is not set"
-command -v ngspice >/dev/null 2>&1     || fail "ngspice not found"
-spiceinit="$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit"
 extracted="${EXTRACTED:-../../build/extracted/cml_buf_x1.spice}"
-[ -f "$spiceinit" ]                    || fail "missing $spiceinit"
 [ -f buf_chain.sp ]                    || fail "missing buf_chain.sp"
 [ -f "$extracted" ]                    || fail "missing $extracted (run: signoff extract signoff/cml.toml cml_buf_x1)"
-
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT INT TERM
-cp "$spiceinit" "$work/.spiceinit"
 cp "$extracted" "$work/cml_buf_x1_extracted.spice"
-
-figure() {
-  value=$(awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1")
-  case "$value" in
-    ""|*[!0-9eE.+-]*) fail "figure $2 missing in $(basename "$1")" ;;
-  esac
-  echo "$value"
-}
 
 #=== Runs at ss ================================================================
 for rate in 1.5g 1.6g; do
@@ -46,14 +25,7 @@ for rate in 1.5g 1.6g; do
       buf_chain.sp > "$work/chain_$rate.sp"
   grep -q "freq=$rate " "$work/chain_$rate.sp" || fail "rate $rate not set"
   grep -qx ".lib cornerMOSlv.lib mos_ss" "$work/chain_$rate.sp" || fail "corner not set"
-  if ! (cd "$work" && ngspice -b "chain_$rate.sp") > "$work/chain_$rate.log" 2>&1; then
-    cat "$work/chain_$rate.log" >&2
-    fail "ngspice failed at $rate"
-  fi
-  if grep -qi '^error' "$work/chain_$rate.log"; then
-    grep -i '^error' "$work/chain_$rate.log" >&2
-    fail "ngspice reported an error at $rate"
-  fi
+  run_deck_in_work "chain_$rate.sp" "$work/chain_$rate.log"
 done
 
 #=== Summary ===================================================================

@@ -7,31 +7,14 @@ set -eu
 cd "$(dirname "$0")"
 
 #=== Environment ===============================================================
-# The shell may carry another kit's PDK name, and the kit's .spiceinit builds
-# its model paths from it.
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
+script=run_review
+. ./common.sh
 
-fail() {
-  echo "run_review: $*" >&2
-  exit 1
-}
-
-[ -n "${PDK_ROOT:-}" ]                     || fail "PDK_ROOT is not set"
-command -v ngspice >/dev/null 2>&1         || fail "ngspice not found"
-command -v awk >/dev/null 2>&1             || fail "awk not found"
-
-spiceinit="$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit"
 techlef="$PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-[ -f "$spiceinit" ]                        || fail "missing $spiceinit"
 [ -f "$techlef" ]                          || fail "missing $techlef"
 for deck in stack_levels.sp ground_drop.sp; do
   [ -f "$deck" ]                           || fail "missing $deck"
 done
-
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT INT TERM
-cp "$spiceinit" "$work/.spiceinit"
 
 #=== Deck runner ===============================================================
 # run_deck DECK CORNER MOS RES TEMP VDD writes WORK/DECK_CORNER.log
@@ -49,25 +32,9 @@ run_deck() {
     grep -qxF "$line" "$case_deck" || fail "$1: corner line '$line' not set"
   done
 
-  log="$work/${base}_$2.log"
-  if ! (cd "$work" && ngspice -b "${base}_$2.sp") > "$log" 2>&1; then
-    cat "$log" >&2
-    fail "ngspice failed on $1 at $2"
-  fi
-  if grep -qi 'error' "$log"; then
-    grep -i 'error' "$log" >&2
-    fail "ngspice reported an error on $1 at $2"
-  fi
+  run_deck_in_work "${base}_$2.sp" "$work/${base}_$2.log"
 }
 
-# figure LOG NAME prints one number or stops the run
-figure() {
-  value=$(awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1")
-  case "$value" in
-    ""|*[!0-9eE.+-]*) fail "figure $2 missing in $(basename "$1")" ;;
-  esac
-  echo "$value"
-}
 
 #=== Simulations ===============================================================
 # name mos res temp vdd
