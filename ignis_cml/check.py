@@ -47,9 +47,9 @@ def _enclosed(inner, outer, either):
     return misses
 
 
-def check(cell, rules, qualifiers=None):
+def check(cell, rules):
     r = {name: nm(value) for name, value in rules.items()}
-    parameters = {name: nm(value) for name, value in (qualifiers or PARAMETERS).items()}
+    parameters = {name: nm(value) for name, value in PARAMETERS.items()}
     problems = []
 
     activ = region(cell, "Activ")

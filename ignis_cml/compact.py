@@ -357,9 +357,13 @@ class Compactor:
                 if {s.layer, t.layer} == {"GatPoly", "Activ"} and s.strip == t.strip >= 0:
                     continue
                 edge = self.spacing(s, t, r[rule])
-                if edge is None or edge:
-                    edges.extend(edge or [])
+                if edge is None:
                     continue
+                if edge:
+                    edges.extend(edge)
+                    continue
+
+                # columns overlap: only one net's conductor may do that
                 if s.net and s.net == t.net and s.layer in CONDUCTORS:
                     continue
                 raise CompactionError(
