@@ -34,7 +34,7 @@ def main(argv=None):
     for name in args.cell:
         try:
             cell = build(name, args.out, args.writer)
-        except (stick.StickError, compact.CompactionError, CellRefused) as error:
+        except (stick.StickError, compact.CompactionError, CellRefused, lef.LefError) as error:
             print(f"build: {error}", file=sys.stderr)
             return 1
         slices = cell.width // 480

@@ -75,9 +75,11 @@ def check(cell, rules):
         _report(problems, width, shapes.width_check(r[width]))
         _report(problems, space, shapes.space_check(r[space]))
 
+    # unshielded, or a wide line hides a second wide line from itself
     wide = metal1.sized(-parameters["M1_e_w"] // 2).sized(parameters["M1_e_w"] // 2)
     _report(problems, "M1.e", metal1.separation_check(
-        wide, r["M1.e"], False, db.Metrics.Projection, None, parameters["M1_e_cr"] + 1, None))
+        wide, r["M1.e"], False, db.Metrics.Projection, None, parameters["M1_e_cr"] + 1, None,
+        False))
 
     for name, shapes, least in (("M1.d", metal1, "M1.d"), ("M2.d", metal2, "M2.d")):
         limit = int(round(rules[least] * 1e6))
@@ -116,10 +118,19 @@ def check(cell, rules):
 
     gates = poly & activ
     _report(problems, "Gat.d", poly.separation_check(activ, r["Gat.d"]))
-    endcap = (gates.sized(0, r["Gat.c"]) - poly)
+
+    # Gates are grown in y only, so a horizontal gate is refused even with
+    # its end caps; the compactor draws none. sized(0, d) alone would read d
+    # as the mode and grow nothing.
+    endcap = gates.sized(0, r["Gat.c"], 2) - poly
     if not endcap.is_empty():
         problems.append(f"Gat.c: {endcap.count()} gate ends short of the end cap")
+
+    # a separation check passes shapes that overlap
     _report(problems, "Cnt.f", on_activ.separation_check(poly, r["Cnt.f"]))
+    _report(problems, "Cnt.f", on_activ & poly)
+    _report(problems, "Cnt.g", contact - activ - poly)
+    _report(problems, "Cnt.j", contact & gates)
     _report(problems, "Cnt.e", on_poly.separation_check(activ, r["Cnt.e"]))
     _report(problems, "Sal.e", salblock.separation_check(contact, r["Sal.e"]))
     touching = contact & salblock

@@ -105,9 +105,9 @@ class Compactor:
         contact = r["Cnt.a"]
         bottom = nm(t.nmos.bottom)
         top = bottom + nm(strip.width)
-        if top > nm(t.nmos.top):
+        if nm(strip.width) > nm(t.finger_max):
             raise CompactionError(f"{self.stick.path}:{strip.line}: finger width "
-                                  f"{strip.width} um leaves the NMOS band")
+                                  f"{strip.width} um is over the template's {t.finger_max} um")
         items = strip.items
         if not isinstance(items[0], stick_reader.Diffusion) or \
                 not isinstance(items[-1], stick_reader.Diffusion):
@@ -122,9 +122,6 @@ class Compactor:
         bar_top = bar_bottom + r["Gat.a"]
         pad_contact = (top + r["Cnt.e"], top + r["Cnt.e"] + contact)
         pad_top = pad_contact[1] + r["Cnt.d"]
-        if pad_top > nm(t.poly_top):
-            raise CompactionError(f"{self.stick.path}:{strip.line}: gate pads reach above "
-                                  f"the gate end caps' limit")
         half = contact // 2
         gates = {}
 

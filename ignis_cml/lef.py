@@ -8,6 +8,10 @@ POWER = {"VDD": "POWER", "VSS": "GROUND"}
 METALS = ("Metal1", "Metal2")
 
 
+class LefError(Exception):
+    pass
+
+
 def _um(value):
     return f"{value / 1000:.3f}".rstrip("0").rstrip(".") if value % 1000 else f"{value // 1000}"
 
@@ -18,6 +22,22 @@ def _rect(box):
 
 
 def lef_text(cell, bias=("VBN",)):
+    if cell.width <= 0 or cell.height <= 0:
+        raise LefError(f"{cell.name}: size {_um(cell.width)} by {_um(cell.height)} um "
+                       f"is not positive")
+
+    pins = dict(cell.pins)
+    for net in bias:
+        pins.setdefault(net, "INPUT")
+    for net in POWER:
+        pins.setdefault(net, "INOUT")
+
+    ports = {net: [(metal, [b for b in cell.boxes.get(metal, []) if b[4] == net])
+                   for metal in METALS] for net in pins}
+    bare = sorted(net for net, layers in ports.items() if not any(boxes for _, boxes in layers))
+    if bare:
+        raise LefError(f"{cell.name}: pin {', '.join(bare)} has no Metal1 or Metal2 shape")
+
     lines = [f"MACRO {cell.name}",
              "  CLASS CORE ;",
              "  ORIGIN 0 0 ;",
@@ -26,12 +46,6 @@ def lef_text(cell, bias=("VBN",)):
              "  SYMMETRY X Y ;",
              "  SITE CoreSite ;"]
 
-    pins = dict(cell.pins)
-    for net in bias:
-        pins.setdefault(net, "INPUT")
-    for net in POWER:
-        pins.setdefault(net, "INOUT")
-
     for net in sorted(pins):
         lines.append(f"  PIN {net}")
         lines.append(f"    DIRECTION {pins[net]} ;")
@@ -39,8 +53,7 @@ def lef_text(cell, bias=("VBN",)):
         if net in POWER:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        for metal in METALS:
-            boxes = [b for b in cell.boxes.get(metal, []) if b[4] == net]
+        for metal, boxes in ports[net]:
             if boxes:
                 lines.append(f"      LAYER {metal} ;")
                 lines.extend(f"        {_rect(b)}" for b in boxes)

@@ -78,6 +78,11 @@ class Template:
                          down(self.kit_nwell_bottom - r["NW.d"], TEMPLATE_GRID))
         self.poly_top = round(self.nmos.top + r["Gat.c"], 6)
 
+        # widest finger: its gate contact sits Cnt.e above the Activ, on a
+        # poly pad that must stay below the end caps' limit
+        self.finger_max = down(self.poly_top - r["Cnt.d"] - r["Cnt.a"] - r["Cnt.e"]
+                               - self.nmos.bottom, MANUFACTURING_GRID)
+
         # resistor band: two rppd bodies side by side, Sal.d from the gates
         self.resistor = Band(up(self.poly_top + r["Sal.d"], TEMPLATE_GRID),
                              down(self.ntap_activ.bottom - r["Sal.d"], TEMPLATE_GRID))
@@ -146,6 +151,8 @@ class Template:
                             f"({self.resistor_stack} um)")
         if self.nmos.height < r["Act.a"]:
             problems.append("NMOS band is empty")
+        if self.finger_max < r["Act.a"]:
+            problems.append(f"gate pads leave fingers of {self.finger_max} um")
         return problems
 
     def check(self):

@@ -131,6 +131,36 @@ def test_longer_load_compacts():
     assert compact.compact(source).width > 0
 
 
+#=== Finger width ==============================================================
+# The template's limit is 0.77 um. In cml_buf_x1 the Z wire on track 4 binds
+# first: 0.71 um compacts and 0.72 um leaves it no room.
+
+
+def with_finger(path, old, width):
+    return stick.parse(path.read_text().replace(f"w={old}", f"w={width}"), path)
+
+
+@pytest.mark.parametrize("width, refused", [("0.77", False), ("0.775", True)])
+def test_finger_limit(rows, width, refused):
+    source = with_finger(CASES / "wide_finger.stick", "0.77", width)
+    if refused:
+        with pytest.raises(compact.CompactionError, match=r"wide_finger.stick:7: finger width "
+                                                          r"0.775 um is over the template's 0.77"):
+            compact.compact(source, rows)
+    else:
+        assert check.check(compact.compact(source, rows), rows.rules) == []
+
+
+@pytest.mark.parametrize("width, refused", [("0.71", False), ("0.72", True)])
+def test_buffer_finger_limit(root, rows, width, refused):
+    source = with_finger(root / "cells" / "cml_buf_x1" / "cml_buf_x1.stick", "0.70", width)
+    if refused:
+        with pytest.raises(compact.CompactionError, match="no room for wire Z on track 4"):
+            compact.compact(source, rows)
+    else:
+        assert check.check(compact.compact(source, rows), rows.rules) == []
+
+
 def test_split_gates_refused():
     path = CASES / "split_gates.stick"
     with pytest.raises(compact.CompactionError, match=f"{path}:11: gates of A must be side by side"):

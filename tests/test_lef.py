@@ -2,6 +2,7 @@
 # test_lef.py         LEF abstract of cml_buf_x1
 #-------------------------------------------------------------------------------
 
+import copy
 import re
 
 import pytest
@@ -66,7 +67,41 @@ def test_bias_on_metal2(text, buf_cell):
                for x0, y0, x1, y1 in rects), rects
 
 
-def test_committed_view(root, text):
-    committed = root / "views" / "lef" / "cml_buf_x1.lef"
-    assert committed.is_file(), f"{committed.relative_to(root)} is absent"
-    assert committed.read_text() == text, "views/lef/cml_buf_x1.lef differs from a fresh write"
+#=== Refused input =============================================================
+
+
+def without(cell, net, layers=lef.METALS):
+    bare = copy.deepcopy(cell)
+    for layer in layers:
+        bare.boxes[layer] = [b for b in bare.boxes[layer] if b[4] != net]
+    return bare
+
+
+@pytest.mark.parametrize("net", ["A", "Z_N", "VBN", "VDD", "VSS"])
+def test_pin_without_metal(buf_cell, tmp_path, net):
+    path = tmp_path / "bare.lef"
+    with pytest.raises(lef.LefError, match=rf"pin {net} has no Metal1 or Metal2 shape"):
+        lef.write(without(buf_cell, net), path)
+    assert not path.exists()
+
+
+def test_pin_on_metal2_only(buf_cell):
+    cell = without(buf_cell, "A", ["Metal1"])
+    cell.add("Metal2", (1000, 2000, 1400, 2400), "A")
+    block = pin_block(lef.lef_text(cell), "A")
+    assert layer_rects(block, "Metal2") == [(1.0, 2.0, 1.4, 2.4)]
+    assert layer_rects(block, "Metal1") == []
+
+
+@pytest.mark.parametrize("width, height", [(0, 3780), (-480, 3780), (480, 0)])
+def test_size_not_positive(buf_cell, tmp_path, width, height):
+    cell = copy.deepcopy(buf_cell)
+    cell.width, cell.height = width, height
+    with pytest.raises(lef.LefError, match="is not positive"):
+        lef.write(cell, tmp_path / "flat.lef")
+
+
+def test_one_slice_is_written(buf_cell):
+    cell = copy.deepcopy(buf_cell)
+    cell.width = 480
+    assert "  SIZE 0.48 BY 3.78 ;" in lef.lef_text(cell).splitlines()

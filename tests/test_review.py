@@ -14,9 +14,21 @@ REVIEW = Path(__file__).resolve().parents[1] / "benches" / "review"
 LOAD_OHM = 3000.0
 
 
-def run(folder=REVIEW, env=None):
-    return subprocess.run(["sh", str(folder / "run_review.sh")], capture_output=True,
+def run(folder=REVIEW, env=None, script="run_review.sh"):
+    return subprocess.run(["sh", str(folder / script)], capture_output=True,
                           text=True, env=env or dict(os.environ), timeout=600)
+
+
+def fake_ngspice(folder, figures, extra=""):
+    """Environment whose ngspice prints the given figures for every deck."""
+    bin_folder = folder / "bin"
+    bin_folder.mkdir()
+    (folder / "figures.txt").write_text(
+        "".join(f"{name} = {value}\n" for name, value in figures.items()) + extra)
+    fake = bin_folder / "ngspice"
+    fake.write_text(f"#!/bin/sh\ncat '{folder / 'figures.txt'}'\n")
+    fake.chmod(0o755)
+    return dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}")
 
 
 @pytest.fixture(scope="module")
@@ -78,3 +90,90 @@ def test_chain_needs_extraction(tmp_path):
                             text=True, env=env, timeout=60)
     assert result.returncode != 0
     assert "signoff extract" in result.stderr
+
+
+#=== Least passing and2 width ==================================================
+
+def stack_figures(passing):
+    figures = {"vbn_mv": 914.0}
+    for cell in ("buf", "and2_w16", "and2_w24", "and2_w32", "and2_w48"):
+        good = cell == "buf" or int(cell[6:]) in passing
+        figures[f"{cell}_tail_ua"] = 90.0
+        figures[f"{cell}_voh_mv"] = 20.0
+        figures[f"{cell}_vol_mv"] = 280.0 if good else 260.0
+    for rise in (0, 5, 10, 20, 38):
+        figures[f"tail_ua_dv{rise}"] = 90.0 - rise / 10
+        figures[f"voh_mv_dv{rise}"] = 20.0
+        figures[f"vol_mv_dv{rise}"] = 280.0 - rise
+    return figures
+
+
+def least_width(output):
+    line = next(l for l in output.splitlines() if l.startswith("least and2 width"))
+    return line.split(": ")[1]
+
+
+@pytest.mark.parametrize("passing, expected", [({32, 48}, "32 um"), ({24, 48}, "24 um"),
+                                               (set(), "none")])
+@pytest.mark.parametrize("order", ["16 24 32 48", "48 32 24 16"])
+def test_least_width_in_either_order(tmp_path, passing, expected, order):
+    copy = tmp_path / "review"
+    shutil.copytree(REVIEW, copy)
+    script = copy / "run_review.sh"
+    text = script.read_text()
+    assert 'widths="16 24 32 48"' in text
+    script.write_text(text.replace('widths="16 24 32 48"', f'widths="{order}"'))
+    result = run(copy, fake_ngspice(tmp_path, stack_figures(passing)))
+    assert result.returncode == 0, result.stderr
+    assert least_width(result.stdout) == expected
+
+
+#=== Chain script ==============================================================
+
+CHAIN = {"vbn_mv": 914.0, "tail_vds_mv": 384.6, "stage1_voh_mv": 18.9,
+         "stage1_vol_mv": 276.6, "stage1_swing_mv": 250.0, "stage5_swing_mv": 293.8,
+         "toggle_stage1_mv": 250.0, "toggle_stage5_mv": 247.2}
+
+
+def run_chain(tmp_path, figures, extra=""):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* stand-in netlist\n")
+    env = fake_ngspice(tmp_path, figures, extra)
+    env["EXTRACTED"] = str(extracted)
+    return run(env=env, script="run_chain.sh")
+
+
+def test_chain_prints_its_figures(tmp_path):
+    result = run_chain(tmp_path, CHAIN)
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^stage5_swing_mv\s+293\.8$", result.stdout, re.M), result.stdout
+
+
+@pytest.mark.parametrize("missing", ["stage5_swing_mv", "toggle_stage5_mv", "vbn_mv"])
+def test_chain_missing_figure_fails(tmp_path, missing):
+    figures = {name: value for name, value in CHAIN.items() if name != missing}
+    result = run_chain(tmp_path, figures)
+    assert result.returncode != 0
+    assert f"figure {missing} missing" in result.stderr
+
+
+def test_chain_garbled_figure_fails(tmp_path):
+    result = run_chain(tmp_path, dict(CHAIN, stage5_swing_mv="nan"))
+    assert result.returncode != 0
+    assert "figure stage5_swing_mv is no number" in result.stderr
+
+
+def test_chain_repeated_figure_fails(tmp_path):
+    result = run_chain(tmp_path, CHAIN, extra="stage5_swing_mv = 250.0\n")
+    assert result.returncode != 0
+    assert "figure stage5_swing_mv printed 2 times" in result.stderr
+
+
+# The stage 1 toggle swing must lie within 10 % of its DC swing of 250 mV.
+@pytest.mark.parametrize("toggle, passes", [(225.0, True), (224.9, False), (275.0, True),
+                                            (275.1, False), (125.0, False)])
+def test_chain_toggle_against_dc(tmp_path, toggle, passes):
+    result = run_chain(tmp_path, dict(CHAIN, toggle_stage1_mv=toggle))
+    assert (result.returncode == 0) == passes, result.stderr
+    if not passes:
+        assert "stage 1 toggles" in result.stderr

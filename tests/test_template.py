@@ -71,6 +71,26 @@ def test_nmos_band_limit(name, changes):
     assert past < limit - EPSILON
 
 
+#=== Finger width ==============================================================
+
+
+def test_finger_max(rows):
+    r = rows.rules
+    pad_top = rows.nmos.bottom + rows.finger_max + r["Cnt.e"] + r["Cnt.a"] + r["Cnt.d"]
+    assert rows.finger_max == pytest.approx(0.77)
+    assert pad_top == pytest.approx(rows.poly_top)
+    assert rows.finger_max < rows.nmos.height
+
+
+# A lower NWell edge pulls the band top down until the pads leave a finger
+# narrower than Act.a (0.15 um at 1.13 um, 0.13 um at 1.11 um).
+@pytest.mark.parametrize("nwell_bottom, refused", [(1.13, False), (1.11, True)])
+def test_finger_narrower_than_activ(nwell_bottom, refused):
+    rows = Template(kit_nwell_bottom=nwell_bottom)
+    problems = rows.validate()
+    assert any("gate pads leave" in message for message in problems) is refused, problems
+
+
 #=== Resistor band =============================================================
 
 

@@ -25,9 +25,12 @@ cp "$spiceinit" "$work/.spiceinit"
 
 # figure LOG NAME prints one number or stops the run
 figure() {
+  count=$(awk -v name="$2" '$1 == name && $2 == "=" { n++ } END { print n + 0 }' "$1")
+  [ "$count" -le 1 ] || fail "figure $2 printed $count times in $(basename "$1")"
   value=$(awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1")
   case "$value" in
-    ""|*[!0-9eE.+-]*) fail "figure $2 missing in $(basename "$1")" ;;
+    "") fail "figure $2 missing in $(basename "$1")" ;;
+    *[!0-9eE.+-]*) fail "figure $2 is no number in $(basename "$1"): $value" ;;
   esac
   echo "$value"
 }
@@ -42,4 +45,22 @@ run_deck_in_work() {
     grep -i 'error' "$2" >&2
     fail "ngspice reported an error on $1"
   fi
+}
+
+# run_deck DECK CORNER MOS RES TEMP VDD writes $work/DECK_CORNER.log
+run_deck() {
+  base=${1%.sp}
+  case_deck="$work/${base}_$2.sp"
+  sed -e "s/^\.lib cornerMOSlv\.lib mos_tt\$/.lib cornerMOSlv.lib $3/" \
+      -e "s/^\.lib cornerRES\.lib res_typ\$/.lib cornerRES.lib $4/" \
+      -e "s/^\.temp 25\$/.temp $5/" \
+      -e "s/^\.param vdd=1\.2\$/.param vdd=$6/" \
+      "$1" > "$case_deck"
+
+  for line in ".lib cornerMOSlv.lib $3" ".lib cornerRES.lib $4" \
+              ".temp $5" ".param vdd=$6"; do
+    grep -qxF "$line" "$case_deck" || fail "$1: corner line '$line' not set"
+  done
+
+  run_deck_in_work "${base}_$2.sp" "$work/${base}_$2.log"
 }

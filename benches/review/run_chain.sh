@@ -29,20 +29,24 @@ for rate in 1.5g 1.6g; do
 done
 
 #=== Summary ===================================================================
+# Each figure is read into a variable first: a failing substitution inside
+# printf's arguments would not stop the script.
 log="$work/chain_1.5g.log"
 echo "cml_buf_x1 chain, extracted, ss (mos_ss, res_wcs, 1.08 V, 125 C), 5 fF a net"
 for name in vbn_mv tail_vds_mv stage1_voh_mv stage1_vol_mv stage1_swing_mv stage5_swing_mv; do
-  printf "%-18s %9.1f\n" "$name" "$(figure "$log" "$name")"
+  value=$(figure "$log" "$name")
+  printf "%-18s %9.1f\n" "$name" "$value"
 done
 printf "%-8s %14s %14s\n" rate stage1_mV stage5_mV
 for rate in 1.5g 1.6g; do
-  printf "%-8s %14.1f %14.1f\n" "$rate" \
-    "$(figure "$work/chain_$rate.log" toggle_stage1_mv)" \
-    "$(figure "$work/chain_$rate.log" toggle_stage5_mv)"
+  first=$(figure "$work/chain_$rate.log" toggle_stage1_mv)
+  last=$(figure "$work/chain_$rate.log" toggle_stage5_mv)
+  printf "%-8s %14.1f %14.1f\n" "$rate" "$first" "$last"
 done
 
 # the first stage is driven by sharp edges, so its toggle swing must be its
 # DC swing; a factor of two or a swapped edge shows here
-awk -v dc="$(figure "$log" stage1_swing_mv)" -v ac="$(figure "$log" toggle_stage1_mv)" \
-  'BEGIN { if (ac < 0.9 * dc || ac > 1.1 * dc) exit 1 }' \
-  || fail "stage 1 toggles $(figure "$log" toggle_stage1_mv) mV against $(figure "$log" stage1_swing_mv) mV at DC"
+dc=$(figure "$log" stage1_swing_mv)
+ac=$(figure "$log" toggle_stage1_mv)
+awk -v dc="$dc" -v ac="$ac" 'BEGIN { if (ac < 0.9 * dc || ac > 1.1 * dc) exit 1 }' \
+  || fail "stage 1 toggles $ac mV against $dc mV at DC"

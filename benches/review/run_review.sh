@@ -12,29 +12,12 @@ script=run_review
 
 techlef="$PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 [ -f "$techlef" ]                          || fail "missing $techlef"
+# and2 widths in um, as instantiated in stack_levels.sp
+widths="16 24 32 48"
+
 for deck in stack_levels.sp ground_drop.sp; do
   [ -f "$deck" ]                           || fail "missing $deck"
 done
-
-#=== Deck runner ===============================================================
-# run_deck DECK CORNER MOS RES TEMP VDD writes WORK/DECK_CORNER.log
-run_deck() {
-  base=${1%.sp}
-  case_deck="$work/${base}_$2.sp"
-  sed -e "s/^\.lib cornerMOSlv\.lib mos_tt\$/.lib cornerMOSlv.lib $3/" \
-      -e "s/^\.lib cornerRES\.lib res_typ\$/.lib cornerRES.lib $4/" \
-      -e "s/^\.temp 25\$/.temp $5/" \
-      -e "s/^\.param vdd=1\.2\$/.param vdd=$6/" \
-      "$1" > "$case_deck"
-
-  for line in ".lib cornerMOSlv.lib $3" ".lib cornerRES.lib $4" \
-              ".temp $5" ".param vdd=$6"; do
-    grep -qxF "$line" "$case_deck" || fail "$1: corner line '$line' not set"
-  done
-
-  run_deck_in_work "${base}_$2.sp" "$work/${base}_$2.log"
-}
-
 
 #=== Simulations ===============================================================
 # name mos res temp vdd
@@ -50,10 +33,10 @@ echo
 echo "Output levels at the weakest legal drive, A = B = 1 (mV below VDD)"
 printf "%-6s %-12s %8s %7s %7s %9s %9s %7s\n" \
        corner cell tail_uA V_OH V_OL V_OH-V_OL VDD-V_OL closed
-first_width=none
+passing=""
 for name in ss tt; do
   log="$work/stack_levels_$name.log"
-  for cell in buf and2_w16 and2_w24 and2_w32 and2_w48; do
+  for cell in buf $(printf " and2_w%s" $widths); do
     tail=$(figure "$log" "${cell}_tail_ua")
     voh=$(figure "$log" "${cell}_voh_mv")
     vol=$(figure "$log" "${cell}_vol_mv")
@@ -63,12 +46,15 @@ for name in ss tt; do
            "$name" "$cell" "$tail" "$voh" "$vol" \
            "$(awk -v h="$voh" -v l="$vol" 'BEGIN { print l - h }')" \
            "$vol" "$closed"
-    if [ "$name" = ss ] && [ "$first_width" = none ] && [ "$closed" = pass ]; then
-      case "$cell" in and2_w*) first_width="${cell#and2_w} um" ;; esac
+    if [ "$name" = ss ] && [ "$closed" = pass ]; then
+      case "$cell" in and2_w*) passing="$passing ${cell#and2_w}" ;; esac
     fi
   done
 done
-echo "first and2 width meeting the closed levels and 250 mV at ss: $first_width"
+least=$(echo "$passing" | awk '{
+  for (i = 1; i <= NF; i++) if (least == "" || $i + 0 < least + 0) least = $i
+} END { print (least == "" ? "none" : least " um") }')
+echo "least and2 width meeting the closed levels and 250 mV at ss: $least"
 
 #=== Local ground rise =========================================================
 echo
