@@ -3,10 +3,11 @@ ignis-cml design review
 =======================
 
 This document holds the faults found in the architecture before design work
-started (R1 to R10), the cases of the second review (S1 to S4) and the faults
-found in the first cell's departures from the plan (B1 to B4). Each row gives
-the failing case, its severity, the fix or the reason there is none, and the
-check that covers it.
+started (R1 to R10), the cases of the second review (S1 to S4), the faults
+found in the first cell's departures from the plan (B1 to B4) and the faults
+found when the first cell's checks were probed (C1 to C9). Each row gives the
+failing case, its severity, the fix or the reason there is none, and the check
+that covers it.
 
 1 Findings
 ==========
@@ -107,7 +108,7 @@ findings are listed in the table below.
      - The rule-table test is the named catch. DRC is named only where a
        cell shows Metal1 spacing binding, and no cell is altered to make it
        bind.
-     - [[fault]] m1_spacing in signoff/cml.toml, caught by
+     - [[fault]] m1_spacing_rule_table in signoff/cml.toml, caught by
        tests/test_rules.py.
    * - R9
      - cml_dlat_x1 keeps its state on Q and Q_N, and a pulse on an internal
@@ -190,8 +191,8 @@ findings are listed in the table below.
      - high
      - The template derives the band's lower edge from pSD.j as well as
        Gat.d, which gives 0.48 µm. M1.e (with its 0.30 µm width and 1 µm
-       run qualifiers) is in the rule table and the own check. Fingers are
-       at most 0.70 µm, and the buffer stays 22 slices wide.
+       run qualifiers) is in the rule table and the own check. The buffer
+       stays 22 slices wide. The finger limit is row C6.
      - tests/test_template.py (band edge against pSD.j and Gat.d);
        tests/test_compact.py (M1.e cases either side of 0.22 µm and of a
        1 µm run); kit DRC on cml_buf_x1 in signoff run.
@@ -211,11 +212,12 @@ findings are listed in the table below.
        its GDS, and the keep-out against it).
    * - B3 (first cell)
      - The and2's swing at ss is set by its upper (A) pair, not its lower
-       one. With the bias loop, a 1.4 µm by 0.5 µm tail and a buffer and
-       5 fF as load, an upper pair of 16.8 µm gives 230.6 mV with a lower
-       pair of 16.8 µm and 225.6 mV with 48.3 µm. An upper pair of 32.2 µm
-       with a lower one of 16.8 µm gives 251.5 mV. With 0.70 µm fingers the
-       pairs need about 140 fingers, far past 40 slices.
+       one. With the ideal replica loop, a 1.4 µm by 0.5 µm tail and a
+       buffer and 5 fF as load, an upper pair of 16.8 µm gives 230.3 mV with
+       a lower pair of 16.8 µm and 225.4 mV with 48.3 µm. An upper pair of
+       32.2 µm with a lower one of 16.8 µm gives 251.2 mV (section 4.1).
+       With 0.70 µm fingers the pairs need about 140 fingers, far past 40
+       slices.
      - medium
      - None yet, because cml_and2_x1 is not built. Its pending row states
        the upper pair of about 32 µm, and the double-height template is to
@@ -225,12 +227,100 @@ findings are listed in the table below.
      - At ss the tail of cml_buf_x1 works in the triode region (0.385 V
        across it) with VBN at 0.914 V, and its current falls by 18.7 %
        when the inputs' common level moves from VDD − 40 mV to VDD −
-       250 mV. Every level limit still holds.
+       250 mV (section 4.2). Every level limit still holds.
      - low
      - None in the buffer. The bias cell's OTA must drive VBN to within
-       about 165 mV of VDD at ss, and its bench must show it. A 4.2 µm
-       tail would halve the sensitivity at a cost of about 8 slices.
+       166 mV of VDD at ss, and its bench must show it. A 4.2 µm tail
+       halves the drop at ss (9.1 %) but only lowers it from 7.4 % to
+       5.7 % at tt, at a cost of about 8 slices.
      - pending (the bias cell's bench).
+   * - C1 (probe)
+     - The own check grew gates with ``sized(0, 180)``, which KLayout reads
+       as a size of 0 in mode 180, so nothing was grown. Gates with end caps
+       of 0.18 µm, 0.175 µm and none all passed Gat.c.
+     - medium
+     - Gates are grown in y only, with the mode given. A horizontal gate is
+       refused even with its end caps, and the compactor draws none.
+     - tests/test_check.py (Gat.c at 0.18 µm, at 0.175 µm, flush, poly
+       ending inside the Activ, horizontal).
+   * - C2 (probe)
+     - Most rules of the own check had no case at their value and one grid
+       step past it. Such cases then showed three misses. Two 0.44 µm lines
+       0.215 µm apart over 1.2 µm passed M1.e, because each wide line
+       shielded the other. A contact on Activ that overlapped gate poly
+       passed Cnt.f. A contact on neither Activ nor GatPoly passed every
+       rule.
+     - medium
+     - M1.e runs unshielded. Cnt.f also flags overlap, and Cnt.g (contact
+       within Activ or GatPoly) and Cnt.j (no contact on a gate) are added
+       under the kit's names.
+     - tests/test_check.py (every rule at its value and one grid step past
+       it, and a test that reads every rule name from the check's source
+       and fails on one without both cases).
+   * - C3 (probe)
+     - The LEF writer wrote a pin with no Metal1 or Metal2 shape as an
+       empty PORT block, added VBN, VDD and VSS whether drawn or not, and
+       wrote a cell of width 0 as SIZE 0 BY 3.78.
+     - medium
+     - The writer stops with an error that names the pin without metal or
+       the size that is not positive, and writes no file.
+     - tests/test_lef.py (each port without metal, sizes of 0 and below,
+       one slice written).
+   * - C4 (probe)
+     - run_chain.sh read figures inside printf's arguments, where a failed
+       substitution does not stop the script. An ngspice that printed every
+       figure but the stage 5 ones gave ``stage5_swing_mv 0.0`` and exit 0.
+     - medium
+     - Every figure is read into a variable first. A figure that is
+       missing, not a number or printed twice stops the script.
+     - tests/test_review.py (a stand-in ngspice with a missing, a garbled
+       and a repeated figure, and the stage 1 toggle swing at and just past
+       90 % and 110 % of its DC swing).
+   * - C5 (probe)
+     - run_review.sh reported the first passing and2 width in list order,
+       so the list reversed gave 48 µm in place of 32 µm.
+     - low
+     - The least passing width is taken by value.
+     - tests/test_review.py (widths in both orders, with three sets of
+       passing widths).
+   * - C6 (probe)
+     - doc/spec.rst stated a 0.70 µm finger limit. The compactor refused a
+       finger only above 0.77 µm, and in cml_buf_x1 the Z wire on track 4
+       binds first (0.71 µm compacts, 0.72 µm is refused).
+     - low
+     - The widest finger is a template number, derived from the gate pad
+       and the gate poly limit. doc/spec.rst section 2 gives both figures
+       and the command that shows them.
+     - tests/test_template.py (the derived 0.77 µm, and a template whose
+       pads leave no finger); tests/test_compact.py (0.77 µm and 0.775 µm,
+       and the buffer at 0.71 µm and 0.72 µm).
+   * - C7 (probe)
+     - B3 and B4 quoted figures that no deck in the repository produced,
+       doc/spec.rst section 4.2 quoted run_review.sh without naming it, the
+       kit buffer's size named no source, and R8 named a fault that the
+       sign-off configuration calls m1_spacing_rule_table.
+     - low
+     - The decks and2_split.sp and tail_drive.sp are committed with
+       run_first_cell.sh, and B3 and B4 give their figures (section 4).
+       They differ from the old figures by 0.1 to 0.3 mV, and the 4.2 µm
+       tail halves the drop at ss only. Every other figure names its
+       command.
+     - tests/test_first_cell_review.py (both loads carry the tail within
+       5 %, a missing figure and a missing kit fail).
+   * - C8 (probe)
+     - tests/test_lef.py compared the committed LEF with a fresh write,
+       which sign-off's rebuilt check does in every run.
+     - low
+     - The test is removed.
+     - signoff rebuilt.
+   * - C9 (probe)
+     - Sign-off extracted capacitance only, so wire resistance was left
+       out of every simulated netlist.
+     - medium
+     - The library is extracted with ``parasitics = "rc"``. Magic's
+       resistance extraction runs on cml_buf_x1, and drc, lvs, pex and the
+       faults pass with it. The chain moved by 0.3 to 1.1 mV (section 3).
+     - signoff pex and lvs on every cell; section 3.
 
 2 Second-review simulations
 ===========================
@@ -490,43 +580,182 @@ The chain below is printed by ``sh benches/review/run_chain.sh`` after
 ``signoff extract signoff/cml.toml cml_buf_x1``. Six extracted buffers are
 chained at ss, each net carries 5 fF of wiring, and the bias comes from the
 same replica loop as in section 2. The first input is driven at the weakest
-legal levels. The operating point of the first stage is given below.
+legal levels. The operating point of the first stage is given below for the
+capacitance-only extraction and for the extraction with wire resistance
+(``parasitics = "rc"``), which sign-off now uses.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - C only
+     - RC
    * - VBN
+     - 914.0 mV
      - 914.0 mV
    * - Tail drain of stage 1
      - 384.6 mV
+     - 384.5 mV
    * - VDD − V_OH, stage 1
      - 18.9 mV
+     - 19.1 mV
    * - VDD − V_OL, stage 1
      - 276.6 mV
+     - 277.1 mV
    * - Swing, stage 1
      - 257.7 mV
+     - 258.0 mV
    * - Swing, stage 5
      - 293.8 mV
+     - 294.5 mV
 
 The swing grows along the chain, because each stage drives the next harder than
-the weakest legal levels. With a square wave of 30 ps edges on the first input,
-the swing of Z over the last two of twelve periods is listed below.
+the weakest legal levels. The wire resistance in series with each load raises
+the swing slightly. With a square wave of 30 ps edges on the first input, the
+swing of Z over the last two of twelve periods is listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Toggle rate
-     - Stage 1
-     - Stage 5
+     - Stage 1, C only
+     - Stage 5, C only
+     - Stage 1, RC
+     - Stage 5, RC
    * - 1.5 GHz
      - 259.7 mV
      - 257.0 mV
+     - 260.2 mV
+     - 258.0 mV
    * - 1.6 GHz
      - 257.6 mV
      - 247.2 mV
+     - 258.1 mV
+     - 248.3 mV
 
-At 1.6 GHz the fifth stage falls below 250 mV. The script fails if the first
-stage's toggling swing differs from its DC swing by more than 10 %.
+At 1.6 GHz the fifth stage falls below 250 mV with either extraction. The
+script fails if the first stage's toggling swing differs from its DC swing by
+more than 10 %.
 
+4 First-cell decks
+==================
+
+The figures of B3 and B4 are printed by ``sh benches/review/run_first_cell.sh``,
+which runs and2_split.sp and tail_drive.sp at tt and ss on one thread each,
+with the ideal replica loop of section 2 and inputs at the weakest legal
+levels.
+
+4.1 and2 pair widths
+--------------------
+
+The and2 has a 1.4 µm by 0.5 µm tail, 0.70 µm fingers and A = B = 1, and its
+outputs drive a buffer input and 5 fF each. Its levels are listed below in mV
+below VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Upper pair (µm)
+     - Lower pair (µm)
+     - Tail (µA)
+     - V_OH
+     - V_OL
+     - V_OH − V_OL
+   * - tt
+     - 16.8
+     - 16.8
+     - 112.0
+     - 30.9
+     - 305.0
+     - 274.1
+   * - tt
+     - 16.8
+     - 48.3
+     - 113.0
+     - 33.4
+     - 305.5
+     - 272.1
+   * - tt
+     - 32.2
+     - 16.8
+     - 112.4
+     - 21.2
+     - 315.9
+     - 294.7
+   * - ss
+     - 16.8
+     - 16.8
+     - 90.6
+     - 36.0
+     - 266.4
+     - 230.3
+   * - ss
+     - 16.8
+     - 48.3
+     - 92.9
+     - 42.3
+     - 267.7
+     - 225.4
+   * - ss
+     - 32.2
+     - 16.8
+     - 91.5
+     - 27.1
+     - 278.3
+     - 251.2
+
+The and2 of section 2.1 has 1 µm fingers, wider than the template allows, so
+its figures are pre-layout only. At 16.8 µm in 0.70 µm fingers the and2 swings
+230.3 mV at ss, against 229.8 mV at 16 µm in 1 µm fingers.
+
+4.2 Buffer tail against input level
+-----------------------------------
+
+cml_buf_x1 is biased by a replica whose tail matches its own. The tail current
+is taken with A = 1 at the weakest legal levels, and with both inputs at
+VDD − 40 mV and at VDD − 250 mV. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail width (µm)
+     - VBN (mV)
+     - VDD − VBN (mV)
+     - Tail (µA)
+     - Both at VDD − 40 mV (µA)
+     - Both at VDD − 250 mV (µA)
+     - Drop
+   * - tt
+     - 1.4
+     - 817.3
+     - 382.7
+     - 111.0
+     - 113.0
+     - 104.6
+     - 7.4 %
+   * - tt
+     - 4.2
+     - 586.3
+     - 613.7
+     - 111.2
+     - 113.1
+     - 106.6
+     - 5.7 %
+   * - ss
+     - 1.4
+     - 914.0
+     - 166.0
+     - 88.5
+     - 92.7
+     - 75.4
+     - 18.7 %
+   * - ss
+     - 4.2
+     - 620.5
+     - 459.5
+     - 89.7
+     - 91.7
+     - 83.4
+     - 9.1 %

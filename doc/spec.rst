@@ -77,18 +77,26 @@ computed in ignis_cml/template.py from the rule table where a rule sets them.
    * - Signal pins
      - Metal1 on tracks 3 to 7
      -
+   * - Widest finger
+     - 0.77 µm
+     - gate pad (Cnt.e, Cnt.a, Cnt.d above the Activ) below the gate poly limit
 
 The band starts at 0.48 µm, where the architecture's first figure was 0.40 µm,
 because the kit's deck flags pSD.j for a gate 0.22 µm from the tie implant.
-Gate contacts sit on a poly bar above the Activ, so a finger is at most 0.70 µm
-wide.
+Gate contacts sit on a poly pad above the Activ, and the pad must stay below
+the gate poly limit, which sets the widest finger of the template. A cell's own
+wiring can bind first. In cml_buf_x1 the Z wire on track 4 has room for
+fingers up to 0.71 µm and none at 0.72 µm. Both limits are tested at and just
+past their values by
+``.venv/main/bin/python -m pytest tests/test_compact.py -k finger``.
 
 3 Cells
 =======
 
 The cells built so far are listed below with their drawn sizes. The width is
 written by ``python -m ignis_cml.build --cell NAME`` and the area is the
-figure ``NAME.area_um2`` of ``signoff run signoff/cml.toml``.
+figure ``NAME.area_um2`` of ``signoff run signoff/cml.toml``. The kit cell's
+size is the SIZE line of its macro in the kit's sg13g2_stdcell.lef.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +142,8 @@ block fails if any sg13g2_stdcell pin is on such a net.
 --------------------------------------------
 
 VBN is set against the bias cell's own VSS, so a cell whose VSS sits higher
-loses tail current. In cml_buf_x1 V_OL moves by 0.77 mV (ss) to 1.04 mV (tt)
+loses tail current. The figures below are printed by
+``sh benches/review/run_review.sh`` (design review, section 2). In cml_buf_x1 V_OL moves by 0.77 mV (ss) to 1.04 mV (tt)
 for each mV of ground rise, and at ss the swing falls below 250 mV between
 10 mV and 20 mV of rise. A 0.44 µm Metal1 rail under x1 buffers needs VSS
 straps tied to the bias cell's VSS at most 68 µm apart for a 2 mV rise, or
