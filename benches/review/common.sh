@@ -64,3 +64,17 @@ run_deck() {
 
   run_deck_in_work "${base}_$2.sp" "$work/${base}_$2.log"
 }
+
+# run_corners DECK ... runs every deck at tt and ss
+run_corners() {
+  for deck in "$@"; do
+    [ -f "$deck" ] || fail "missing $deck"
+  done
+  # name mos res temp vdd
+  for corner in "tt mos_tt res_typ 25  1.2" \
+                "ss mos_ss res_wcs 125 1.08"; do
+    for deck in "$@"; do
+      run_deck "$deck" $corner
+    done
+  done
+}

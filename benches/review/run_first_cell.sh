@@ -10,18 +10,8 @@ cd "$(dirname "$0")"
 script=run_first_cell
 . ./common.sh
 
-for deck in and2_split.sp tail_drive.sp; do
-  [ -f "$deck" ]                           || fail "missing $deck"
-done
-
 #=== Simulations ===============================================================
-# name mos res temp vdd
-for corner in "tt mos_tt res_typ 25  1.2" \
-              "ss mos_ss res_wcs 125 1.08"; do
-  set -- $corner
-  run_deck and2_split.sp "$@"
-  run_deck tail_drive.sp "$@"
-done
+run_corners and2_split.sp tail_drive.sp
 
 #=== and2 pair widths ==========================================================
 echo

@@ -12,21 +12,12 @@ script=run_review
 
 techlef="$PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 [ -f "$techlef" ]                          || fail "missing $techlef"
+
 # and2 widths in um, as instantiated in stack_levels.sp
 widths="16 24 32 48"
 
-for deck in stack_levels.sp ground_drop.sp; do
-  [ -f "$deck" ]                           || fail "missing $deck"
-done
-
 #=== Simulations ===============================================================
-# name mos res temp vdd
-for corner in "tt mos_tt res_typ 25  1.2" \
-              "ss mos_ss res_wcs 125 1.08"; do
-  set -- $corner
-  run_deck stack_levels.sp "$@"
-  run_deck ground_drop.sp  "$@"
-done
+run_corners stack_levels.sp ground_drop.sp
 
 #=== Levels at the weakest legal drive =========================================
 echo
