@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# test_first_cell_review.py  and2 split and tail drive by hand
+# test_first_cell_review.py  and2 split and tail drive against hand sums
 #-------------------------------------------------------------------------------
 
 import os
