@@ -6,7 +6,7 @@ SHELL       := bash
 .SHELLFLAGS := -euo pipefail -c
 .DELETE_ON_ERROR:
 
-CELLS ?= cml_buf_x1
+CELLS ?= cml_buf_x1 cml_bias_x1
 VENV  := .venv
 
 #=== Kit =======================================================================
@@ -61,7 +61,7 @@ $(VENV)/%/.installed: requirements/%.txt
 SPICE := $(CELLS:%=build/spice/%.spice)
 
 build/spice/%.spice: cells/%/schematic.py $(VENV)/hdl21/.installed
-	$(VENV)/hdl21/bin/python $< $@
+	PYTHONPATH=. $(VENV)/hdl21/bin/python $< $@
 
 spice: $(SPICE)
 

@@ -5,8 +5,8 @@ ignis-cml design review
 This document holds the faults found in the architecture before design work
 started (R1 to R10), the cases of the second review (S1 to S4), the faults
 found in the first cell's departures from the plan (B1 to B4) and the faults
-found when the first cell's checks were probed (C1 to C9). Each row gives the
-failing case, its severity, the fix or the reason there is none, and the check
+found when the first cell's checks were probed (C1 to C9) and in the bias
+cell's design (D1 to D9). Each row gives the failing case, its severity, the fix or the reason there is none, and the check
 that covers it.
 
 1 Findings
@@ -34,10 +34,10 @@ findings are listed in the table below.
      - The set point is 0.28·VDD. The level limits are closed, and inputs
        are characterised at VDD − 40 mV and VDD − 250 mV. Stacked lower
        pairs start at 160 µm per mA, which S2 replaces.
-     - pending: signoff logic at tt and ss with the closed levels, the spec
-       rows for swing of every CML output (written in
-       signoff/cml.limits.toml, pending until the bias cell and benches
-       exist), the five-stage chain bench (not built).
+     - The levels bench (benches/levels.sp) with the spec rows
+       buf_x1_swing, buf_x1_voh and buf_x1_vol at tt and ss, through
+       cml_bias_x1 on VBN; tests/test_levels_bench.py. Pending: signoff
+       logic with the closed levels, and the five-stage chain bench.
    * - R2
      - The platform grid places Via1 and Via2 stacks on the rails under
        each stripe, with Metal2 pads 0.29 µm tall. With the bias line on
@@ -57,8 +57,10 @@ findings are listed in the table below.
      - The load is drawn 5.63 µm long (3.0 kΩ typical) and the window is
        taken from 0.28·VDD/R over the resistor corners with margin (85 to
        145 µA).
-     - pending: the bias cell's bench rows and hand calculation
-       (cml_bias_x1, not built).
+     - The bias bench (benches/bias.sp) with the spec rows tail_current
+       (85 to 145 µA) and replica_swing at tt and ss;
+       tests/test_bias_bench.py (the tail current against 0.28·VDD over the
+       kit's rppd at each corner, within 8 %).
    * - R4
      - A bias cell fed from the same VDD source as the cell under test adds
        the replica current to the leakage figure. An x1 cell then showed
@@ -321,6 +323,86 @@ findings are listed in the table below.
        resistance extraction runs on cml_buf_x1, and drc, lvs, pex and the
        faults pass with it. The chain moved by 0.3 to 1.1 mV (section 3).
      - signoff pex and lvs on every cell; section 3.
+   * - D1 (bias cell)
+     - The bias cell's own mismatch at ss, over 1,000 samples with the
+       buffers nominal, gave an x1 tail of 88.98 ± 1.80 µA (14 samples
+       below 85 µA, the worst 83.6 µA) and a buffer swing of
+       258.7 ± 4.3 mV (22 below 250 mV). The divider and replica resistors
+       and the replica tail against the x1 tail give most of the spread.
+     - medium
+     - None yet. Wider resistors of the same squares, a replica of several
+       half-gates in parallel and larger OTA devices would narrow it, as
+       would a wider x1 tail, which the sizing study decides. No mismatch
+       row exists yet.
+     - pending: ignis:bench:bias_mismatch.
+   * - D2 (bias cell)
+     - At ff (planned later) the 5/4 mirror sets the replica swing 17.1 mV
+       above 0.28·VDD and the x1 tail at 142.6 µA against 145 µA, and a
+       quarter of mismatch samples lie above 145 µA.
+     - medium
+     - None yet. The mirror ratio is set for ss, where the tail runs in
+       triode. The ff corner enters the limits with the sizing study.
+     - pending: ignis:corner:ff.
+   * - D3 (bias cell)
+     - No row bounded the set point. An OTA with M4 twice M3 set the swing
+       35.5 mV above 0.28·VDD at tt and 30.6 mV at ss and passed every row.
+     - low
+     - A row bounds the replica swing less 0.28·VDD to 15 mV either way.
+     - spec row swing_from_target; tests/test_bias_bench.py (the figure's
+       sense on a stand-in that swings 0.30·VDD).
+   * - D4 (bias cell)
+     - The overshoot limit was given as a 45° phase margin. With capacitance
+       added on the replica node a loop of 53° read 26.5 % after the supply
+       step, and one of 42° read 61 %. A cell with its OTA inputs swapped
+       passes the overshoot row.
+     - low
+     - The reason is restated as about 55° in this loop. The swapped cell
+       fails the swing and settling rows.
+     - spec rows overshoot_one_cell, overshoot_forty_cells, replica_swing
+       and settle_from_supply.
+   * - D5 (bias cell)
+     - Settling was measured with one buffer on VBN. With forty it took
+       102.6 ns from VBN = 0 at ss, against 27.7 ns.
+     - low
+     - The settling rows run with forty buffers.
+     - spec rows settle_from_ground and settle_from_supply.
+   * - D6 (bias cell)
+     - doc/spec.rst gave the OTA gain at ss as about 20. It is 11.5, and
+       the loop gain 9.0.
+     - low
+     - The text is corrected.
+     - doc/spec.rst section 5.
+   * - D7 (bias cell)
+     - The replica's pair device has its gate at VDD, a stronger drive than
+       the weakest legal level. At ss the replica carries 90.9 µA and an x1
+       buffer at the weakest drive 89.0 µA.
+     - low
+     - None. A gate at VDD − 40 mV would raise VBN at ss further, where M4
+       has no room left.
+     - spec row tail_current, which measures a real x1 buffer.
+   * - D8 (bias cell)
+     - CML cells carry no NWell at VDD. In an abutment array with the bias
+       cell at 111 slices, sg13g2_nand2b_2 and sg13g2_dlhq_1 in rows
+       flipped across the VDD rail, each beside cml_buf_x1, left their
+       NWells 0.42 µm apart, under NW.b (0.62 µm). The pair alone at
+       0.47 µm is flagged too. At 118 slices the array no longer meets
+       the case, but a placer can.
+     - medium
+     - None yet. An NWell band along VDD in every CML cell, or a placement
+       rule, is a template decision for the next cells.
+     - pending: ignis:rule:nwell_gap.
+   * - D9 (bias cell)
+     - A first layout drew the replica load as two 2.815 µm pieces and
+       the divider's lower leg as 6.05 µm and 9.95 µm. LVS merges series
+       resistors, so it passed, but each extra pair of heads adds
+       resistance. After extraction an x1 tail carried 83.9 µA at ss and
+       the buffer swung 247.4 mV, both under their limits.
+     - high
+     - The replica load is drawn whole like an x1 load. The lower leg keeps
+       two pieces, which the schematic now has too, at 6.05 µm and
+       9.65 µm for a ratio of 0.280 with heads.
+     - spec rows tail_current and buf_x1_swing on the extracted netlist;
+       tests/test_schematic.py (the divider's pieces).
 
 2 Second-review simulations
 ===========================

@@ -80,6 +80,21 @@ computed in ignis_cml/template.py from the rule table where a rule sets them.
    * - Widest finger
      - 0.77 µm
      - gate pad (Cnt.e, Cnt.a, Cnt.d above the Activ) below the gate poly limit
+   * - Tall NMOS strip, widest finger
+     - 2.60 µm
+     - gate pad Metal1 M1.b below the VDD rail
+   * - NWell (cells with PMOS)
+     - y = 1.75 to 4.17 µm, at least 0.92 µm from a cell side
+     - NW.e around the ntap under VDD; NW.b from a kit NWell that reaches
+       0.30 µm past its cell's side
+   * - PMOS band (Activ)
+     - y = 2.18 to 3.30 µm
+     - NW.c inside the NWell and Gat.b from NMOS gate poly below its gate
+       pads; pSD.i and pSD.d1 from the ntap above
+
+The NWell of a cell with PMOS covers its PMOS section only, where the
+architecture draws it 0.24 µm past each side. A cell's sides then look like
+those of a CML logic cell, and its rppd loads stay outside the NWell.
 
 The band starts at 0.48 µm, where the architecture's first figure was 0.40 µm,
 because the kit's deck flags pSD.j for a gate 0.22 µm from the tie implant.
@@ -113,6 +128,12 @@ size is the SIZE line of its macro in the kit's sg13g2_stdcell.lef.
      - rppd 0.5 µm by 5.63 µm (3.0 kΩ)
      - 22 slices (10.56 µm)
      - 39.9 µm²
+   * - cml_bias_x1
+     - replica tail as cml_buf_x1
+     - replica pair as cml_buf_x1
+     - section 5
+     - 118 slices (56.64 µm)
+     - 214.1 µm²
    * - sg13g2_buf_1 (kit, for comparison)
      -
      -
@@ -155,3 +176,152 @@ allowed difference is not yet set by the specification.
 
 The read-out link must run at several Gb/s, but the specification states no
 link bit rate. No toggle-rate limit for cml_dff_x1 can be derived until it does.
+
+5 Bias cell
+===========
+
+cml_bias_x1 drives VBN for the cells of its row. A replica half-gate carries
+the current of one x1 tail. Its tail, pair device (gate at VDD) and rppd load
+equal those of cml_buf_x1. A five-transistor OTA with an NMOS input pair and a
+PMOS mirror compares the replica's load node with 0.72·VDD from an rppd divider
+and drives VBN, so the replica, and every x1 gate on VBN, swings 0.28·VDD. The
+OTA's tail current is set by an rppd resistor into a diode-connected NMOS. A
+MOS capacitor holds VBN. The replica's load is drawn in one piece like an x1
+load, because every rppd head adds resistance. The divider's lower leg is
+drawn in two pieces to share its columns with the other resistors, and the
+schematic has the same two pieces. The devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Role
+   * - RREP, MRP, MRT
+     - rppd 0.5 µm by 5.63 µm, 5.6 µm / 0.13 µm in eight fingers, 1.4 µm / 0.5 µm in two
+     - replica load, pair device held on, tail
+   * - RTOP, RBOT_A, RBOT_B
+     - rppd 0.5 µm by 6.05 µm, 6.05 µm and 9.65 µm
+     - divider, 0.280 of VDD across RTOP at tt and ss, heads included
+   * - RNB, MNB, MNT
+     - rppd 0.5 µm by 20.91 µm, 2.8 µm / 1.0 µm, 0.7 µm / 4.0 µm
+     - OTA tail current, about 3 µA at ss and 4.5 µA at tt
+   * - M1, M2
+     - 4.2 µm / 2.0 µm in six fingers
+     - OTA input pair, replica node on M1
+   * - M3, M4
+     - 4.0 µm / 1.0 µm and 5.0 µm / 1.0 µm
+     - PMOS mirror, M4 drives VBN
+   * - MC
+     - 2.8 µm / 5.0 µm in four fingers
+     - hold capacitor on VBN
+
+At ss VBN sits only about 165 mV below VDD, where M4 is at the edge of saturation and
+the OTA gain falls to about 11 (a loop gain of about 9). With equal mirror
+devices the loop then settles about 10 mV short, and an x1 tail carries only
+85.5 µA against the 85 µA limit. M4 is therefore 5/4 the width of M3, which
+lifts the OTA's balanced output towards VBN at ss. The replica then swings
+within 2 mV of 0.28·VDD at ss and 10 mV above it at tt. The offset costs the
+later ff corner its margin, and the cell's mismatch the ss corner's (design
+review, rows D1 and D2).
+
+5.1 Limits
+----------
+
+The bias bench (benches/bias.sp) runs the bias cell with x1 buffers on VBN at
+every corner. Its rows are listed below. The level rows are those of section 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Reason
+   * - Replica swing
+     - 250 mV to 400 mV
+     - the swing limits of section 1
+   * - Replica swing less 0.28·VDD
+     - −15 mV to 15 mV
+     - keeps the set point within 5 % of its target, so that the tail window
+       is spent on the rppd corners and not on the loop
+   * - Current of an x1 tail on VBN
+     - 85 µA to 145 µA
+     - 0.28·VDD over an x1 load across the rppd corners
+   * - Settling from VBN = 0 and from VBN = VDD, within 1 %, forty x1
+       buffers on VBN
+     - 300 ns at most
+     - a row must be biased well inside the first microsecond after power-up
+   * - Overshoot of VBN after a 5 % supply step, with one and with forty x1
+       buffers on VBN
+     - 25 % at most
+     - in this loop 25 % after a supply step marks a phase margin of about
+       55° (design review, row D4)
+
+The settling time is the last instant at which VBN lies outside 1 % of its
+operating point. The overshoot is taken past the new settled level and given
+in percent of the step that VBN takes.
+
+5.2 Cells served
+----------------
+
+One bias cell is specified to serve at most forty x1 tail units on its VBN
+line, the largest load of the overshoot row. VBN carries gate current only, so
+its line drops no voltage. A larger load moves the dominant pole at VBN down,
+and the step response is only shown up to forty units. The x1 cells must also
+lie within the VSS strap span of section 4.2 from their bias cell, because a
+ground difference moves their tail current. A row longer than forty units, or
+than its strap span, takes a second bias cell.
+
+5.3 Figures
+-----------
+
+The figures below were printed by ``signoff run signoff/cml.toml`` on the
+extracted netlists (wire resistance included) of cml_bias_x1 and cml_buf_x1.
+The levels of cml_buf_x1 through the bias cell come from the levels bench
+(benches/levels.sp) of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Replica swing
+     - 346.2 mV
+     - 303.9 mV
+   * - Replica swing less 0.28·VDD
+     - 10.2 mV
+     - 1.5 mV
+   * - Current of an x1 tail on VBN
+     - 112.9 µA
+     - 88.0 µA
+   * - VBN
+     - 823.2 mV
+     - 912.4 mV
+   * - Replica node less divider node
+     - −9.7 mV
+     - −1.4 mV
+   * - Settling from VBN = 0, forty buffers
+     - 43.6 ns
+     - 126.7 ns
+   * - Settling from VBN = VDD, forty buffers
+     - 60.4 ns
+     - 92.1 ns
+   * - VBN step after a 5 % supply step
+     - 11.6 mV
+     - 10.2 mV
+   * - Overshoot, one buffer
+     - 1.4 %
+     - 0.0 %
+   * - Overshoot, forty buffers
+     - 0.0 %
+     - 0.0 %
+   * - cml_buf_x1 swing, V_OH − V_OL
+     - 300.7 mV
+     - 257.2 mV
+   * - cml_buf_x1, VDD − V_OH
+     - 19.8 mV
+     - 18.9 mV
+   * - cml_buf_x1, VDD − V_OL
+     - 320.5 mV
+     - 276.1 mV

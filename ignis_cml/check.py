@@ -61,6 +61,7 @@ def check(cell, rules):
     salblock = region(cell, "SalBlock")
     extblock = region(cell, "EXTBlock")
     implant = region(cell, "pSD")
+    nwell = region(cell, "NWell")
 
     #=== Width and spacing =====================================================
 
@@ -71,7 +72,8 @@ def check(cell, rules):
             ("M2", metal2, "M2.a", "M2.b"),
             ("Sal", salblock, "Sal.a", "Sal.b"),
             ("EXTB", extblock, "EXTB.a", "EXTB.b"),
-            ("pSD", implant, "pSD.a", "pSD.b")):
+            ("pSD", implant, "pSD.a", "pSD.b"),
+            ("NW", nwell, "NW.a", "NW.b")):
         _report(problems, width, shapes.width_check(r[width]))
         _report(problems, space, shapes.space_check(r[space]))
 
@@ -136,6 +138,27 @@ def check(cell, rules):
     touching = contact & salblock
     if not touching.is_empty():
         problems.append(f"Sal.e: {touching.count()} contacts inside SalBlock")
+    unrelated = (activ + poly).merged().not_interacting(salblock)
+    _report(problems, "Sal.d", salblock.separation_check(unrelated, r["Sal.d"]))
+
+    #=== Wells and implants ====================================================
+    # P+ Activ lies in pSD, N+ Activ outside it; ties are the Activ without
+    # a gate on either side of the NWell edge.
+
+    inside = activ & nwell
+    outside = activ - nwell
+    p_well = inside.overlapping(implant)
+    n_tap = inside.not_overlapping(implant)
+    n_device = outside.not_overlapping(implant)
+    _report(problems, "NW.c", nwell.enclosing_check(p_well, r["NW.c"]))
+    _report(problems, "NW.d", nwell.separation_check(n_device, r["NW.d"]))
+    _report(problems, "NW.e", nwell.enclosing_check(n_tap, r["NW.e"]))
+    _report(problems, "pSD.c", implant.enclosing_check(p_well, r["pSD.c"]))
+    _report(problems, "pSD.d", implant.separation_check(n_device, r["pSD.d"]))
+    _report(problems, "pSD.d1", implant.separation_check(n_tap, r["pSD.d1"]))
+    _report(problems, "pSD.i", implant.enclosing_check(gates & p_well, r["pSD.i"]))
+    _report(problems, "pSD.j", implant.separation_check(gates & n_device, r["pSD.j"]))
+    _report(problems, "EXTB.c", extblock.separation_check(implant, r["EXTB.c"]))
 
     #=== Pins and layers =======================================================
 

@@ -10,6 +10,9 @@ from . import template as template_module
 LEFT = -1
 RIGHT = 10 ** 6
 
+# nets whose pins and labels the frame draws
+FRAMED = ("VSS", "VDD", "VBN")
+
 
 class CompactionError(Exception):
     pass
@@ -61,9 +64,43 @@ PAIR_RULES = {
     ("Cont", "Cont"):       "Cnt.b",
     ("Metal1", "Metal1"):   "M1.b",
     ("Via1", "Via1"):       "V1.b",
+    ("Metal2", "Metal2"):   "M2.b",
+    ("NWell", "NWell"):     "NW.b",
+    ("NWell", "Activ"):     "NW.d",
+    ("pSD", "Activ"):       "pSD.d",
+    ("pSD", "pSD"):         "pSD.b",
+    ("EXTBlock", "pSD"):    "EXTB.c",
+    ("SalBlock", "Activ"):  "Sal.d",
+    ("SalBlock", "GatPoly"): "Sal.d",
 }
 
-CONDUCTORS = {"GatPoly", "Metal1", "Activ"}
+CONDUCTORS = {"GatPoly", "Metal1", "Metal2", "Activ"}
+
+
+def pair_rule(s, t):
+    """Spacing rule between two shapes, or None where none applies. Implant
+    and well rules concern NMOS Activ and the PMOS implant only; resistors
+    share their pSD, EXTBlock and SalBlock with each other."""
+    rule = PAIR_RULES.get((s.layer, t.layer)) or PAIR_RULES.get((t.layer, s.layer))
+    by_layer = {s.layer: s, t.layer: t}
+    if rule in ("NW.d", "pSD.d") and by_layer["Activ"].role != "n":
+        return None
+    if rule in ("pSD.b", "EXTB.c") and "pmos" not in (s.role, t.role):
+        return None
+    if rule == "Sal.d" and (s if t.layer == "SalBlock" else t).strip < 0:
+        return None
+    return rule
+
+
+def joined(s, t):
+    """Same-net conductors that may touch: anything but single-column Metal
+    shapes, or resistor heads, in different columns."""
+    if s.layer != t.layer or s.layer not in CONDUCTORS or s.net != t.net or not s.net:
+        return False
+    apart = s.left[0] == s.right[0] and t.left[0] == t.right[0] and s.left[0] != t.left[0]
+    if s.layer == "GatPoly":
+        apart = apart and s.role == t.role == "head"
+    return not apart or s.layer == "Activ"
 
 
 class Compactor:
@@ -77,6 +114,7 @@ class Compactor:
         self.equalities = []
         self.covers = []
         self.wire_bands = {}
+        self.heads = {}
 
     #=== Elements ==============================================================
 
@@ -99,7 +137,14 @@ class Compactor:
         half = self.rules["V1.a"] // 2 + self.rules["V1.c"]
         return self.track_y(track) - half, self.track_y(track) + half
 
+    def via_window(self, track):
+        """Metal1 that a Via1 on a track needs: V1.c1 above and below."""
+        half = self.rules["V1.a"] // 2 + self.rules["V1.c1"]
+        return self.track_y(track) - half, self.track_y(track) + half
+
     def build_strip(self, index, strip):
+        if strip.kind != "lower":
+            return self.build_device_strip(index, strip)
         r = self.rules
         t = self.template
         contact = r["Cnt.a"]
@@ -134,13 +179,16 @@ class Compactor:
                 length = nm(item.length)
                 gates.setdefault(item.net, []).append((column, length, item))
                 poly_top = top + r["Gat.c"]
-                if item.bias:
+                if item.bias or item.pad:
                     poly_top = pad_top
                 elif any(not g.bias and g.net == item.net
                          for g in items if isinstance(g, stick_reader.Gate)):
                     poly_top = bar_top
                 self.shape("GatPoly", item.net, col(-length // 2), col(length // 2),
                            bottom - r["Gat.c"], poly_top, here, strip=index)
+                if item.pad:
+                    self.gate_pad(item, col, length, (bar_bottom, pad_top), pad_contact, here,
+                                  index)
                 if item.bias:
                     pad = max(length // 2, half + r["Cnt.d"])
                     self.shape("GatPoly", item.net, col(-pad), col(pad), bar_bottom, pad_top,
@@ -202,6 +250,11 @@ class Compactor:
                            role="poly", strip=index)
                 landing = self.landing(t.signal_tracks[0])
                 metal = half + r["M1.c1"]
+                if item.pad == "VDD":
+                    self.shape("Metal1", item.pad, col(-metal), col(metal), pad_contact[0],
+                               nm(t.vdd_rail.bottom) + r["M1.a"], here, role="rail",
+                               strip=index)
+                    continue
                 high = max(pad_contact[1], landing[1])
                 low = min(pad_contact[0], landing[0])
                 least = -(-self.area("M1.d") // (2 * metal) // 5) * 5
@@ -213,20 +266,11 @@ class Compactor:
         whole = self.element()
         first, last = strip.column, strip.column + len(items) - 1
         edge = half + r["Cnt.c"]
-        self.shape("Activ", "", (first, -edge), (last, edge), bottom, top, whole, strip=index)
+        self.shape("Activ", "", (first, -edge), (last, edge), bottom, top, whole, role="n",
+                   strip=index)
 
-        for net, members in gates.items():
-            plain = [m for m in members if not m[2].bias]
-            if not plain:
-                continue
-            columns = [m[0] for m in plain]
-            between = [g for g in items[columns[0] - first:columns[-1] - first + 1]
-                       if isinstance(g, stick_reader.Gate) and g.net != net]
-            if between:
-                raise CompactionError(f"{self.stick.path}:{between[0].line}: gates of {net} "
-                                      f"must be side by side to share a bar")
-            self.shape("GatPoly", net, (columns[0], -plain[0][1] // 2),
-                       (columns[-1], plain[-1][1] // 2), bar_bottom, bar_top, whole, strip=index)
+        plain = {net: [m for m in members if not m[2].bias] for net, members in gates.items()}
+        self.gate_bars(items, first, plain, 1, (bar_bottom, bar_top), whole, index)
 
         buses = {}
         for offset, item in enumerate(items):
@@ -236,6 +280,191 @@ class Compactor:
             y = bottom + r["Cnt.c"]
             self.shape("Metal1", net, (columns[0], -half), (columns[-1], half),
                        y - r["M1.c1"], y + contact + r["M1.c1"], whole, strip=index)
+
+    def gate_pad(self, item, col, length, span, contact_span, element, index):
+        """Poly pad, contact and Metal1 of one gate, the Metal1 reaching its track."""
+        r = self.rules
+        half = r["Cnt.a"] // 2
+        pad = max(length // 2, half + r["Cnt.d"])
+        self.shape("GatPoly", item.net, col(-pad), col(pad), *span, element, strip=index)
+        self.shape("Cont", item.net, col(-half), col(half), *contact_span, element, role="poly",
+                   strip=index)
+        window = self.via_window(item.pad)
+        metal = half + r["M1.c1"]
+        self.shape("Metal1", item.net, col(-metal), col(metal), min(contact_span[0], window[0]),
+                   max(contact_span[1], window[1]), element, role=f"pad{item.pad}", strip=index)
+
+    #=== Tall NMOS and PMOS strips =============================================
+    # Both have their gate pads on one side of the Activ: above a tall NMOS
+    # strip, below a PMOS strip. Every diffusion column is filled with
+    # contacts under a Metal1 strap wide enough for a Via1.
+
+    def build_device_strip(self, index, strip):
+        r = self.rules
+        t = self.template
+        where = f"{self.stick.path}:{strip.line}"
+        contact = r["Cnt.a"]
+        half = contact // 2
+        width = nm(strip.width)
+        if strip.kind == "tall":
+            limit, bottom, side = t.tall_finger_max, nm(t.nmos.bottom), 1
+        else:
+            limit, bottom, side = t.pmos_finger_max, nm(t.pmos.bottom), -1
+        if width > nm(limit):
+            raise CompactionError(f"{where}: finger width {strip.width} um is over the "
+                                  f"template's {limit} um for {strip.kind} strips")
+        top = bottom + width
+        items = strip.items
+        if not isinstance(items[0], stick_reader.Diffusion) or \
+                not isinstance(items[-1], stick_reader.Diffusion):
+            raise CompactionError(f"{where}: a strip starts and ends with a diffusion")
+        for a, b in zip(items, items[1:]):
+            if type(a) is type(b):
+                raise CompactionError(f"{self.stick.path}:{b.line}: diffusions and gates "
+                                      f"must alternate")
+
+        # distances out from the pad side of the Activ
+        edge = top if side > 0 else bottom
+        far = bottom if side > 0 else top
+
+        def out(near, distance):
+            return tuple(sorted((edge + side * near, edge + side * distance)))
+
+        bar = out(r["Gat.d"], r["Gat.d"] + r["Gat.a"])
+        pad_contact = out(r["Cnt.e"], r["Cnt.e"] + contact)
+        pad_outer = r["Cnt.e"] + contact + r["Cnt.d"]
+        cap = far - side * r["Gat.c"]
+
+        # contacts stay clear of the VDD rail unless they are VDD
+        strap = r["V1.a"] // 2 + r["V1.c"]
+        levels = []
+        y = bottom + r["Cnt.c"]
+        while y + contact <= top - r["Cnt.c"]:
+            levels.append(y)
+            y += contact + r["Cnt.b"]
+        clear = nm(t.vdd_rail.bottom) - r["M1.b"] - r["M1.c1"]
+
+        gate_nets = [g.net for g in items if isinstance(g, stick_reader.Gate)]
+        gates = {}
+        for offset, item in enumerate(items):
+            column = strip.column + offset
+            here = self.element()
+            col = lambda dx, column=column: (column, dx)
+
+            if isinstance(item, stick_reader.Gate):
+                if item.bias:
+                    raise CompactionError(f"{self.stick.path}:{item.line}: bias gates sit in "
+                                          f"the NMOS band only")
+                length = nm(item.length)
+                gates.setdefault(item.net, []).append((column, length, item))
+                if item.pad:
+                    reach = pad_outer
+                elif gate_nets.count(item.net) > 1:
+                    reach = r["Gat.d"] + r["Gat.a"]
+                else:
+                    reach = r["Gat.c"]
+                low, high = sorted((cap, edge + side * reach))
+                self.shape("GatPoly", item.net, col(-length // 2), col(length // 2), low, high,
+                           here, strip=index)
+                if item.pad:
+                    self.gate_pad(item, col, length, out(r["Gat.d"], pad_outer), pad_contact,
+                                  here, index)
+                continue
+
+            if item.mode == "bus":
+                raise CompactionError(f"{self.stick.path}:{item.line}: {strip.kind} strips "
+                                      f"have no bus")
+            rows = [y for y in levels if item.net == "VDD" or y + contact <= clear]
+            if not rows:
+                raise CompactionError(f"{self.stick.path}:{item.line}: no contact fits")
+            for y in rows:
+                self.shape("Cont", item.net, col(-half), col(half), y, y + contact, here,
+                           role="active", strip=index)
+            low, high = rows[0] - r["M1.c1"], rows[-1] + contact + r["M1.c1"]
+
+            if item.mode == "rail":
+                rail = {"tall": "VSS", "pmos": "VDD"}[strip.kind]
+                if item.net != rail:
+                    raise CompactionError(f"{self.stick.path}:{item.line}: the rail of a "
+                                          f"{strip.kind} strip is {rail}")
+                if rail == "VDD":
+                    high = nm(t.vdd_rail.top)
+                else:
+                    low = nm(t.vss_rail.bottom)
+            elif item.mode == "up":
+                window = self.via_window(item.track)
+                low, high = min(low, window[0]), max(high, window[1])
+            role = f"up{item.track}" if item.mode == "up" else item.mode
+
+            if item.pad:
+                if item.pad != item.net:
+                    raise CompactionError(f"{self.stick.path}:{item.line}: a pad on a "
+                                          f"{strip.kind} diffusion joins its own net only")
+                pad = half + r["Cnt.d"]
+                self.shape("GatPoly", item.pad, col(-pad), col(pad), *out(r["Gat.d"], pad_outer),
+                           here, strip=index)
+                self.shape("Cont", item.pad, col(-half), col(half), *pad_contact, here,
+                           role="poly", strip=index)
+                low, high = min(low, pad_contact[0] - r["M1.c1"]), max(high, pad_contact[1])
+
+            self.shape("Metal1", item.net, col(-strap), col(strap), low, high, here, role=role,
+                       strip=index)
+
+            if item.mode == "bias":
+                if item.net != "VBN":
+                    raise CompactionError(f"{self.stick.path}:{item.line}: only VBN reaches "
+                                          f"the bias line")
+                via = r["V1.a"] // 2
+                if strip.kind == "tall":
+                    centre = nm(t.bias_y)
+                else:
+                    centre = low + via + r["V1.c1"]
+                    line = r["M2.a"] // 2
+                    self.shape("Metal2", item.net, col(-line), col(line), nm(t.bias.bottom),
+                               centre + via + r["M2.c1"], here, strip=index)
+                if not low + via + r["V1.c1"] <= centre <= high - via - r["V1.c1"]:
+                    raise CompactionError(f"{self.stick.path}:{item.line}: the strap misses "
+                                          f"the bias line")
+                self.shape("Via1", item.net, col(-via), col(via), centre - via, centre + via,
+                           here, strip=index)
+
+        # strip-wide shapes
+        whole = self.element()
+        first, last = strip.column, strip.column + len(items) - 1
+        end = half + r["Cnt.c"]
+        kind = "p" if strip.kind == "pmos" else "n"
+        self.shape("Activ", "", (first, -end), (last, end), bottom, top, whole, role=kind,
+                   strip=index)
+
+        self.gate_bars(items, first, gates, 2, bar, whole, index)
+
+        if strip.kind != "pmos":
+            return
+
+        # implant, well and the ntap under VDD
+        implant = end + r["pSD.c"]
+        self.shape("pSD", "", (first, -implant), (last, implant), nm(t.pmos_psd.bottom),
+                   nm(t.pmos_psd.top), whole, role="pmos", strip=index)
+        well = end + r["NW.c"]
+        self.shape("NWell", "VDD", (first, -well), (last, well), nm(t.nwell.bottom),
+                   nm(t.nwell.top), whole, strip=index)
+        tap = (nm(t.ntap_activ.bottom), nm(t.ntap_activ.top))
+        self.shape("Activ", "VDD", (first, -end), (last, end), *tap, whole, role="ntap",
+                   strip=index)
+
+    def gate_bars(self, items, first, gates, least, bar, element, index):
+        """Poly bars joining the gates of each net that has at least `least`."""
+        for net, members in gates.items():
+            if len(members) < least:
+                continue
+            columns = [m[0] for m in members]
+            between = [g for g in items[columns[0] - first:columns[-1] - first + 1]
+                       if isinstance(g, stick_reader.Gate) and g.net != net]
+            if between:
+                raise CompactionError(f"{self.stick.path}:{between[0].line}: gates of {net} "
+                                      f"must be side by side to share a bar")
+            self.shape("GatPoly", net, (columns[0], -members[0][1] // 2),
+                       (columns[-1], members[-1][1] // 2), *bar, element, strip=index)
 
     def build_resistor(self, resistor):
         r = self.rules
@@ -269,11 +498,13 @@ class Compactor:
         self.shape("EXTBlock", "", (a, -outer), (b, outer), body[0] - r["Sal.c"],
                    body[1] + r["Sal.c"], here)
 
-        for column, sign, net in ((a, -1, resistor.left), (b, 1, resistor.right)):
+        ends = ((a, -1, resistor.left, resistor.left_track),
+                (b, 1, resistor.right, resistor.right_track))
+        for column, sign, net, track in ends:
             def span(near, far):
                 low, high = sorted((sign * near, sign * far))
                 return (column, low), (column, high)
-            self.shape("GatPoly", net, *span(0, head), *body, here)
+            self.shape("GatPoly", net, *span(0, head), *body, here, role="head")
             self.shape("Cont", net, *span(r["Rppd.c"], r["Rppd.c"] + contact),
                        centre - contact // 2, centre + contact // 2, here, role="resistor")
             low, high = body[0] + 20, body[1] - 20
@@ -281,13 +512,30 @@ class Compactor:
                 high = nm(t.vdd_rail.bottom) + r["M1.a"]
             elif net == "VSS":
                 low = nm(t.vss_rail.top) - r["M1.a"]
-            self.shape("Metal1", net, *span(r["Rppd.c"] - r["M1.c1"],
-                                            r["Rppd.c"] + contact + r["M1.c1"]),
-                       low, high, here)
+            if track:
+                window = self.via_window(track)
+                low, high = min(low, window[0]), max(high, window[1])
+            metal = self.shape("Metal1", net, *span(r["Rppd.c"] - r["M1.c1"],
+                                                    r["Rppd.c"] + contact + r["M1.c1"]),
+                               low, high, here, role="head")
+            self.heads.setdefault((column, sign, net), []).append(metal)
+
+    def join_folds(self):
+        """Heads of one net stacked at one column are joined in Metal1."""
+        for (_, _, net), metals in self.heads.items():
+            if len(metals) < 2 or net in ("VDD", "VSS"):
+                continue
+            low = min(m.bottom for m in metals)
+            high = max(m.top for m in metals)
+            for m in metals:
+                m.bottom, m.top = low, high
 
     def build_wires(self):
         r = self.rules
         for wire in self.stick.wires:
+            if wire.metal == 2:
+                self.build_bridge(wire)
+                continue
             centre = self.track_y(wire.track)
             band = (centre - r["M1.a"] // 2, centre + r["M1.a"] // 2)
             members = [s for s in self.shapes
@@ -315,10 +563,42 @@ class Compactor:
             low, high = band[0] + shift, band[1] + shift
             self.shape("Metal1", wire.net, left.left, right.right, low, high, self.element(),
                        role="wire")
-            self.covers.append((left, right, members))
+            self.covers.append((left, right, members, 0))
             for s in members:
                 if s.role == f"up{wire.track}":
                     s.top = max(s.top, high)
+
+    def build_bridge(self, wire):
+        """Metal2 on a track with a Via1 on every single-column Metal1 shape of
+        the net that reaches the track's via window."""
+        r = self.rules
+        window = self.via_window(wire.track)
+        members = [s for s in self.shapes
+                   if s.layer == "Metal1" and s.net == wire.net and s.left[0] == s.right[0]
+                   and s.bottom <= window[1] and s.top >= window[0]]
+        via = r["V1.a"] // 2
+        places = {}
+        for s in members:
+            if s.right[1] - s.left[1] < r["V1.a"] + 2 * r["V1.c"]:
+                raise CompactionError(f"{self.stick.path}:{wire.line}: Metal1 of {wire.net} "
+                                      f"in column {s.left[0]} is too narrow for a Via1")
+            s.bottom, s.top = min(s.bottom, window[0]), max(s.top, window[1])
+            centre = (s.left[1] + s.right[1]) // 2
+            places.setdefault((s.left[0], centre), s)
+        if len(places) < 2:
+            raise CompactionError(f"{self.stick.path}:{wire.line}: Metal2 wire {wire.net} on "
+                                  f"track {wire.track} joins fewer than two shapes")
+        y = self.track_y(wire.track)
+        vias = []
+        for (column, centre), s in sorted(places.items()):
+            vias.append(self.shape("Via1", wire.net, (column, centre - via), (column, centre + via),
+                                   y - via, y + via, s.element, strip=s.strip))
+        left = min(vias, key=lambda v: (v.left[0], v.left[1]))
+        right = max(vias, key=lambda v: (v.right[0], v.right[1]))
+        line = self.shape("Metal2", wire.net, (left.left[0], left.left[1] - r["M2.c1"]),
+                          (right.right[0], right.right[1] + r["M2.c1"]),
+                          y - r["M2.a"] // 2, y + r["M2.a"] // 2, self.element(), role="wire")
+        self.covers.append((line, line, vias, r["M2.c1"]))
 
     #=== Horizontal constraint graph ===========================================
 
@@ -337,19 +617,19 @@ class Compactor:
             edges.append((b, a, -length))
 
         # a wire reaches every shape it joins, whatever their columns
-        for left, right, members in self.covers:
+        for left, right, members, margin in self.covers:
             for m in members:
-                edges.append((left.left[0], m.left[0], left.left[1] - m.left[1]))
-                edges.append((m.right[0], right.right[0], m.right[1] - right.right[1]))
+                edges.append((left.left[0], m.left[0], left.left[1] - m.left[1] + margin))
+                edges.append((m.right[0], right.right[0], m.right[1] - right.right[1] + margin))
 
         for i, s in enumerate(shapes):
             for t in shapes[i + 1:]:
                 if s.element == t.element:
                     continue
-                rule = PAIR_RULES.get((s.layer, t.layer)) or PAIR_RULES.get((t.layer, s.layer))
+                rule = pair_rule(s, t)
                 if not rule:
                     continue
-                if s.layer == t.layer and s.layer in CONDUCTORS and s.net == t.net and s.net:
+                if joined(s, t):
                     continue
                 if {s.layer, t.layer} == {"GatPoly", "Activ"} and s.strip == t.strip >= 0:
                     continue
@@ -424,6 +704,7 @@ class Compactor:
             self.build_strip(index, strip)
         for resistor in source.resistors:
             self.build_resistor(resistor)
+        self.join_folds()
         self.build_wires()
 
         position = self.solve(self.constraints())
@@ -436,13 +717,32 @@ class Compactor:
         for s in self.shapes:
             x0 = cell.columns[s.left[0]] + s.left[1]
             x1 = cell.columns[s.right[0]] + s.right[1]
+            if s.role == "ntap":
+                self.ntap(cell, x0, x1, s)
+                continue
             cell.add(s.layer, (x0, s.bottom, x1, s.top), s.net)
-            if s.role in ("pin", "wire") and s.net in source.pins:
+            pinned = s.role in ("pin", "wire") or s.role.startswith("pad")
+            if pinned and s.net in source.pins and s.net not in FRAMED:
                 cell.add("Metal1.pin", (x0, s.bottom, x1, s.top), s.net)
         self.frame(cell)
         self.label(cell)
         cell.pins = dict(source.pins)
         return cell
+
+    def ntap(self, cell, x0, x1, shape):
+        """The ntap shrinks to whole slices and takes its contacts at the slice
+        centres, where the kit's ties have theirs: a row flipped across VDD
+        then puts its ties on ours."""
+        pitch = nm(self.template.site_width)
+        x0, x1 = -(-x0 // pitch) * pitch, x1 // pitch * pitch
+        if x1 <= x0:
+            raise CompactionError(f"{self.stick.path}: the ntap of a PMOS strip holds no "
+                                  f"whole slice")
+        cell.add("Activ", (x0, shape.bottom, x1, shape.top), shape.net)
+        half = self.rules["Cnt.a"] // 2
+        middle = (shape.bottom + shape.top) // 2
+        for x in range(x0 + pitch // 2, x1, pitch):
+            cell.add("Cont", (x - half, middle - half, x + half, middle + half), shape.net)
 
     def frame(self, cell):
         t = self.template
@@ -471,6 +771,8 @@ class Compactor:
         for net, (layer, y) in rails.items():
             cell.labels.append((layer, net, cell.width // 2, y))
         for net in self.stick.pins:
+            if net in FRAMED:
+                continue
             shapes = [b for b in cell.boxes.get("Metal1.pin", []) if b[4] == net]
             if not shapes:
                 raise CompactionError(f"{self.stick.path}: pin {net} has no pin shape")

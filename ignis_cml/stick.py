@@ -26,6 +26,7 @@ class Gate:
     length: float
     bias: bool = False
     line: int = 0
+    pad: int = 0              # track reached by the gate's own pad, 0 for none
 
 
 @dataclass
@@ -34,6 +35,7 @@ class Strip:
     width: float
     items: list = field(default_factory=list)
     line: int = 0
+    kind: str = "lower"       # lower, tall or pmos
 
 
 @dataclass
@@ -47,6 +49,8 @@ class Resistor:
     left: str
     right: str
     line: int = 0
+    left_track: int = 0       # track reached by a head's Metal1, 0 for none
+    right_track: int = 0
 
 
 @dataclass
@@ -54,6 +58,7 @@ class Wire:
     net: str
     track: int
     line: int = 0
+    metal: int = 1
 
 
 @dataclass
@@ -68,7 +73,10 @@ class Stick:
 
 NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 LEVELS = ("lower", "upper")
-DIFFUSION_MODES = ("rail", "bus", "up")
+DIFFUSION_MODES = ("rail", "bus", "up", "bias")
+STRIP_TYPES = ("n", "p")
+STRIP_BANDS = ("lower", "tall")
+WIRE_METALS = (1, 2)
 PIN_DIRECTIONS = {"in": "INPUT", "out": "OUTPUT"}
 
 
@@ -108,6 +116,12 @@ def _net(text, where):
     return text
 
 
+def _head(text, where):
+    """A resistor end: a net, optionally with the track its Metal1 reaches."""
+    net, _, track = text.partition("@")
+    return _net(net, where), (_integer(track, where, "track") if track else 0)
+
+
 def parse(text, path="<stick>"):
     stick = Stick(path=str(path))
     strip = None
@@ -128,11 +142,20 @@ def parse(text, path="<stick>"):
         elif keyword == "strip":
             if strip is not None:
                 raise StickError(f"{where}: strip inside a strip")
-            options = _options(rest, {"col", "w"}, where)
-            if set(options) != {"col", "w"}:
+            options = _options(rest, {"col", "w", "type", "band"}, where)
+            if not {"col", "w"} <= set(options):
                 raise StickError(f"{where}: strip needs col= and w=")
+            kind = options.get("band", "lower")
+            if kind not in STRIP_BANDS:
+                raise StickError(f"{where}: band must be lower or tall")
+            if options.get("type", "n") not in STRIP_TYPES:
+                raise StickError(f"{where}: type must be n or p")
+            if options.get("type") == "p":
+                if "band" in options:
+                    raise StickError(f"{where}: a PMOS strip has its own band")
+                kind = "pmos"
             strip = Strip(column=_integer(options["col"], where, "column"),
-                          width=_number(options["w"], where, "width"), line=number)
+                          width=_number(options["w"], where, "width"), line=number, kind=kind)
 
         elif keyword == "end":
             if strip is None or rest:
@@ -165,7 +188,10 @@ def parse(text, path="<stick>"):
                 raise StickError(f"{where}: gate needs a net")
             net = _net(rest[0], where)
             bias = "bias" in rest[1:]
-            options = _options([w for w in rest[1:] if w != "bias"], {"l"}, where)
+            options = _options([w for w in rest[1:] if w != "bias"], {"l", "pad"}, where)
+            pad = _integer(options["pad"], where, "track") if "pad" in options else 0
+            if bias and pad:
+                raise StickError(f"{where}: a bias gate has its pad on the bias line")
             previous = [item for item in strip.items if isinstance(item, Gate)]
             if "l" in options:
                 length = _number(options["l"], where, "length")
@@ -173,7 +199,7 @@ def parse(text, path="<stick>"):
                 length = previous[-1].length
             else:
                 raise StickError(f"{where}: first gate of a strip needs l=")
-            strip.items.append(Gate(net, length, bias, number))
+            strip.items.append(Gate(net, length, bias, number, pad))
 
         elif keyword == "resistor":
             if strip is not None:
@@ -192,17 +218,22 @@ def parse(text, path="<stick>"):
             last = _integer(columns[1], where, "column")
             if last <= first:
                 raise StickError(f"{where}: resistor columns must increase")
+            left, left_track = _head(options["left"], where)
+            right, right_track = _head(options["right"], where)
             stick.resistors.append(Resistor(
                 _net(rest[0], where), options["level"],
                 _number(options["w"], where, "width"), _number(options["l"], where, "length"),
-                first, last, _net(options["left"], where), _net(options["right"], where), number))
+                first, last, left, right, number, left_track, right_track))
 
         elif keyword == "wire":
-            options = _options(rest[1:], {"track"}, where)
+            options = _options(rest[1:], {"track", "metal"}, where)
             if not rest or "track" not in options:
                 raise StickError(f"{where}: wire needs a net and track=")
+            metal = _integer(options.get("metal", "1"), where, "metal")
+            if metal not in WIRE_METALS:
+                raise StickError(f"{where}: wires run on metal 1 or 2")
             stick.wires.append(Wire(_net(rest[0], where),
-                                    _integer(options["track"], where, "track"), number))
+                                    _integer(options["track"], where, "track"), number, metal))
 
         elif keyword == "pin":
             if len(rest) < 2 or rest[0] not in PIN_DIRECTIONS:

@@ -51,6 +51,9 @@ class Template:
     # of the resistor band (sg13g2_buf_2 among others)
     kit_psd_overhang: float = 0.16
 
+    # and their NWell this far (sg13g2_dlhq_1 and sg13g2_slgcp_1)
+    kit_nwell_reach: float = 0.30
+
     def __post_init__(self):
         r = self.rules
 
@@ -88,8 +91,25 @@ class Template:
                              down(self.ntap_activ.bottom - r["Sal.d"], TEMPLATE_GRID))
         self.resistor_stack = round(2 * r["Rppd.a"] + r["Gat.b"] + 2 * r["Sal.c"], 6)
 
-        # NWell of cells with PMOS
-        self.nwell = Band(self.kit_nwell_bottom, self.row_height + 0.39)
+        # tall NMOS strips: a finger fills the row up to a gate pad whose
+        # Metal1 keeps M1.b from the VDD rail
+        self.tall_finger_max = down(self.vdd_rail.bottom - r["M1.b"] - r["Cnt.a"] - r["Cnt.e"]
+                                    - self.nmos.bottom, MANUFACTURING_GRID)
+
+        # NWell of cells with PMOS, NW.e around the ntap under VDD
+        self.nwell = Band(self.kit_nwell_bottom, round(self.ntap_activ.top + r["NW.e"], 6))
+
+        # PMOS band: gate pads below the Activ keep Gat.b from the NMOS gate
+        # poly; the pSD keeps pSD.d1 from the ntap and encloses the gates by
+        # pSD.i
+        self.pmos_pad_bottom = round(self.poly_top + r["Gat.b"], 6)
+        by_pad = self.pmos_pad_bottom + r["Cnt.d"] + r["Cnt.a"] + r["Cnt.e"]
+        by_well = self.nwell.bottom + r["NW.c"]
+        pmos_bottom = up(max(by_pad, by_well), TEMPLATE_GRID)
+        psd_top = round(self.ntap_activ.bottom - r["pSD.d1"], 6)
+        self.pmos_psd = Band(round(pmos_bottom - r["pSD.i"], 6), psd_top)
+        self.pmos = Band(pmos_bottom, down(psd_top - max(r["pSD.i"], r["pSD.c"]), TEMPLATE_GRID))
+        self.pmos_finger_max = self.pmos.height
 
         # bias line
         self.bias_y = self.track_y(self.bias_track)
@@ -110,6 +130,10 @@ class Template:
             return up(self.kit_psd_overhang + r["pSD.b"], TEMPLATE_GRID)
         if layer == "EXTBlock":
             return up(self.kit_psd_overhang + r["EXTB.c"], TEMPLATE_GRID)
+        if layer == "NWell":
+            return up(self.kit_nwell_reach + r["NW.b"], TEMPLATE_GRID)
+        if layer == "Metal2":
+            return up(r["M2.b"] / 2, MANUFACTURING_GRID)
         raise KeyError(f"no edge margin for {layer}")
 
     #=== Derived positions =====================================================
@@ -153,6 +177,15 @@ class Template:
             problems.append("NMOS band is empty")
         if self.finger_max < r["Act.a"]:
             problems.append(f"gate pads leave fingers of {self.finger_max} um")
+        if self.pmos_finger_max < r["Act.a"]:
+            problems.append(f"PMOS band leaves fingers of {self.pmos_finger_max} um")
+        if self.pmos_psd.bottom < self.nmos.top + max(r["pSD.j"], r["pSD.d"]) - 1e-9:
+            problems.append(f"PMOS pSD at {self.pmos_psd.bottom} um is within pSD.j of the "
+                            f"NMOS band")
+        if self.pmos.bottom < self.nwell.bottom + r["NW.c"] - 1e-9:
+            problems.append(f"PMOS Activ at {self.pmos.bottom} um is within NW.c of the NWell edge")
+        if self.nwell.bottom < self.nmos.top + r["NW.d"] - 1e-9:
+            problems.append(f"NWell at {self.nwell.bottom} um is within NW.d of the NMOS band")
         return problems
 
     def check(self):

@@ -128,9 +128,45 @@ def shrunk(shapes, layer, step):
     return {**shapes, layer: [(x0, y0, x1, y1 - step)]}
 
 
+def well(activ, implant=None, margin=RULE["NW.c"]):
+    """An Activ in an NWell, P+ where an implant is given."""
+    shapes = {"Activ": [activ], "NWell": [grow(activ, margin)]}
+    if implant:
+        shapes["pSD"] = [implant]
+    return shapes
+
+
+def pfet(implant_bottom):
+    """A PFET whose pSD starts implant_bottom below its gate."""
+    activ = (1000, 1000, 2000, 1500)
+    gate_poly = (1400, activ[1] - RULE["Gat.c"], 1400 + RULE["Gat.a"], activ[3] + RULE["Gat.c"])
+    implant = (activ[0] - RULE["pSD.c"], activ[1] - implant_bottom,
+               activ[2] + RULE["pSD.c"], activ[3] + RULE["pSD.i"])
+    return {**well(activ, implant), "GatPoly": [gate_poly]}
+
+
+def nfet_under(space):
+    """An NFET with a pSD box space above its gate."""
+    return {**gate(), "pSD": [square(1200, ACTIVE[3] + space, 600)]}
+
+
+def resistor_head(space):
+    """A contact on poly that runs on under a SalBlock space beyond the cut."""
+    block = beside(CUT, space, 500)
+    poly = (CUT[0] - RULE["Cnt.d"], CUT[1] - RULE["Cnt.d"], block[2], CUT[3] + RULE["Cnt.d"])
+    return {**contacts(CUT, poly=poly), "SalBlock": [block]}
+
+
+def apart(first, second, space, size=600):
+    """Two squares, the second space right of the first."""
+    one = square(1000, 1000, size)
+    return {first: [one], second: [beside(one, space, size)]}
+
+
 CUT = square(1000, 1000, RULE["Cnt.a"])
 VIA = square(1000, 1000, RULE["V1.a"])
 PLATE = (1000, 1000, 1400, 1400)
+P_ACTIV = (1000, 1000, 1600, 1400)
 
 
 #=== Cases =====================================================================
@@ -144,6 +180,7 @@ LONE_LAYERS = [
     ("SalBlock", "Sal.a",  "Sal.b"),
     ("EXTBlock", "EXTB.a", "EXTB.b"),
     ("pSD",      "pSD.a",  "pSD.b"),
+    ("NWell",    "NW.a",   "NW.b"),
 ]
 
 
@@ -158,8 +195,8 @@ for layer, width, space in LONE_LAYERS:
     CASES += [
         case(width, "at",   False, bar(layer, RULE[width])),
         case(width, "past", True,  bar(layer, RULE[width] - GRID)),
-        case(space, "at",   False, pair(layer, RULE[space])),
-        case(space, "past", True,  pair(layer, RULE[space] - GRID)),
+        case(space, "at",   False, pair(layer, RULE[space], max(600, RULE[width]))),
+        case(space, "past", True,  pair(layer, RULE[space] - GRID, max(600, RULE[width]))),
     ]
 
 WIDE = PARAMETER["M1_e_w"]
@@ -254,11 +291,43 @@ CASES += [
                                                                RULE["Cnt.c"], -GRID))),
     case("Cnt.g", "nothing", True,  {"Cont": [CUT], "Metal1": [grow(CUT, MARGIN)]}),
 
-    # salicide block
-    case("Sal.e", "at",     False, {**contacts(CUT), "SalBlock": [beside(CUT, RULE["Sal.e"], 500)]}),
-    case("Sal.e", "past",   True,  {**contacts(CUT), "SalBlock": [beside(CUT, RULE["Sal.e"] - GRID, 500)]}),
+    # salicide block, over the poly that holds the contact as on a resistor
+    case("Sal.e", "at",     False, resistor_head(RULE["Sal.e"])),
+    case("Sal.e", "past",   True,  resistor_head(RULE["Sal.e"] - GRID)),
     case("Sal.e: 1 contacts inside SalBlock",
                   "inside", True,  {**contacts(CUT), "SalBlock": [grow(CUT, 3 * MARGIN)]}),
+
+    # salicide block from unrelated Activ and poly
+    case("Sal.d", "Activ-at",     False, apart("SalBlock", "Activ", RULE["Sal.d"])),
+    case("Sal.d", "Activ-past",   True,  apart("SalBlock", "Activ", RULE["Sal.d"] - GRID)),
+    case("Sal.d", "GatPoly-at",   False, apart("SalBlock", "GatPoly", RULE["Sal.d"])),
+    case("Sal.d", "GatPoly-past", True,  apart("SalBlock", "GatPoly", RULE["Sal.d"] - GRID)),
+
+    # NWell around P+ Activ and ties, away from N+ Activ
+    case("NW.c", "at",   False, well(P_ACTIV, grow(P_ACTIV, RULE["pSD.c"]))),
+    case("NW.c", "past", True,  well(P_ACTIV, grow(P_ACTIV, RULE["pSD.c"]), RULE["NW.c"] - GRID)),
+    case("NW.e", "at",   False, well(P_ACTIV, margin=RULE["NW.e"])),
+    case("NW.e", "past", True,  well(P_ACTIV, margin=RULE["NW.e"] - GRID)),
+    case("NW.d", "at",   False, apart("Activ", "NWell", RULE["NW.d"], 700)),
+    case("NW.d", "past", True,  apart("Activ", "NWell", RULE["NW.d"] - GRID, 700)),
+
+    # pSD around P+ Activ and PFET gates, away from N+ Activ and NFET gates
+    case("pSD.c",  "at",   False, well(P_ACTIV, grow(P_ACTIV, RULE["pSD.c"]), 400)),
+    case("pSD.c",  "past", True,  well(P_ACTIV, around(grow(P_ACTIV, RULE["pSD.c"]), 0, 0, -GRID, 0), 400)),
+    case("pSD.i",  "at",   False, pfet(RULE["pSD.i"])),
+    case("pSD.i",  "past", True,  pfet(RULE["pSD.i"] - GRID)),
+    case("pSD.d",  "at",   False, apart("Activ", "pSD", RULE["pSD.d"])),
+    case("pSD.d",  "past", True,  apart("Activ", "pSD", RULE["pSD.d"] - GRID)),
+    case("pSD.d1", "at",   False, {**well(P_ACTIV, margin=1200),
+                                   "pSD": [beside(P_ACTIV, RULE["pSD.d1"], 500)]}),
+    case("pSD.d1", "past", True,  {**well(P_ACTIV, margin=1200),
+                                   "pSD": [beside(P_ACTIV, RULE["pSD.d1"] - GRID, 500)]}),
+    case("pSD.j",  "at",   False, nfet_under(RULE["pSD.j"])),
+    case("pSD.j",  "past", True,  nfet_under(RULE["pSD.j"] - GRID)),
+
+    # resistor block from other pSD
+    case("EXTB.c", "at",   False, apart("EXTBlock", "pSD", RULE["EXTB.c"])),
+    case("EXTB.c", "past", True,  apart("EXTBlock", "pSD", RULE["EXTB.c"] - GRID)),
 
     # pins
     case("Pin.e", "Metal1-at",   False, {"Metal1": [PLATE], "Metal1.pin": [PLATE]}),

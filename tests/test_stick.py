@@ -19,6 +19,12 @@ GARBLED = {
     "bad_net":       (10, "bad net name '2Z'"),
     "duplicate_pin": (14, "pin A given twice"),
     "no_direction":  (13, "pin needs a direction"),
+    "bad_band":      (7,  "band must be lower or tall"),
+    "bad_type":      (7,  "type must be n or p"),
+    "pmos_band":     (7,  "a PMOS strip has its own band"),
+    "bias_pad":      (9,  "a bias gate has its pad on the bias line"),
+    "bad_metal":     (15, "wires run on metal 1 or 2"),
+    "bad_head":      (13, "track 'x' is not a whole number"),
 }
 
 
@@ -35,6 +41,27 @@ def test_real_source(root):
         ("RZN", "lower", 5.63), ("RZ", "upper", 5.63)]
     assert [(w.net, w.track) for w in source.wires] == [("Z_N", 5), ("Z", 7), ("Z", 4)]
     assert source.pins == {"A": "INPUT", "A_N": "INPUT", "Z": "OUTPUT", "Z_N": "OUTPUT"}
+
+
+def test_bias_source(root):
+    source = stick.read(root / "cells" / "cml_bias_x1" / "cml_bias_x1.stick")
+    assert source.cell == "cml_bias_x1"
+    assert [strip.kind for strip in source.strips] == ["pmos", "lower", "tall", "lower", "lower",
+                                                       "lower"]
+    pmos = source.strips[0]
+    assert (pmos.width, len(pmos.items)) == (1.0, 19)
+    assert [item.mode for item in pmos.items[:3:2]] == ["bias", "rail"]
+    tall = source.strips[2]
+    assert [(gate.net, gate.pad) for gate in tall.items[1::2]] == [
+        ("REP", 5), ("REP", 5), ("REF", 7), ("REF", 7)]
+    heads = {r.name: (r.left, r.left_track, r.right, r.right_track) for r in source.resistors}
+    assert heads["RNB_C"] == ("NB", 4, "RNW", 0)
+    assert heads["RREP"] == ("VDD", 0, "REP", 5)
+    assert sum(r.length for r in source.resistors if r.name.startswith("RNB")) == \
+        pytest.approx(20.91)
+    assert [(w.net, w.track) for w in source.wires if w.metal == 2] == [
+        ("TL", 3), ("REP", 5), ("D1", 6)]
+    assert source.pins == {"VBN": "OUTPUT"}
 
 
 #=== Garbled sources ===========================================================

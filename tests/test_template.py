@@ -91,6 +91,78 @@ def test_finger_narrower_than_activ(nwell_bottom, refused):
     assert any("gate pads leave" in message for message in problems) is refused, problems
 
 
+#=== PMOS band and tall strips =================================================
+
+
+def test_pmos_band(rows):
+    assert (rows.pmos.bottom, rows.pmos.top) == pytest.approx((2.18, 3.30))
+    assert (rows.pmos_psd.bottom, rows.pmos_psd.top) == pytest.approx((1.88, 3.60))
+    assert (rows.nwell.bottom, rows.nwell.top) == pytest.approx((1.75, 4.17))
+    assert rows.pmos_finger_max == pytest.approx(1.12)
+    assert rows.validate() == []
+
+
+def pmos_clearances(rows, bottom, top):
+    r = rows.rules
+    pad_bottom = bottom - r["Cnt.e"] - r["Cnt.a"] - r["Cnt.d"]
+    psd = Band(bottom - r["pSD.i"], rows.pmos_psd.top)
+    return {"Gat.b":  pad_bottom - rows.poly_top,
+            "NW.c":   bottom - rows.nwell.bottom,
+            "pSD.i":  psd.top - top,
+            "pSD.j":  psd.bottom - rows.nmos.top,
+            "pSD.d1": rows.ntap_activ.bottom - psd.top,
+            "NW.e":   rows.nwell.top - rows.ntap_activ.top}
+
+
+def test_pmos_band_clears(rows):
+    for name, value in pmos_clearances(rows, rows.pmos.bottom, rows.pmos.top).items():
+        assert value >= rows.rules[name] - EPSILON, f"{name}: {value:.3f} um"
+
+
+# The band edges are the outermost template grid values that hold the pad
+# below (Gat.b) and the implant above (pSD.i).
+@pytest.mark.parametrize("name, low, high", [("Gat.b", 0.02, 0), ("pSD.i", 0, 0.02)])
+def test_pmos_band_limit(rows, name, low, high):
+    past = pmos_clearances(rows, rows.pmos.bottom - low, rows.pmos.top + high)[name]
+    assert past < rows.rules[name] - EPSILON
+
+
+@pytest.mark.parametrize("space, refused", [(0.99, False), (0.995, True)])
+def test_pmos_finger_narrower_than_activ(space, refused):
+    problems = with_rules({"pSD.d1": space}).validate()
+    assert any("PMOS band leaves" in message for message in problems) is refused, problems
+
+
+# pSD.i also sets the implant's lower edge, which must keep pSD.j from the
+# NMOS gates below: 0.44 um leaves exactly 0.30 um.
+@pytest.mark.parametrize("enclosure, refused", [(0.44, False), (0.445, True)])
+def test_pmos_implant_above_nmos(enclosure, refused):
+    problems = with_rules({"pSD.i": enclosure}).validate()
+    assert any("within pSD.j" in message for message in problems) is refused, problems
+
+
+@pytest.mark.parametrize("shift, refused", [(0, False), (0.005, True)])
+def test_pmos_activ_in_well(shift, refused):
+    rows = Template()
+    bottom = round(rows.nwell.bottom + rows.rules["NW.c"] - shift, 6)
+    rows.pmos = Band(bottom, rows.pmos.top)
+    assert any("within NW.c" in message for message in rows.validate()) is refused
+
+
+@pytest.mark.parametrize("shift, refused", [(0, False), (0.005, True)])
+def test_nwell_above_nmos(shift, refused):
+    rows = Template()
+    rows.nwell = Band(round(rows.nmos.top + rows.rules["NW.d"] - shift, 6), rows.nwell.top)
+    assert any("within NW.d" in message for message in rows.validate()) is refused
+
+
+def test_tall_finger_max(rows):
+    r = rows.rules
+    contact_top = rows.nmos.bottom + rows.tall_finger_max + r["Cnt.e"] + r["Cnt.a"]
+    assert rows.tall_finger_max == pytest.approx(2.60)
+    assert contact_top == pytest.approx(rows.vdd_rail.bottom - r["M1.b"])
+
+
 #=== Resistor band =============================================================
 
 
@@ -196,6 +268,32 @@ def kit_psd_overhang(rows):
 
 def test_kit_overhang_is_the_kits(rows):
     assert kit_psd_overhang(rows) == pytest.approx(rows.kit_psd_overhang)
+
+
+def test_kit_nwell_reach_is_the_kits(rows):
+    import os
+
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref",
+                             "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds"))
+    well, boundary = layout.find_layer(31, 0), layout.find_layer(189, 4)
+    reach = []
+    for cell in layout.each_cell():
+        frame = db.Region(cell.begin_shapes_rec(boundary)).bbox()
+        shapes = db.Region(cell.begin_shapes_rec(well))
+        if frame.empty() or shapes.is_empty():
+            continue
+        box = shapes.bbox()
+        reach.append(max(frame.left - box.left, box.right - frame.right))
+    assert len(reach) > 50
+    assert max(reach) / 1000 == pytest.approx(rows.kit_nwell_reach)
+
+
+def test_nwell_keeps_clear_of_kit_cells(rows):
+    assert rows.edge_margin("NWell") - rows.kit_nwell_reach >= rows.rules["NW.b"] - 1e-9
+    assert rows.edge_margin("NWell") - 0.005 - rows.kit_nwell_reach < rows.rules["NW.b"]
 
 
 @pytest.mark.parametrize("layer, rule", [("pSD", "pSD.b"), ("EXTBlock", "EXTB.c")])

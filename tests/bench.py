@@ -1,0 +1,76 @@
+#-------------------------------------------------------------------------------
+# bench.py            ngspice runner for the project's benches
+#-------------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+#  name   mos       res        temp  vdd
+CORNERS = {
+    "tt": ("mos_tt", "res_typ", 25,  1.2),
+    "ss": ("mos_ss", "res_wcs", 125, 1.08),
+}
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (models / ".spiceinit").is_file():
+        raise BenchError(f"no ngspice set-up in {models}")
+    return models
+
+
+def deck_body(path):
+    """A bench deck without its title line and .end."""
+    lines = Path(path).read_text().splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def run(body, cells, corner, folder):
+    """Runs a bench body with the given cell netlists at a corner; returns its figures."""
+    mos, res, temp, vdd = CORNERS[corner]
+    models = kit_models()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(models / ".spiceinit", folder / ".spiceinit")
+    deck = [f"* bench at {corner}",
+            f".lib cornerMOSlv.lib {mos}",
+            f".lib cornerRES.lib {res}",
+            f".temp {temp}",
+            f".param vdd={vdd}"]
+    deck += [Path(cell).read_text() if isinstance(cell, Path) else cell for cell in cells]
+    deck += [body, ".end", ""]
+    (folder / "run.sp").write_text("\n".join(deck))
+
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if "error" in line.lower() and not FIGURE.match(line.strip())]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed at {corner}: " + "; ".join(errors[:3]))
+
+    figures = {}
+    for line in log.splitlines():
+        found = FIGURE.match(line.strip())
+        if found:
+            try:
+                figures[found[1]] = float(found[2])
+            except ValueError:
+                raise BenchError(f"figure {found[1]} is no number: {found[2]}") from None
+    return figures

@@ -1,0 +1,12 @@
+* rc.spice            bias stand-in: 0.8 VDD through 1 kOhm into 10 pF
+.subckt cml_bias_x1 vbn vdd vss
+etarget target vss vdd vss 0.8
+rout    target vbn 1k
+chold   vbn    vss 10p
+erep    rep    vss vdd vss 0.72
+eref    ref    vss vdd vss 0.71
+.ends
+
+.subckt cml_buf_x1 a an z zn vbn vdd vss
+rtail   vdd    vss 10k
+.ends

@@ -2,7 +2,7 @@
 
 ## 1 Overview
 
-ignis-cml is a library of MOS current-mode logic (CML) cells for the IHP SG13G2 process at a 1.2 V supply. Each cell is described by an Hdl21 schematic and a layout generator, from which its SPICE netlist, GDS and LEF views are built. The first cell is cml_buf_x1, a differential buffer with an NMOS pair, an NMOS tail current source and rppd polysilicon loads.
+ignis-cml is a library of MOS current-mode logic (CML) cells for the IHP SG13G2 process at a 1.2 V supply. Each cell is described by an Hdl21 schematic and a layout generator, from which its SPICE netlist, GDS and LEF views are built. The cells are cml_buf_x1, a differential buffer with an NMOS pair, an NMOS tail current source and rppd polysilicon loads, and cml_bias_x1, the replica bias cell that sets the tail current of every cell on its row's VBN line.
 
 ## 2 Building and testing
 
