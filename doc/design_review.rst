@@ -324,65 +324,72 @@ findings are listed in the table below.
        faults pass with it. The chain moved by 0.3 to 1.1 mV (section 3).
      - signoff pex and lvs on every cell; section 3.
    * - D1 (bias cell)
-     - The bias cell's own mismatch at ss, over 1,000 samples with the
-       buffers nominal, gave an x1 tail of 88.98 ± 1.80 µA (14 samples
-       below 85 µA, the worst 83.6 µA) and a buffer swing of
-       258.7 ± 4.3 mV (22 below 250 mV). The divider and replica resistors
-       and the replica tail against the x1 tail give most of the spread.
+     - Mismatch of the bias cell and the buffers together at ss, over 200
+       samples with fixed seeds, gives an x1 tail of 81.7 µA and a buffer
+       swing of 234.8 mV at the mean less three sigma, under 85 µA and
+       250 mV. The review's split of the spread put most of it in the
+       divider and replica resistors and in the replica tail against the
+       x1 tail, with the buffer's own pair adding to the swing.
      - medium
      - None yet. Wider resistors of the same squares, a replica of several
        half-gates in parallel and larger OTA devices would narrow it, as
-       would a wider x1 tail, which the sizing study decides. No mismatch
-       row exists yet.
-     - pending: ignis:bench:bias_mismatch.
+       would a wider x1 tail, which the sizing study decides.
+     - spec rows tail_current_mismatch and buf_x1_swing_mismatch (bench
+       bias_dc), pending.
    * - D2 (bias cell)
-     - At ff (planned later) the 5/4 mirror sets the replica swing 17.1 mV
-       above 0.28·VDD and the x1 tail at 142.6 µA against 145 µA, and a
-       quarter of mismatch samples lie above 145 µA.
+     - At ff (planned later) the 5/4 mirror sets the replica swing 16.6 mV
+       above 0.28·VDD and the x1 tail at 142.4 µA against 145 µA, on the
+       schematic (``sh benches/review/run_bias_review.sh``).
      - medium
      - None yet. The mirror ratio is set for ss, where the tail runs in
        triode. The ff corner enters the limits with the sizing study.
      - pending: ignis:corner:ff.
    * - D3 (bias cell)
-     - No row bounded the set point. An OTA with M4 twice M3 set the swing
-       35.5 mV above 0.28·VDD at tt and 30.6 mV at ss and passed every row.
+     - No row bounded the set point. An OTA with M4 twice M3 sets the swing
+       35.5 mV above 0.28·VDD at tt and 30.1 mV at ss, and passed every
+       row (``sh benches/review/run_bias_review.sh``).
      - low
      - A row bounds the replica swing less 0.28·VDD to 15 mV either way.
      - spec row swing_from_target; tests/test_bias_bench.py (the figure's
        sense on a stand-in that swings 0.30·VDD).
    * - D4 (bias cell)
-     - The overshoot limit was given as a 45° phase margin. With capacitance
-       added on the replica node a loop of 53° read 26.5 % after the supply
-       step, and one of 42° read 61 %. A cell with its OTA inputs swapped
-       passes the overshoot row.
+     - The overshoot limit was given as a 45° phase margin. In the review's
+       loop-gain runs, which are not in the repository, capacitance added on
+       the replica node gave a loop of about 53° that failed the 25 % row.
+       A cell with its OTA inputs swapped passes the overshoot row.
      - low
      - The reason is restated as about 55° in this loop. The swapped cell
        fails the swing and settling rows.
      - spec rows overshoot_one_cell, overshoot_forty_cells, replica_swing
        and settle_from_supply.
    * - D5 (bias cell)
-     - Settling was measured with one buffer on VBN. With forty it took
-       102.6 ns from VBN = 0 at ss, against 27.7 ns.
+     - Settling was measured with one buffer on VBN. With forty it takes
+       102.7 ns from VBN = 0 at ss on the schematic, against 27.7 ns with
+       one (``signoff sim signoff/cml.toml bias --schematic``).
      - low
      - The settling rows run with forty buffers.
      - spec rows settle_from_ground and settle_from_supply.
    * - D6 (bias cell)
-     - doc/spec.rst gave the OTA gain at ss as about 20. It is 11.5, and
-       the loop gain 9.0.
+     - doc/spec.rst gave the OTA gain at ss as about 20. The loop gain at
+       ss is 8.9, from the set point's move for 1 mV at M1's gate
+       (``sh benches/review/run_bias_review.sh``).
      - low
      - The text is corrected.
-     - doc/spec.rst section 5.
+     - doc/spec.rst section 5; tests/test_review.py (the script's loop
+       gain on a stand-in, and a failure where the offset has no effect).
    * - D7 (bias cell)
      - The replica's pair device has its gate at VDD, a stronger drive than
-       the weakest legal level. At ss the replica carries 90.9 µA and an x1
-       buffer at the weakest drive 89.0 µA.
+       the weakest legal level, so the replica carries a little more than
+       an x1 tail at the weakest drive.
      - low
      - None. A gate at VDD − 40 mV would raise VBN at ss further, where M4
        has no room left.
      - spec row tail_current, which measures a real x1 buffer.
    * - D8 (bias cell)
-     - CML cells carry no NWell at VDD. In an abutment array with the bias
-       cell at 111 slices, sg13g2_nand2b_2 and sg13g2_dlhq_1 in rows
+     - CML cells carry no NWell at VDD. In the abutment check's array with
+       the bias cell at 111 slices (a run of a first layout, which the
+       current width no longer reproduces), sg13g2_nand2b_2 and
+       sg13g2_dlhq_1 in rows
        flipped across the VDD rail, each beside cml_buf_x1, left their
        NWells 0.42 µm apart, under NW.b (0.62 µm). The pair alone at
        0.47 µm is flagged too. At 118 slices the array no longer meets

@@ -217,7 +217,8 @@ schematic has the same two pieces. The devices are listed below.
      - hold capacitor on VBN
 
 At ss VBN sits only about 165 mV below VDD, where M4 is at the edge of saturation and
-the OTA gain falls to about 11 (a loop gain of about 9). With equal mirror
+the loop gain falls to about 9 (``sh benches/review/run_bias_review.sh``,
+which also runs the later ff corner). With equal mirror
 devices the loop then settles about 10 mV short, and an x1 tail carries only
 85.5 µA against the 85 µA limit. M4 is therefore 5/4 the width of M3, which
 lifts the OTA's balanced output towards VBN at ss. The replica then swings
@@ -256,6 +257,12 @@ every corner. Its rows are listed below. The level rows are those of section 1.
      - 25 % at most
      - in this loop 25 % after a supply step marks a phase margin of about
        55° (design review, row D4)
+
+The tail current and the buffer swing must also hold under mismatch. The
+bias_dc bench (benches/bias_dc.sp) varies the bias cell and the buffers
+together over 200 samples with fixed seeds at tt and ss, and the mean less
+and plus three sigma must lie within the windows above. At ss the rows fail,
+at 81.7 µA and 234.8 mV (design review, row D1).
 
 The settling time is the last instant at which VBN lies outside 1 % of its
 operating point. The overshoot is taken past the new settled level and given

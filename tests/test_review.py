@@ -177,3 +177,55 @@ def test_chain_toggle_against_dc(tmp_path, toggle, passes):
     assert (result.returncode == 0) == passes, result.stderr
     if not passes:
         assert "stage 1 toggles" in result.stderr
+
+
+#=== Bias cell review script ===================================================
+
+def fake_by_deck(folder, swings, figures):
+    """An ngspice that prints figures, with a replica swing chosen by deck name."""
+    bin_folder = folder / "bin"
+    bin_folder.mkdir()
+    common = "".join(f"echo '{name} = {value}'\n" for name, value in figures.items())
+    cases = "".join(f"  {variant}_*) echo 'swing_mv = {swing}' ;;\n"
+                    for variant, swing in swings.items())
+    fake = bin_folder / "ngspice"
+    fake.write_text(f"#!/bin/sh\n{common}case \"$2\" in\n{cases}esac\n")
+    fake.chmod(0o755)
+    return dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}")
+
+
+BIAS = {"tail_ua": 100.0, "buf_swing_mv": 280.0}
+
+
+def bias_row(output, corner):
+    line = next(l for l in output.splitlines() if l.split()[:1] == [corner])
+    return [float(word) for word in line.split()[1:]]
+
+
+# A set point that moves 0.9 mV for 1 mV at the input has a loop gain of 9.
+def test_bias_review_loop_gain(tmp_path):
+    env = fake_by_deck(tmp_path, {"nominal": 300.0, "offset": 300.9, "mirror": 330.0}, BIAS)
+    result = run(env=env, script="run_bias_review.sh")
+    assert result.returncode == 0, result.stderr
+    vdd, swing, miss, tail, buffer, gain, mirror = bias_row(result.stdout, "tt")
+    assert (vdd, swing, tail, buffer) == (1.2, 300.0, 100.0, 280.0)
+    assert miss == pytest.approx(300.0 - 336.0)
+    assert gain == pytest.approx(9.0)
+    assert mirror == pytest.approx(330.0 - 336.0)
+    assert bias_row(result.stdout, "ff")[2] == pytest.approx(300.0 - 369.6)
+
+
+@pytest.mark.parametrize("moved", [300.0, 299.5, 301.0])
+def test_bias_review_offset_without_effect_fails(tmp_path, moved):
+    env = fake_by_deck(tmp_path, {"nominal": 300.0, "offset": moved, "mirror": 330.0}, BIAS)
+    result = run(env=env, script="run_bias_review.sh")
+    assert result.returncode != 0
+    assert "the offset moved the set point" in result.stderr
+
+
+def test_bias_review_missing_figure_fails(tmp_path):
+    env = fake_by_deck(tmp_path, {"nominal": 300.0, "offset": 300.9, "mirror": 330.0},
+                       {"tail_ua": 100.0})
+    result = run(env=env, script="run_bias_review.sh")
+    assert result.returncode != 0
+    assert "figure buf_swing_mv missing" in result.stderr

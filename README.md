@@ -25,6 +25,7 @@ The library is signed off only when the last line printed by `signoff` is SIGNOF
 |---------------------------------------|------------------------------------------------|
 | `sh benches/review/run_review.sh`     | nothing                                        |
 | `sh benches/review/run_first_cell.sh` | nothing                                        |
+| `sh benches/review/run_bias_review.sh` | nothing                                       |
 | `sh benches/review/run_chain.sh`      | `signoff extract signoff/cml.toml cml_buf_x1` |
 
 ## 3 Tools from the machine
