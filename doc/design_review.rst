@@ -334,8 +334,8 @@ findings are listed in the table below.
      - None yet. Wider resistors of the same squares, a replica of several
        half-gates in parallel and larger OTA devices would narrow it, as
        would a wider x1 tail, which the sizing study decides.
-     - spec rows tail_current_mismatch and buf_x1_swing_mismatch (bench
-       bias_dc), pending.
+     - spec rows tail_current_mismatch and buf_x1_swing_mismatch (levels
+       bench), pending.
    * - D2 (bias cell)
      - At ff (planned later) the 5/4 mirror sets the replica swing 16.6 mV
        above 0.28·VDD and the x1 tail at 142.4 µA against 145 µA, on the

@@ -259,7 +259,7 @@ every corner. Its rows are listed below. The level rows are those of section 1.
        55° (design review, row D4)
 
 The tail current and the buffer swing must also hold under mismatch. The
-bias_dc bench (benches/bias_dc.sp) varies the bias cell and the buffers
+levels bench (benches/levels.sp) varies the bias cell and the buffers
 together over 200 samples with fixed seeds at tt and ss, and the mean less
 and plus three sigma must lie within the windows above. At ss the rows fail,
 at 81.7 µA and 234.8 mV (design review, row D1).

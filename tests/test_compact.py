@@ -140,17 +140,6 @@ def with_finger(path, old, width):
     return stick.parse(path.read_text().replace(f"w={old}", f"w={width}"), path)
 
 
-@pytest.mark.parametrize("width, refused", [("0.77", False), ("0.775", True)])
-def test_finger_limit(rows, width, refused):
-    source = with_finger(CASES / "wide_finger.stick", "0.77", width)
-    if refused:
-        with pytest.raises(compact.CompactionError, match=r"wide_finger.stick:7: finger width "
-                                                          r"0.775 um is over the template's 0.77"):
-            compact.compact(source, rows)
-    else:
-        assert check.check(compact.compact(source, rows), rows.rules) == []
-
-
 @pytest.mark.parametrize("width, refused", [("0.71", False), ("0.72", True)])
 def test_buffer_finger_limit(root, rows, width, refused):
     source = with_finger(root / "cells" / "cml_buf_x1" / "cml_buf_x1.stick", "0.70", width)
@@ -286,11 +275,13 @@ def test_bias_metal2_spacing(bias_cell, rows, gap, faulty):
 
 
 #=== Tall and PMOS strips ======================================================
-# Tall NMOS fingers reach 2.60 um, where the gate pad's Metal1 keeps M1.b from
-# the VDD rail, and PMOS fingers 1.12 um, where the pSD keeps pSD.i past the
-# Activ and pSD.d1 from the ntap.
+# NMOS band fingers reach 0.77 um, tall NMOS fingers 2.60 um, where the gate
+# pad's Metal1 keeps M1.b from the VDD rail, and PMOS fingers 1.12 um, where
+# the pSD keeps pSD.i past the Activ and pSD.d1 from the ntap.
 
-STRIP_LIMITS = [("tall_strip.stick", "2.60", "2.60", False),
+STRIP_LIMITS = [("wide_finger.stick", "0.77", "0.77", False),
+                ("wide_finger.stick", "0.77", "0.775", True),
+                ("tall_strip.stick", "2.60", "2.60", False),
                 ("tall_strip.stick", "2.60", "2.605", True),
                 ("pmos_strip.stick", "1.12", "1.12", False),
                 ("pmos_strip.stick", "1.12", "1.125", True)]

@@ -24,6 +24,8 @@ def test_worst_net_in_either_order(tmp_path, case):
     found = run(deck_body(DECK), [CASES / f"{case}.spice"], "tt", tmp_path)
     for name, value in WORST.items():
         assert found[name] == pytest.approx(value, abs=0.01), name
+    assert found["tail_ua"] == pytest.approx(1.2 / 10e3 * 1e6, rel=1e-6)
+    assert found["replica_swing_mv"] == pytest.approx(0.28 * 1.2 * 1000, rel=1e-6)
 
 
 def test_missing_buffer_fails(tmp_path):
@@ -31,6 +33,11 @@ def test_missing_buffer_fails(tmp_path):
     bias_only = text[:text.index(".subckt cml_buf_x1")]
     with pytest.raises(BenchError, match="ngspice failed"):
         run(deck_body(DECK), [bias_only], "tt", tmp_path)
+
+
+def test_missing_replica_fails(tmp_path):
+    with pytest.raises(BenchError, match="ngspice failed"):
+        run(deck_body(DECK), [CASES / "no_replica.spice"], "tt", tmp_path)
 
 
 # Both loads carry the whole tail, so V_OH + V_OL (below VDD) is about 0.28
@@ -42,21 +49,3 @@ def test_schematic_levels_agree(tmp_path, corner):
     swing = found["cml_buf_x1_vol_drop_mv"] - found["cml_buf_x1_voh_drop_mv"]
     assert found["cml_buf_x1_swing_mv"] == pytest.approx(swing, abs=2.0)
     assert 0 < found["cml_buf_x1_voh_drop_mv"] < found["cml_buf_x1_vol_drop_mv"]
-
-
-#=== Operating point bench =====================================================
-
-DC_DECK = ROOT / "benches" / "bias_dc.sp"
-
-
-@pytest.mark.parametrize("case", ["dc_z_first", "dc_zn_first"])
-def test_dc_bench_worst_net_in_either_order(tmp_path, case):
-    found = run(deck_body(DC_DECK), [CASES / f"{case}.spice"], "tt", tmp_path)
-    assert found["buf_swing_mv"] == pytest.approx(WORST["cml_buf_x1_swing_mv"], abs=0.01)
-    assert found["tail_ua"] == pytest.approx(1.2 / 10e3 * 1e6, rel=1e-6)
-    assert found["swing_mv"] == pytest.approx(0.28 * 1.2 * 1000, rel=1e-6)
-
-
-def test_dc_bench_missing_replica_fails(tmp_path):
-    with pytest.raises(BenchError, match="ngspice failed"):
-        run(deck_body(DC_DECK), [CASES / "no_replica.spice"], "tt", tmp_path)

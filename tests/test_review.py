@@ -186,7 +186,7 @@ def fake_by_deck(folder, swings, figures):
     bin_folder = folder / "bin"
     bin_folder.mkdir()
     common = "".join(f"echo '{name} = {value}'\n" for name, value in figures.items())
-    cases = "".join(f"  {variant}_*) echo 'swing_mv = {swing}' ;;\n"
+    cases = "".join(f"  {variant}_*) echo 'replica_swing_mv = {swing}' ;;\n"
                     for variant, swing in swings.items())
     fake = bin_folder / "ngspice"
     fake.write_text(f"#!/bin/sh\n{common}case \"$2\" in\n{cases}esac\n")
@@ -194,7 +194,7 @@ def fake_by_deck(folder, swings, figures):
     return dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}")
 
 
-BIAS = {"tail_ua": 100.0, "buf_swing_mv": 280.0}
+BIAS = {"tail_ua": 100.0, "cml_buf_x1_swing_mv": 280.0}
 
 
 def bias_row(output, corner):
@@ -228,4 +228,4 @@ def test_bias_review_missing_figure_fails(tmp_path):
                        {"tail_ua": 100.0})
     result = run(env=env, script="run_bias_review.sh")
     assert result.returncode != 0
-    assert "figure buf_swing_mv missing" in result.stderr
+    assert "figure cml_buf_x1_swing_mv missing" in result.stderr

@@ -10,7 +10,7 @@ cd "$(dirname "$0")"
 script=run_bias_review
 . ./common.sh
 
-body=../bias_dc.sp
+body=../levels.sp
 views=../../views/spice
 for file in "$body" "$views/cml_bias_x1.spice" "$views/cml_buf_x1.spice"; do
   [ -f "$file" ] || fail "missing $file"
@@ -73,11 +73,11 @@ printf "%-6s %6s %9s %9s %9s %9s %10s %15s\n" \
        corner vdd swing_mV miss_mV tail_uA buf_mV loop_gain mirror_miss_mV
 for corner in "tt 1.2" "ss 1.08" "ff 1.32"; do
   set -- $corner
-  swing=$(figure "$work/nominal_$1.log" swing_mv)
+  swing=$(figure "$work/nominal_$1.log" replica_swing_mv)
   tail=$(figure "$work/nominal_$1.log" tail_ua)
-  buffer=$(figure "$work/nominal_$1.log" buf_swing_mv)
-  moved=$(figure "$work/offset_$1.log" swing_mv)
-  doubled=$(figure "$work/mirror_$1.log" swing_mv)
+  buffer=$(figure "$work/nominal_$1.log" cml_buf_x1_swing_mv)
+  moved=$(figure "$work/offset_$1.log" replica_swing_mv)
+  doubled=$(figure "$work/mirror_$1.log" replica_swing_mv)
 
   # the set point moves by L / (1 + L) of an offset at the input
   summary=$(awk -v vdd="$2" -v s="$swing" -v m="$moved" -v d="$doubled" 'BEGIN {
