@@ -70,10 +70,33 @@ layout: $(VENV)/main/.installed
 	  $(VENV)/main/bin/python -m ignis_cml.build --cell $$cell --out build; \
 	done
 
+extract:
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
+	signoff extract signoff/cml.toml $(CELLS)
+
+#=== Characterisation and models ===============================================
+
+CORNERS := tt ss
+
+characterise: $(VENV)/main/.installed
+	$(VENV)/main/bin/python -m ignis_cml.characterise --cells $(CELLS) --corners $(CORNERS)
+
+# Verilog is written from the committed Liberty, which the rebuilt check holds
+# to the Liberty just characterised.
+verilog: $(VENV)/main/.installed
+	$(VENV)/main/bin/python -m ignis_cml.characterise.verilog views/lib/ignis_cml_tt.lib \
+	  --out build/verilog
+
+datasheet: $(VENV)/main/.installed
+	$(VENV)/main/bin/python -m ignis_cml.datasheet
+
 views: spice layout
-	mkdir -p views/spice views/lef
+	mkdir -p views/spice views/lef views/lib views/verilog
 	cp $(SPICE) views/spice/
 	cp $(CELLS:%=build/lef/%.lef) views/lef/
+	cp $(CORNERS:%=build/lib/ignis_cml_%.lib) views/lib/
+	$(MAKE) --no-print-directory verilog
+	cp build/verilog/*.v views/verilog/
 
 #=== Tests and sign-off ========================================================
 
@@ -88,14 +111,38 @@ signoff:
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
 	signoff run signoff/cml.toml
 
+#=== Second extraction =========================================================
+
+KPEX_CELL  := cml_buf_x1
+KPEX_PORTS := A A_N Z Z_N VBN VDD VSS
+KPEX_RUN   := build/kpex/run/$(KPEX_CELL)__$(KPEX_CELL)
+
+build/gds/%.gds:
+	@echo "error: $@ is missing, run make layout first" >&2; exit 1
+
+# The LVS step inside klayout-pex reports a mismatch, because the schematic
+# view's devices are X instances, which its reader does not take as devices.
+# The extraction works on the layout netlist alone, so the mismatch is accepted.
+build/kpex/$(KPEX_CELL).spice: build/gds/$(KPEX_CELL).gds views/spice/$(KPEX_CELL).spice \
+                               ignis_cml/kpex.py $(VENV)/kpex/.installed $(VENV)/main/.installed
+	rm -rf build/kpex
+	mkdir -p build/kpex
+	$(VENV)/kpex/bin/kpex extract --log-level info --pdk ihp-sg13g2 --2.5D --mode RC \
+	  --threads 1 --cache-lvs false --gds build/gds/$(KPEX_CELL).gds \
+	  --schematic views/spice/$(KPEX_CELL).spice --cell $(KPEX_CELL) --out-dir build/kpex/run
+	$(VENV)/main/bin/python -m ignis_cml.kpex $(KPEX_RUN)/$(KPEX_CELL)_k25d_pex_netlist.spice $@ \
+	  --cell $(KPEX_CELL) --ports $(KPEX_PORTS)
+
+kpex: build/kpex/$(KPEX_CELL).spice
+
 #=== Goals =====================================================================
 
 # Each goal's prerequisites run in the order listed.
 .NOTPARALLEL: all test
 
-all: venvs spice layout signoff
+all: venvs spice layout extract kpex verilog characterise signoff
 
-test: venvs spice layout check signoff
+test: venvs spice layout extract kpex verilog characterise check signoff
 
 venvs: $(STAMPS)
 
@@ -105,4 +152,5 @@ clean:
 distclean: clean
 	rm -rf $(VENV)
 
-.PHONY: all test venvs spice layout views check layerscan signoff clean distclean
+.PHONY: all test venvs spice layout extract characterise verilog datasheet views check layerscan signoff \
+        kpex clean distclean

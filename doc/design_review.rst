@@ -5,8 +5,8 @@ ignis-cml design review
 This document holds the faults found in the architecture before design work
 started (R1 to R10), the cases of the second review (S1 to S4), the faults
 found in the first cell's departures from the plan (B1 to B4) and the faults
-found when the first cell's checks were probed (C1 to C9) and in the bias
-cell's design (D1 to D9). Each row gives the failing case, its severity, the fix or the reason there is none, and the check
+found when the first cell's checks were probed (C1 to C9), in the bias
+cell's design (D1 to D9) and in characterisation (E1 and E2). Each row gives the failing case, its severity, the fix or the reason there is none, and the check
 that covers it.
 
 1 Findings
@@ -36,8 +36,10 @@ findings are listed in the table below.
        pairs start at 160 µm per mA, which S2 replaces.
      - The levels bench (benches/levels.sp) with the spec rows
        buf_x1_swing, buf_x1_voh and buf_x1_vol at tt and ss, through
-       cml_bias_x1 on VBN; tests/test_levels_bench.py. Pending: signoff
-       logic with the closed levels, and the five-stage chain bench.
+       cml_bias_x1 on VBN; tests/test_levels_bench.py; signoff logic on
+       cml_buf_x1 at tt and ss with the closed levels, and the
+       characteriser's drive at the same levels (doc/spec.rst, section 6).
+       Pending: the five-stage chain bench.
    * - R2
      - The platform grid places Via1 and Via2 stacks on the rails under
        each stripe, with Metal2 pads 0.29 µm tall. With the bias line on
@@ -69,8 +71,10 @@ findings are listed in the table below.
      - The fixture's bias cell has a supply node of its own at the corner's
        VDD, VBN is declared an open bias port, and the characteriser uses
        the same fixture.
-     - pending: arcs leakage on cml_buf_x1 at both corners
-       (characterisation, not built).
+     - signoff arcs on cml_buf_x1 at tt and ss, where the leakage of both
+       states is 135.5 µW (tt) and 95.0 µW (ss), the cell's own tail alone;
+       tests/test_hand_calculations.py (leakage against VDD times 0.28·VDD
+       over the kit's rppd).
    * - R5
      - An NMOS band starting at y = 0.36 µm left a full-band finger's
        Gat.c end cap 0.03 µm from the tie Activ (Gat.d is 0.07 µm). A Via1
@@ -131,7 +135,11 @@ findings are listed in the table below.
      - Scalar setup and hold, ten bisection steps from a checked bracket,
        a ceiling of 2,000 ngspice runs a corner, one signoff run in CI and
        a stage budget printed by the CI script.
-     - the stage times printed by .ci/run; characterisation budget pending.
+     - the stage times printed by .ci/run, with a characterisation stage of
+       its own; the run count that the characteriser prints for each corner
+       (40 for cml_buf_x1 and cml_bias_x1); tests/test_characterise.py
+       (the ceiling at and one past its count, and the bracket at both
+       ends).
    * - S1 (second review)
      - The OpenROAD flow can place sg13g2 buffers on CML and VBN nets by
        port buffering, repair of slow or high-fan-out nets, or clock-tree
@@ -410,6 +418,28 @@ findings are listed in the table below.
        9.65 µm for a ratio of 0.280 with heads.
      - spec rows tail_current and buf_x1_swing on the extracted netlist;
        tests/test_schematic.py (the divider's pieces).
+   * - E1 (characterisation)
+     - The rise and fall tables of cml_buf_x1 differ by less than 2 ps at
+       most points (46.1 ps and 44.6 ps at 60 ps and 12 fF, tt), inside the
+       arcs check's tolerance. A Liberty writer that swapped cell_rise and
+       cell_fall would therefore pass signoff.
+     - low
+     - None in the cell, whose edges are near-symmetric by design. The
+       writer is tested with tables whose every entry differs.
+     - tests/test_models.py (round trip and specify entries with distinct
+       tables); tests/test_characterise.py (an output moving against its
+       arc's sense fails).
+   * - E2 (characterisation)
+     - A cml_bias_x1 netlist left in build/extracted from an earlier layout
+       gave the buffer a tail of 106.5 µA and a swing of 287 mV at tt,
+       against 112.9 µA and 300.7 mV from the current layout. A Liberty
+       built on it would describe another circuit.
+     - medium
+     - ``make extract`` runs before ``make characterise`` in ``make test``
+       and in .ci/run, so every characterisation reads the netlists of the
+       layout just built.
+     - signoff arcs, which extracts the layout again and compares; the
+       order of stages in .ci/run.
 
 2 Second-review simulations
 ===========================

@@ -332,3 +332,163 @@ The levels of cml_buf_x1 through the bias cell come from the levels bench
    * - cml_buf_x1, VDD − V_OL
      - 320.5 mV
      - 276.1 mV
+
+6 Characterisation and models
+=============================
+
+Each logic cell is characterised on the RC netlist that
+``signoff extract signoff/cml.toml NAME`` writes, with the kit's models of the
+corner, by ``make characterise`` (``python -m ignis_cml.characterise``). The
+cell's VBN comes from an extracted cml_bias_x1 fed from a supply node of its
+own at the corner's VDD, the fixture that signoff/cml.toml gives the sign-off
+checks, so the bias cell's current never counts as the cell's.
+
+6.1 Conditions
+--------------
+
+The conditions of every table are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Input drive
+     - a straight ramp between VDD − 250 mV and VDD − 40 mV on the true pin,
+       the opposite ramp on its complement
+   * - Input slew (20 % to 80 % of the drive)
+     - 10, 30, 60, 120 and 240 ps
+   * - Load, on each output of the pair
+     - 2, 6, 12, 24 and 48 fF
+   * - Delay
+     - from the middle of the input drive to the middle of the output's own
+       settled levels
+   * - Output slew
+     - 20 % to 80 % of the output's own settled levels
+   * - Input capacitance
+     - charge drawn from the input source over one edge, divided by 210 mV
+   * - Leakage
+     - VDD times the static supply current, in each legal input state
+   * - Transient
+     - Gear integration, steps of at most 5 ps, one ngspice thread
+
+Liberty declares the drive and output levels in input_voltage and
+output_voltage groups named cml, and its thresholds are 50 % for delays and
+20 % and 80 % for slews. VBN is an input pin with no function, and its
+capacitance is taken from an AC run at 1 MHz with VBN held at its operating
+point. A CML cell draws its tail current whether it switches or not, so its
+power is written as leakage and no internal_power tables are written. The
+largest index of each table is the pin's max_transition and max_capacitance.
+cml_bias_x1 is in each Liberty file with its area, its own supply current as
+leakage and VBN as an output, marked dont_use and dont_touch.
+
+The maximum toggle rate is the highest frequency of a square wave on the
+input, driven at the levels above with 30 ps edges, at which each output bit
+opens at least 250 mV at its centre into one cml_buf_x1 input and 5 fF. Bits
+are bounded by the crossings of the two outputs, and the first two periods are
+not judged. The rate is found by bisection in ten steps between 0.5 GHz and
+8 GHz, after the lower end has been shown to pass and the upper end to fail.
+The characteriser counts its ngspice runs and stops with an error past 2,000
+runs at one corner.
+
+The Verilog model of each cell is written from the tt Liberty file by
+``make verilog``. Each specify delay is the entry of its cell_rise or
+cell_fall table at an input slew of 60 ps and a load of 12 fF (index 3 of 5 in
+both), which is close to a fan-out of one.
+
+6.2 Figures
+-----------
+
+The figures below were written by ``make characterise`` to
+build/lib/ignis_cml_CORNER.json, run on two cores
+(``taskset -c 0,1 make characterise``). Both corners together took 77 s. Steps
+of 5 ps move no table entry by more than 0.37 ps (1.2 %) from a run with steps
+of 2 ps, and take a third of its time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of cml_buf_x1
+     - tt
+     - ss
+   * - Swing, V_OH − V_OL
+     - 300.7 mV
+     - 257.2 mV
+   * - Tail current
+     - 112.9 µA
+     - 88.0 µA
+   * - Delay, A to Z rising, at 60 ps and 12 fF
+     - 46.2 ps
+     - 51.2 ps
+   * - Delay, A to Z falling, at 60 ps and 12 fF
+     - 44.7 ps
+     - 50.2 ps
+   * - Capacitance of A
+     - 11.59 fF
+     - 10.53 fF
+   * - Leakage (static power)
+     - 135.5 µW
+     - 95.0 µW
+   * - Maximum toggle rate
+     - 2.07 GHz
+     - 1.01 GHz
+   * - ngspice runs, with cml_bias_x1
+     - 40
+     - 40
+   * - Time of the corner's runs, both corners sharing two workers
+     - 68 s
+     - 76 s
+
+6.3 Second extraction
+---------------------
+
+``make kpex`` extracts cml_buf_x1 a second time with the 2.5D engine of
+klayout-pex (RC mode). The second bench of signoff/cml.toml
+(``python -m ignis_cml.characterise.second``) runs both netlists through the
+bias cell at tt and ss. It drives every legal input state and checks each
+output against the function of the Verilog model and against the closed
+levels of section 1, and it repeats the delay runs at 60 ps and 12 fF. The
+limits below are spec rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - Max
+   * - Outputs past the closed levels or against the function, either netlist
+     - 0
+     - 0
+   * - Swing of the klayout-pex netlist less that of the Magic netlist
+     - −2 %
+     - 2 %
+   * - Largest delay difference of the klayout-pex netlist from the Magic
+       netlist
+     - −10 %
+     - 10 %
+
+The arcs check holds the Liberty within 5 % of the Magic netlist, so an
+independent extraction within 10 % bounds the Liberty's error from extraction
+alone. The figures below were printed by
+``signoff sim signoff/cml.toml second``. The wiring capacitance that
+klayout-pex finds on Z is 1.39 fF against 2.04 fF from Magic, and its delays
+are shorter by that much.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Swing, Magic and klayout-pex
+     - 300.7 mV, 300.7 mV
+     - 257.2 mV, 257.3 mV
+   * - Delay A to Z rising, Magic and klayout-pex
+     - 46.2 ps, 44.9 ps
+     - 51.2 ps, 49.8 ps
+   * - Largest delay difference
+     - −2.9 %
+     - −2.7 %
+   * - Level misses
+     - 0
+     - 0

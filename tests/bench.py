@@ -74,3 +74,16 @@ def run(body, cells, corner, folder):
             except ValueError:
                 raise BenchError(f"figure {found[1]} is no number: {found[2]}") from None
     return figures
+
+
+def rppd_ohm(folder, corner, width, length):
+    """Resistance of one rppd body at a corner, from an operating point."""
+    body = "\n".join([
+        "vr top 0 {vdd}",
+        f"xr top 0 0 rppd w={width}u l={length}u",
+        ".control",
+        "op",
+        "let ohm = v(top)/(-i(vr))",
+        'echo "ohm = $&ohm"',
+        ".endc"])
+    return run(body, [], corner, folder)["ohm"]

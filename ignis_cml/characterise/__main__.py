@@ -1,0 +1,129 @@
+#-------------------------------------------------------------------------------
+# __main__.py         characterisation of the logic cells
+#-------------------------------------------------------------------------------
+
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import CharacteriseError, cells, library, liberty
+from .runner import CEILING, Runner
+
+BIAS = "cml_bias_x1"
+LOAD = "cml_buf_x1"
+
+
+def netlists(folder, names):
+    paths = []
+    for name in dict.fromkeys(list(names) + [BIAS, LOAD]):
+        path = Path(folder, f"{name}.spice").resolve()
+        if not path.is_file():
+            raise CharacteriseError(f"no extracted netlist {path}: run signoff extract first")
+        paths.append(path)
+    return paths
+
+
+def one_cell(runner, cell, corner, paths):
+    if not cell.pairs:
+        return {"static": cells.bias_static(runner, cell, corner, paths)}
+    found = {"tables": cells.tables(runner, cell, corner, paths)}
+    found["static"] = cells.static(runner, cell, corner, paths)
+    found["bias_capacitance"] = cells.bias_capacitance(runner, cell, corner, paths,
+                                                       found["static"]["vbn"])
+    found["toggle_ghz"] = {pin: cells.toggle_rate(runner, cell, corner, paths, pin)
+                           for pin in cell.pairs}
+    return found
+
+
+def summary(cell, corner, found):
+    """The figures a datasheet needs, in plain units."""
+    if not cell.pairs:
+        state = found["static"]["states"][0]
+        return {"supply_ua": state["current"] * 1e6, "vbn_v": found["static"]["vbn"],
+                "leakage_nw": [corner.vdd * state["current"] * 1e9]}
+    tables = found["tables"]
+    middle = (len(cells.SLEWS) // 2, len(cells.LOADS) // 2)
+    states = found["static"]["states"]
+    swings, highs, lows = [], [], []
+    for out, out_n in cell.outputs.items():
+        for pin in (out, out_n):
+            levels = [state["levels"][pin] for state in states]
+            swings.append(max(levels) - min(levels))
+            highs.append(max(levels))
+            lows.append(min(levels))
+    delays = {f"{related}-{out}/{kind}": rows[middle[0]][middle[1]] * 1e12
+              for (related, out, kind), rows in tables["delay"].items()}
+    return {"swing_mv": min(swings) * 1e3,
+            "voh_drop_mv": (corner.vdd - min(highs)) * 1e3,
+            "vol_drop_mv": (corner.vdd - max(lows)) * 1e3,
+            "tail_ua": max(state["current"] for state in states) * 1e6,
+            "leakage_nw": [corner.vdd * state["current"] * 1e9 for state in states],
+            "delay_ps": delays,
+            "slew_ns": cells.SLEWS[middle[0]],
+            "load_pf": cells.LOADS[middle[1]],
+            "capacitance_ff": {f"{pin}/{edge}": value * 1e15
+                               for (pin, edge), value in tables["capacitance"].items()},
+            "toggle_ghz": found["toggle_ghz"],
+            "vbn_v": found["static"]["vbn"]}
+
+
+def one_corner(runner, names, corner, config, folder, out):
+    start = time.monotonic()
+    paths = netlists(folder, names)
+    described = [library.cell(name, config) for name in names]
+    with ThreadPoolExecutor(max_workers=len(described)) as threads:
+        jobs = {cell.name: threads.submit(one_cell, runner, cell, corner, paths) for cell in described}
+        results = {name: job.result() for name, job in jobs.items()}
+    source = ", ".join(str(path.relative_to(Path.cwd())) if path.is_relative_to(Path.cwd())
+                       else str(path) for path in paths)
+    liberty.write(Path(out) / f"ignis_cml_{corner.name}.lib", corner, described, results, source)
+    seconds = time.monotonic() - start
+    report = {"corner": corner.name, "runs": runner.count(corner.name), "seconds": round(seconds, 1),
+              "workers": runner.workers,
+              "cells": {cell.name: summary(cell, corner, results[cell.name]) for cell in described}}
+    (Path(out) / f"ignis_cml_{corner.name}.json").write_text(json.dumps(report, indent=1) + "\n")
+    return report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ignis_cml.characterise")
+    parser.add_argument("--cells", nargs="+", default=["cml_buf_x1", "cml_bias_x1"])
+    parser.add_argument("--corners", nargs="+", default=None)
+    parser.add_argument("--config", default="signoff/cml.toml")
+    parser.add_argument("--limits", default="signoff/cml.limits.toml")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--ceiling", type=int, default=CEILING)
+    args = parser.parse_args(argv)
+
+    try:
+        corners = library.corners(args.limits)
+        if args.corners:
+            unknown = set(args.corners) - {corner.name for corner in corners}
+            if unknown:
+                raise CharacteriseError(f"no corner {', '.join(sorted(unknown))} in {args.limits}")
+            corners = [corner for corner in corners if corner.name in args.corners]
+        runner = Runner(args.work, args.workers, args.ceiling)
+        try:
+            with ThreadPoolExecutor(max_workers=len(corners)) as threads:
+                jobs = [threads.submit(one_corner, runner, args.cells, corner, args.config,
+                                       args.netlists, args.out) for corner in corners]
+                reports = [job.result() for job in jobs]
+        finally:
+            runner.close()
+    except CharacteriseError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for report in reports:
+        print(f"characterise: {report['corner']}: {report['runs']} ngspice runs in "
+              f"{report['seconds']:.0f} s on {report['workers']} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,278 @@
+#-------------------------------------------------------------------------------
+# test_characterise.py  runner, waveforms, bisection and openings
+#-------------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from ignis_cml.characterise import CharacteriseError, cells, library
+from ignis_cml.characterise.runner import Result, Runner
+from ignis_cml.characterise.search import bisect
+from ignis_cml.characterise.waveform import SETTLED, Waves, edge
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "characterise"
+FAKE  = [sys.executable, str(CASES / "fake_ngspice.py")]
+
+
+@pytest.fixture
+def runner(tmp_path):
+    made = Runner(tmp_path, workers=2, ceiling=3, command=FAKE)
+    yield made
+    made.close()
+
+
+def table(times, **columns):
+    names = ["time"] + [f"v({name})" for name in columns]
+    rows = [" ".join(names)]
+    for index, time in enumerate(times):
+        rows.append(" ".join(f"{value:.9g}" for value in [time] + [column[index] for column in columns.values()]))
+    return "\n".join(rows) + "\n"
+
+
+#=== Runner ====================================================================
+
+
+def test_ceiling_allows_its_count_and_stops_one_past(runner):
+    for _ in range(3):
+        runner.run("* deck\n*fake say x = 1\n", "tt")
+    runner.run("* deck\n*fake say x = 1\n", "ss")
+    with pytest.raises(CharacteriseError, match="past the ceiling"):
+        runner.run("* deck\n", "tt")
+    assert runner.count("tt") == 3
+    assert runner.count("ss") == 1
+
+
+def test_figures_are_read(runner):
+    result, _ = runner.run("* deck\n*fake say x = 1.5\n*fake say y = -2e-3\n", "tt")
+    assert result.figures(["x", "y"]) == {"x": 1.5, "y": -2e-3}
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["x = 1"], "printed no y"),
+    (["x = 1", "y = 2", "y = 3"], "printed twice"),
+    (["x = 1", "y = nothing"], "no number"),
+])
+def test_bad_figures_fail(lines, message):
+    with pytest.raises(CharacteriseError, match=message):
+        Result("\n".join(lines), ".").figures(["x", "y"])
+
+
+def test_missing_output_file_fails(runner):
+    with pytest.raises(CharacteriseError, match="wrote no wave.txt"):
+        runner.run("* deck\n", "tt", ["wave.txt"])
+
+
+def test_output_file_is_taken(runner):
+    _, outputs = runner.run(f"* deck\n*fake copy wave.txt {CASES / 'rising.txt'}\n", "tt", ["wave.txt"])
+    assert outputs["wave.txt"] == (CASES / "rising.txt").read_text()
+
+
+@pytest.mark.parametrize("lines", [["*fake exit 1"], ["*fake say Error: no such model"],
+                                   ["*fake say doAnalyses: TRAN:  Timestep too small"]])
+def test_failed_ngspice_fails(runner, lines):
+    with pytest.raises(CharacteriseError, match="ngspice failed"):
+        runner.run("* deck\n" + "\n".join(lines) + "\n", "tt")
+
+
+def test_stale_output_is_not_taken(runner):
+    runner.run(f"* deck\n*fake copy wave.txt {CASES / 'rising.txt'}\n", "tt", ["wave.txt"])
+    runner.run(f"* deck\n*fake copy wave.txt {CASES / 'rising.txt'}\n", "tt", ["wave.txt"])
+    with pytest.raises(CharacteriseError, match="wrote no wave.txt"):
+        runner.run("* deck\n", "tt", ["wave.txt"])
+
+
+#=== Waveforms =================================================================
+
+
+@pytest.mark.parametrize("name, message", [
+    ("short_row.txt", "no samples|values"),
+    ("garbled_value.txt", "holds 'abc'"),
+    ("garbled_header.txt", "header is garbled"),
+    ("time_back.txt", "does not increase"),
+    ("nan_value.txt", "holds 'nan'"),
+])
+def test_garbled_waveforms_fail(name, message):
+    with pytest.raises(CharacteriseError, match=message):
+        Waves((CASES / name).read_text())
+
+
+def test_empty_waveform_fails():
+    with pytest.raises(CharacteriseError, match="no samples"):
+        Waves("")
+
+
+def test_missing_column_fails():
+    with pytest.raises(CharacteriseError, match="no column v\\(q\\)"):
+        Waves((CASES / "rising.txt").read_text())["v(q)"]
+
+
+def test_edge_of_a_straight_ramp():
+    waves = Waves((CASES / "rising.txt").read_text())
+    got = edge(waves, "v(z)", 1e-10, 2e-9)
+    assert got["rises"]
+    assert got["first"] == pytest.approx(0.88)
+    assert got["last"] == pytest.approx(1.18)
+    assert got["mid"] == pytest.approx(2.5e-10)
+    assert got["slew"] == pytest.approx(0.6e-10)
+
+
+def test_edge_falls():
+    times = [0, 1e-10, 2e-10, 1e-9]
+    waves = Waves(table(times, z=[1.2, 1.2, 0.9, 0.9]))
+    got = edge(waves, "v(z)", 0, 1e-9)
+    assert not got["rises"]
+    assert got["mid"] == pytest.approx(1.5e-10)
+    assert got["slew"] == pytest.approx(0.6e-10)
+
+
+@pytest.mark.parametrize("share, settled", [(SETTLED * 0.98, True), (SETTLED * 1.02, False)])
+def test_edge_must_settle(share, settled):
+    # The last tenth of the window still moves by share of the swing.
+    times = [0, 1e-10, 2e-10, 0.9e-9, 1e-9]
+    waves = Waves(table(times, z=[0.9, 0.9, 1.2 - 0.3 * share, 1.2 - 0.3 * share, 1.2]))
+    if settled:
+        edge(waves, "v(z)", 0, 1e-9)
+    else:
+        with pytest.raises(CharacteriseError, match="not settled"):
+            edge(waves, "v(z)", 0, 1e-9)
+
+
+def test_edge_that_never_moves_fails():
+    waves = Waves(table([0, 1e-9], z=[1.2, 1.2]))
+    with pytest.raises(CharacteriseError, match="does not move"):
+        edge(waves, "v(z)", 0, 1e-9)
+
+
+def test_charge_of_a_current_pulse():
+    waves = Waves(table([0, 1e-10, 2e-10, 3e-10], i=[0, 1e-4, 1e-4, 0]).replace("v(i)", "i(va)"))
+    assert waves.integral("i(va)", 0, 3e-10) == pytest.approx(2e-14)
+    assert waves.integral("i(va)", 1e-10, 2e-10) == pytest.approx(1e-14)
+
+
+#=== Bisection =================================================================
+
+
+@pytest.mark.parametrize("good, bad", [(0.5, 8.0), (8.0, 0.5)])
+def test_bisection_either_order(good, bad):
+    calls = []
+    boundary = 2.3
+
+    def passes(value):
+        calls.append(value)
+        return value <= boundary if good < bad else value >= boundary
+
+    found = bisect(passes, good, bad)
+    assert len(calls) == 12
+    assert abs(found - boundary) <= abs(bad - good) / 2 ** 10
+    assert passes(found)
+
+
+def test_bracket_whose_good_end_fails():
+    with pytest.raises(CharacteriseError, match="passing end 0.5 fails"):
+        bisect(lambda value: value < 0.4, 0.5, 8.0)
+
+
+def test_bracket_whose_bad_end_passes():
+    with pytest.raises(CharacteriseError, match="failing end 8 passes"):
+        bisect(lambda value: value < 8.1, 0.5, 8.0)
+
+
+def test_bracket_just_inside_either_end():
+    assert bisect(lambda value: value <= 0.5, 0.5, 8.0) == pytest.approx(0.5)
+    assert bisect(lambda value: value < 8.0, 0.5, 8.0) == pytest.approx(8.0 - 7.5 / 1024)
+
+
+#=== Openings at speed =========================================================
+
+
+def square(bits, high=1.18, low=0.88, step=1e-12, bit=100e-12, short=None):
+    """Differential pair of first-order edges; short = (bit index, level it reaches)."""
+    times, z, zn = [], [], []
+    level = low
+    total = len(bits) * bit
+    time = 0.0
+    tau = 10e-12
+    while time <= total:
+        index = min(int(time / bit), len(bits) - 1)
+        target = high if bits[index] else low
+        if short and index == short[0]:
+            target = short[1]
+        level = target + (level - target) * math.exp(-step / tau)
+        times.append(time)
+        z.append(level)
+        zn.append(high + low - level)
+        time += step
+    return Waves(table(times, z=z, zn=zn))
+
+
+def test_opening_of_a_clean_toggle():
+    waves = square([0, 1] * 8)
+    worst, crossings = cells.opening(waves, "z", "zn", 150e-12, 1.6e-9)
+    # A first-order edge sampled a quarter period after its crossing opens
+    # the swing times 1 - exp(-T/4 tau).
+    assert worst == pytest.approx(0.30 * (1 - math.exp(-50e-12 / 10e-12)), abs=5e-4)
+    assert crossings == 14
+
+
+def test_one_short_bit_fails_though_peak_to_peak_passes():
+    waves = square([0, 1] * 8, short=(9, 1.12))
+    worst, _ = cells.opening(waves, "z", "zn", 150e-12, 1.6e-9)
+    levels = waves["v(z)"]
+    assert max(levels) - min(levels) > 0.29
+    assert worst < 0.25
+
+
+@pytest.mark.parametrize("order", [("z", "zn"), ("zn", "z")])
+def test_opening_takes_the_worse_output(order):
+    # zn alone has a short bit, so the worst must come from it in either order.
+    clean = square([0, 1] * 8)
+    bad = square([0, 1] * 8, short=(9, 0.95))
+    waves = Waves(table(clean.time, z=clean["v(z)"], zn=bad["v(zn)"]))
+    first, second = order
+    worst, _ = cells.opening(waves, first, second, 150e-12, 1.6e-9)
+    assert worst < 0.25
+
+
+@pytest.mark.parametrize("worst, crossings, passes", [
+    (0.25, 16, True), (0.2499, 16, False),
+    (0.30, 15, True), (0.30, 17, True),
+    (0.30, 14, False), (0.30, 18, False),
+    (0.30, 8, False), (0.30, 32, False),
+])
+def test_toggle_judgement_at_its_limits(worst, crossings, passes):
+    # Ten periods less the two left out give sixteen crossings; half of them is
+    # an output at half the rate, twice as many one at double the rate.
+    assert cells.judged(worst, crossings) is passes
+
+
+def test_no_toggle_has_no_bits():
+    waves = square([1] * 16)
+    with pytest.raises(CharacteriseError, match="no bits"):
+        cells.opening(waves, "z", "zn", 150e-12, 1.6e-9)
+
+
+#=== Arc sense =================================================================
+
+
+def test_output_against_its_sense_fails():
+    cell = library.Cell("cml_buf_x1", ["A", "A_N", "Z", "Z_N", "VBN", "VDD", "VSS"], {"A": "A_N"},
+                        {"Z": "Z_N"}, {"Z": "A", "Z_N": "!A"},
+                        [("A", "Z", "positive_unate"), ("A", "Z_N", "negative_unate")], "",
+                        {"A": ["vdd - 0.25", "vdd - 0.04"]})
+    corner = library.Corner("tt", "tt", 1.2, 25)
+    start, window, ramp = cells.START, cells.WINDOW, 20e-12
+    times = [0, start, start + ramp, start + 100e-12, start + window, start + window + ramp,
+             start + window + 100e-12, start + 2 * window]
+    high, low = 1.18, 0.88
+    # Z falls on the rising edge of A: the sense is swapped.
+    z = [high, high, high, low, low, low, high, high]
+    zn = [low, low, low, high, high, high, low, low]
+    a = [0.95, 0.95, 1.16, 1.16, 1.16, 0.95, 0.95, 0.95]
+    text = table(times, a=a, a_n=[2.11 - value for value in a], z=z, z_n=zn)
+    text = text.replace("\n", " 0 0\n").replace("v(z_n) 0 0", "v(z_n) i(va) i(va_n)", 1)
+    with pytest.raises(CharacteriseError, match="against its positive_unate sense"):
+        cells.arc_measure(cell, corner, "A", text, ramp)

@@ -2,7 +2,7 @@
 
 ## 1 Overview
 
-ignis-cml is a library of MOS current-mode logic (CML) cells for the IHP SG13G2 process at a 1.2 V supply. Each cell is described by an Hdl21 schematic and a layout generator, from which its SPICE netlist, GDS and LEF views are built. The cells are cml_buf_x1, a differential buffer with an NMOS pair, an NMOS tail current source and rppd polysilicon loads, and cml_bias_x1, the replica bias cell that sets the tail current of every cell on its row's VBN line.
+ignis-cml is a library of MOS current-mode logic (CML) cells for the IHP SG13G2 process at a 1.2 V supply. Each cell is described by an Hdl21 schematic and a layout generator, from which its SPICE netlist, GDS and LEF views are built. The project's characteriser simulates the extracted netlists with ngspice and writes the Liberty files at tt and ss, from which the Verilog models with specify blocks are written. doc/datasheet.rst sets the cells beside the kit's. The cells are cml_buf_x1, a differential buffer with an NMOS pair, an NMOS tail current source and rppd polysilicon loads, and cml_bias_x1, the replica bias cell that sets the tail current of every cell on its row's VBN line.
 
 ## 2 Building and testing
 
@@ -15,7 +15,19 @@ Two commands are run from the top of the repository.
 
 PDK_ROOT must be set in the environment, and the build stops if it is not. PDK is set to ihp-sg13g2 by the Makefile, because the kit's ngspice start-up file reads it and the environment may name another kit.
 
-Views are written under build/. `make views` copies the SPICE and LEF views into views/, where they are committed after a deliberate change.
+Views are written under build/. The build runs the steps below in this order, and `make test` runs all of them before the tests and sign-off.
+
+| Command            | Writes                                                                                  |
+|--------------------|-----------------------------------------------------------------------------------------|
+| `make spice`       | build/spice/NAME.spice from each cell's Hdl21 schematic                                 |
+| `make layout`      | build/gds/NAME.gds and build/lef/NAME.lef from each cell's stick source                 |
+| `make extract`     | build/extracted/NAME.spice, the RC netlists of `signoff extract` that are characterised |
+| `make kpex`        | build/kpex/cml_buf_x1.spice, a second extraction by the 2.5D engine of klayout-pex      |
+| `make verilog`     | build/verilog/NAME.v with specify blocks, from the committed Liberty at tt              |
+| `make characterise`| build/lib/ignis_cml_CORNER.lib and a figure report ignis_cml_CORNER.json at tt and ss   |
+| `make datasheet`   | doc/datasheet.rst from the tt report and Liberty and the kit's own Liberty              |
+
+`make views` copies the SPICE, LEF and Liberty views into views/ and writes the Verilog from them, where they are committed after a deliberate change. The characteriser runs one ngspice process a worker, in a folder of its own under build/characterise/, with as many workers as the machine has cores, and stops past 2,000 runs a corner.
 
 The library is signed off only when the last line printed by `signoff` is SIGNOFF PASS. Items that are not met yet are listed in signoff/pending.
 
