@@ -119,16 +119,14 @@ def tables(runner, cell, corner, netlists):
                 body, ramp = arc_body(cell, corner, pin, slew, load)
                 text = deck(cell, corner, netlists, body, f"arcs of {pin}, slew {slew} ns, load {load} pF")
                 jobs[(pin, i, j)] = (runner.submit(text, corner.name, ["wave.txt"]), ramp)
-    result = {"delay": {}, "slew": {}, "levels": {}, "capacitance": {}}
+    result = {"delay": {}, "slew": {}, "capacitance": {}}
     middle = (len(SLEWS) // 2, len(LOADS) // 2)
     for (pin, i, j), (job, ramp) in jobs.items():
         _, outputs = job.result()
         found = arc_measure(cell, corner, pin, outputs["wave.txt"], ramp)
-        for (out, kind), (delay, slew, first, last) in found["tables"].items():
+        for (out, kind), (delay, slew, _, _) in found["tables"].items():
             result["delay"].setdefault((pin, out, kind), [[None] * len(LOADS) for _ in SLEWS])[i][j] = delay
             result["slew"].setdefault((pin, out, kind), [[None] * len(LOADS) for _ in SLEWS])[i][j] = slew
-            if (i, j) == middle:
-                result["levels"][(out, kind)] = (first, last)
         if (i, j) == middle:
             result["capacitance"].update(found["charge"])
     return result
@@ -231,7 +229,7 @@ def opening(waves, out, out_n, start, stop):
     return worst, len(crossings)
 
 
-def toggle_body(cell, corner, pin, frequency, load_netlist_cell):
+def toggle_body(cell, corner, pin, frequency, load_cell):
     period = 1 / frequency
     low, high = cell.level(pin, corner)
     pin_n = cell.pairs[pin]
@@ -245,7 +243,7 @@ def toggle_body(cell, corner, pin, frequency, load_netlist_cell):
             lines.append(f"v{other.lower()} {other} 0 {cell.level(other, corner)[1]:g}")
             lines.append(f"v{other_n.lower()} {other_n} 0 {cell.level(other, corner)[0]:g}")
     out, out_n = next(iter(cell.outputs.items()))
-    lines.append(f"xload {out} {out_n} load_z load_zn VBN VDD VSS {load_netlist_cell}")
+    lines.append(f"xload {out} {out_n} load_z load_zn VBN VDD VSS {load_cell}")
     lines.append(f"cload_z {out} 0 {TOGGLE_LOAD:g}")
     lines.append(f"cload_zn {out_n} 0 {TOGGLE_LOAD:g}")
     stop = period * (TOGGLE_PERIODS + 0.25)
