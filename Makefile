@@ -88,7 +88,8 @@ verilog: $(VENV)/main/.installed
 	  --out build/verilog
 
 datasheet: $(VENV)/main/.installed
-	$(VENV)/main/bin/python -m ignis_cml.datasheet
+	signoff sim signoff/cml.toml chain --corner tt > build/lib/chain_tt.txt
+	$(VENV)/main/bin/python -m ignis_cml.datasheet --chain build/lib/chain_tt.txt
 
 views: spice layout
 	mkdir -p views/spice views/lef views/lib views/verilog

@@ -3,7 +3,8 @@ ignis-cml design review
 =======================
 
 This document holds the faults found in the architecture before design work
-started (R1 to R10), the cases of the second review (S1 to S4), the faults
+started (R1 to R10), the cases of the second review (S1 to S4) and of the
+link-rate review (L1 to L4), the faults
 found in the first cell's departures from the plan (B1 to B4) and the faults
 found when the first cell's checks were probed (C1 to C9), in the bias
 cell's design (D1 to D9) and in characterisation (E1 and E2). Each row gives the failing case, its severity, the fix or the reason there is none, and the check
@@ -186,10 +187,54 @@ findings are listed in the table below.
        study of the architecture (ignis-cml architecture, section 2.6) kept
        250 mV at ss only with a 1 GHz clock.
      - low
-     - None yet. cml_dff_x1 is not built and the specification states no
-       link bit rate, so the toggle-rate limit cannot be derived. The item
-       stays open and listed.
-     - pending: no bit rate in the specification.
+     - The specification states the project's own link rate (doc/spec.rst,
+       section 4.3): a 2.56 Gb/s floor with a 1.28 GHz clock, and
+       5.12 Gb/s as stretch rows.
+     - spec rows chain_floor, divider_floor, mux_floor and mux_bits, with
+       their stretch rows; the divider and mux rows are pending until
+       their cells exist.
+   * - L1 (link-rate review)
+     - With the pair held at 5.6 µm the buffer swung 257.7 mV at one unit,
+       242.9 mV at 1.5 and 231.0 mV at two, at ss. With widths scaled to
+       hold the levels, a five-stage chain at 2.56 GHz opened 196 mV at one
+       unit and 245 mV at four, before extraction.
+     - medium
+     - Pair widths scale with the unit, and a larger unit shortens R·C only
+       in its fixed wiring part. The floor is 2.56 Gb/s with a 1.28 GHz
+       clock, and 5.12 Gb/s stands as stretch rows.
+     - the chain bench (benches/chain.sp) with chain_floor and
+       chain_stretch at tt and ss; the sizing study (doc/sizing_study.rst).
+   * - L2 (link-rate review)
+     - cml_mux2_x1 at one unit needs 16.8 µm pairs to close its levels at
+       ss. With its select at 2.56 GHz it swung 138 mV at ss, and an
+       isolated 0 after a run of 1s reached only VDD − 215 mV while the
+       peak-to-peak swing over the PRBS7 pattern read about 305 mV.
+     - medium
+     - Every speed row takes the smallest opening over the pattern at the
+       centre of each bit. The mux's floor is 2.56 Gb/s and 5.12 Gb/s is
+       stretch.
+     - the chain post script (ignis_cml/characterise/chain.py) and
+       tests/test_chain_bench.py, where one short bit fails a rate whose
+       peak-to-peak swing passes; the mux bench is pending with its cell.
+   * - L3 (link-rate review)
+     - A cml_buf_x1 driving two 16 µm clock pairs and 5 fF gave 128 mV at
+       the pins at ss and 2.56 GHz, and 208 mV at 1.28 GHz. A divider
+       clocked from it would measure the buffer.
+     - medium
+     - The divider row drives its clock pins from an ideal source. The
+       demonstrator row clocks each latch from a buffer it does not
+       overload, and each buffer's Liberty max_capacitance is set where its
+       output stops reaching the legal levels at the floor rate.
+     - the divider bench (pending with cml_dlat_x1); the max_capacitance of
+       cml_buf_x1 in views/lib (doc/spec.rst, section 6.1).
+   * - L4 (link-rate review)
+     - The requirements name no bit rate, yet a draft stated 5.12 Gb/s as
+       the link's rate and every speed row rested on it.
+     - low
+     - The rate is stated as the project's own target with its reason,
+       twice the RD53 lane rate as the floor and the low-power GBT uplink
+       rate as stretch.
+     - doc/spec.rst, section 4.3.
 
    * - B1 (first cell)
      - With the NMOS band at y = 0.40 µm the kit's deck flags pSD.j: 18

@@ -171,11 +171,70 @@ straps tied to the bias cell's VSS at most 68 µm apart for a 2 mV rise, or
 48 µm where the flipped row across the rail also holds CML cells. The largest
 allowed difference is not yet set by the specification.
 
-4.3 Speed
----------
+4.3 Link rate
+-------------
 
-The read-out link must run at several Gb/s, but the specification states no
-link bit rate. No toggle-rate limit for cml_dff_x1 can be derived until it does.
+The requirements name no bit rate, so the link rate is the project's own
+target. The binding floor is a 2.56 Gb/s link serialised at half rate, twice
+the 1.28 Gb/s lane rate of the RD53 pixel read-out chips, so the fastest clock
+is 1.28 GHz. The 5.12 Gb/s uplink rate of the LHC low-power GBT, with a
+2.56 GHz clock, is written as stretch rows, which are measured and printed but
+gate nothing. Every row holds at every corner on extracted netlists, with
+cml_bias_x1 on VBN. A swing at speed is the smallest opening over the pattern,
+taken as the level change between the centres of neighbouring bits, where the
+bits are bounded by the crossings of the two nets of the pair.
+
+The rows are listed below. Inputs are driven from ideal sources at VDD − 250 mV
+and VDD − 40 mV with 30 ps edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Circuit
+     - Floor (binding)
+     - Stretch
+   * - chain
+     - five cml_buf_x1 and a sixth as load, 5 fF on every net, first input a
+       square wave
+     - stage 5 opens 250 mV at 1.28 GHz
+     - 2.56 GHz
+   * - divider
+     - cml_dff_x1 with Q_N fed back to D (two cml_dlat_x1 until it exists),
+       Q into one x1 input and 5 fF
+     - divides by two with Q opening 250 mV at a 1.28 GHz clock
+     - 2.56 GHz
+   * - mux
+     - cml_mux2_x1 selected by a clock at half the bit rate, each data input
+       at half the bit rate, Z into one x1 input and 5 fF
+     - every bit of a PRBS7 pattern right and opening 250 mV at 2.56 Gb/s
+     - 5.12 Gb/s
+
+The chain bench (benches/chain.sp) runs ten periods at each rate of a fixed
+list from 0.75 GHz to 3.0 GHz in steps of 0.25 GHz, with 1.28 GHz and
+2.56 GHz added, and judges stage 5 over the last eight. A rate at which
+stage 5 does not toggle once a bit opens 0 mV. The highest passing rate of
+the list is the chain's maximum toggle rate. The figures below were printed by
+``signoff sim signoff/cml.toml chain``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of the cml_buf_x1 chain
+     - tt
+     - ss
+   * - Stage-5 opening at 1.28 GHz
+     - 320.3 mV
+     - 259.7 mV
+   * - Stage-5 opening at 2.56 GHz (stretch)
+     - 234.4 mV
+     - 146.3 mV
+   * - Highest rate of the list opening 250 mV
+     - 2.25 GHz
+     - 1.28 GHz
+   * - Stage 1 swing at DC
+     - 300.7 mV
+     - 257.3 mV
 
 5 Bias cell
 ===========
@@ -378,7 +437,11 @@ output_voltage groups named cml, and its thresholds are 50 % for delays and
 capacitance is taken from an AC run at 1 MHz with VBN held at its operating
 point. A CML cell draws its tail current whether it switches or not, so its
 power is written as leakage and no internal_power tables are written. The
-largest index of each table is the pin's max_transition and max_capacitance.
+largest slew of the tables is each input's max_transition. An output's
+max_capacitance is the largest load on each net of the pair at which the
+output still opens 250 mV at every bit of a 1.28 GHz square wave on the
+input, driven at the levels above with 30 ps edges. It is found by bisection
+in ten steps between 2 fF and 200 fF, after both ends have been run.
 cml_bias_x1 is in each Liberty file with its area, its own supply current as
 leakage and VBN as an output, marked dont_use and dont_touch.
 
@@ -432,12 +495,20 @@ of 2 ps, and take a third of its time.
    * - Maximum toggle rate
      - 2.07 GHz
      - 1.01 GHz
+   * - max_capacitance of Z and Z_N
+     - 31.6 fF
+     - 10.5 fF
    * - ngspice runs, with cml_bias_x1
-     - 40
-     - 40
+     - 52
+     - 52
    * - Time of the corner's runs, both corners sharing two workers
      - 68 s
      - 76 s
+
+At ss the max_capacitance equals the input capacitance of one x1 input, so a
+cml_buf_x1 driven at the weakest legal levels can drive one x1 input and no
+wiring at the floor rate. Driven by a like buffer, whose levels are stronger,
+the chain of section 4.3 opens 259.7 mV at ss with 5 fF on every net.
 
 6.3 Second extraction
 ---------------------

@@ -6,6 +6,7 @@ import argparse
 import bisect
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -109,8 +110,24 @@ def crossover(cml_watts, kit_leakage, kit_energy):
     return (cml_watts - kit_leakage) / kit_energy
 
 
-def figures(report, cml_lib, kit_lib):
+def chain_rate(log, corner="tt"):
+    """The chain bench's highest passing rate, from the line signoff sim prints."""
+    try:
+        text = Path(log).read_text()
+    except OSError as problem:
+        raise CharacteriseError(f"cannot read {log}: {problem}") from None
+    lines = [line for line in text.splitlines() if line.startswith(f"chain {corner}:")]
+    if len(lines) != 1:
+        raise CharacteriseError(f"{log} has {len(lines)} chain lines at {corner}")
+    found = re.findall(r"\bmax_ghz=([0-9.eE+-]+)", lines[0])
+    if len(found) != 1:
+        raise CharacteriseError(f"{log} gives no max_ghz at {corner}")
+    return float(found[0])
+
+
+def figures(report, cml_lib, kit_lib, chain_log):
     rows = []
+    chain = chain_rate(chain_log)
     corner = json.loads(Path(report).read_text())
     ours, kit = read(cml_lib), read(kit_lib)
     vdd = float(ours.attributes["nom_voltage"])
@@ -132,6 +149,7 @@ def figures(report, cml_lib, kit_lib):
                      "delay_ps": (cml_fo1["delay"] * 1e3, kit_fo1["delay"] * 1e3),
                      "static_uw": (cml_watts * 1e6, kit_watts * 1e6),
                      "toggle_ghz": min(measured["toggle_ghz"].values()),
+                     "chain_ghz": chain,
                      "kit_energy_fj": energy * 1e15,
                      "crossover_ghz": crossover(cml_watts, kit_watts, energy) * 1e-9})
     return rows
@@ -158,10 +176,11 @@ def write(path, rows):
              "",
              "A fan-out of one is the cell's own input capacitance as load, driven at",
              "the slew the cell itself gives into that load. The delay is the slowest",
-             "edge of every arc there. The toggle rate is the highest frequency of a",
-             "square wave on the input, at VDD − 250 mV and VDD − 40 mV with 30 ps",
-             "edges, at which every output bit opens 250 mV into one cml_buf_x1 input",
-             "and 5 fF.",
+             "edge of every arc there. The maximum toggle rate is that of the chain",
+             "bench (five cells, 5 fF on every net, ignis-cml specification, section 4.3),",
+             "the highest rate of its list at which stage 5 opens 250 mV at every bit.",
+             "The toggle rate of one stage is that of a square wave at VDD − 250 mV",
+             "and VDD − 40 mV with 30 ps edges into one cml_buf_x1 input and 5 fF.",
              ""]
     for row in rows:
         cml, kit = row["cell"], row["kit"]
@@ -180,7 +199,10 @@ def write(path, rows):
              f"{char} and the kit's Liberty"),
             ("Energy of one input cycle at a fan-out of one (fJ)", "none (the power is static)",
              f"{row['kit_energy_fj']:.2f}", sheet),
-            ("Maximum toggle rate (GHz)", f"{row['toggle_ghz']:.2f}", "not measured", char),
+            ("Maximum toggle rate of a chain (GHz)", f"{row['chain_ghz']:.2f}", "not measured",
+             "``signoff sim signoff/cml.toml chain --corner tt``"),
+            ("Toggle rate of one stage at the weakest drive (GHz)", f"{row['toggle_ghz']:.2f}",
+             "not measured", char),
         ]
         lines += [f"The table below sets {cml} beside {kit}.",
                   "",
@@ -197,7 +219,7 @@ def write(path, rows):
                   f"Above a toggle rate of {row['crossover_ghz']:.2f} GHz {kit} at a fan-out of one",
                   f"would draw more power than {cml}. The static power of the CML cell",
                   "does not include its share of the bias cell."]
-        if row["crossover_ghz"] > row["toggle_ghz"]:
+        if row["crossover_ghz"] > max(row["toggle_ghz"], row["chain_ghz"]):
             lines += [f"The crossover lies above the maximum toggle rate of {cml}, so at every",
                       "rate the CML cell can run it draws more power than the kit's cell."]
         lines.append("")
@@ -209,6 +231,7 @@ def main(argv=None):
     parser.add_argument("--report", default="build/lib/ignis_cml_tt.json")
     parser.add_argument("--lib", default="views/lib/ignis_cml_tt.lib")
     parser.add_argument("--kit-lib", default=None)
+    parser.add_argument("--chain", default="build/lib/chain_tt.txt")
     parser.add_argument("--out", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
     try:
@@ -217,10 +240,10 @@ def main(argv=None):
             if not os.environ.get("PDK_ROOT"):
                 raise CharacteriseError("PDK_ROOT is not set")
             kit_lib = Path(os.environ["PDK_ROOT"]) / KIT_LIB
-        for path in (args.report, args.lib, kit_lib):
+        for path in (args.report, args.lib, kit_lib, args.chain):
             if not Path(path).is_file():
                 raise CharacteriseError(f"no file {path}")
-        rows = figures(args.report, args.lib, kit_lib)
+        rows = figures(args.report, args.lib, kit_lib, args.chain)
     except (CharacteriseError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

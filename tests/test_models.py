@@ -38,7 +38,8 @@ def results(hole=None, order=KEYS):
             tables["capacitance"][(pin, kind)] = 11e-15
     static = {"vbn": 0.82, "states": [{"state": {"A": 0}, "current": 113e-6, "levels": {}},
                                       {"state": {"A": 1}, "current": 112e-6, "levels": {}}]}
-    return {"cml_buf_x1": {"tables": tables, "static": static, "bias_capacitance": 9e-15}}
+    return {"cml_buf_x1": {"tables": tables, "static": static, "bias_capacitance": 9e-15,
+                           "max_load_pf": {"A": 0.0105}}}
 
 
 @pytest.fixture
@@ -58,6 +59,7 @@ def test_liberty_round_trip(written):
     assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(1.2 * 112.5e-6 * 1e9)
     z = cell.one("pin", "Z")
     assert z.attributes["function"] == "A"
+    assert float(z.attributes["max_capacitance"]) == pytest.approx(0.0105)
     rise = z.one("timing").find("cell_rise")[0].table()
     assert rise[2][3] == pytest.approx(0.123)
     assert cell.one("pin", "Z_N").one("timing").attributes["timing_sense"] == "negative_unate"
@@ -205,6 +207,23 @@ def test_crossover_by_hand():
     assert datasheet.crossover(135.5e-6, 1.1e-10, 14.62e-15) * 1e-9 == pytest.approx(9.268, abs=0.01)
     with pytest.raises(CharacteriseError):
         datasheet.crossover(135.5e-6, 0, 0)
+
+
+@pytest.mark.parametrize("text, found", [
+    ("chain tt: stage1_swing_mv=300.73, open_1g28_mv=320.25, max_ghz=2.25\n", 2.25),
+    ("chain ss: max_ghz=1.28\nchain tt: max_ghz=2.5\n", 2.5),
+    ("chain tt: open_1g28_mv=320.25\n", None),
+    ("chain tt: max_ghz=2.25\nchain tt: max_ghz=2.5\n", None),
+    ("", None),
+])
+def test_chain_rate_from_the_sim_line(tmp_path, text, found):
+    path = tmp_path / "chain.txt"
+    path.write_text(text)
+    if found is None:
+        with pytest.raises(CharacteriseError):
+            datasheet.chain_rate(path)
+    else:
+        assert datasheet.chain_rate(path) == found
 
 
 def test_datasheet_without_a_report_fails(tmp_path, capsys):

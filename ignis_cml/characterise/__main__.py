@@ -35,6 +35,8 @@ def one_cell(runner, cell, corner, paths):
                                                        found["static"]["vbn"])
     found["toggle_ghz"] = {pin: cells.toggle_rate(runner, cell, corner, paths, pin)
                            for pin in cell.pairs}
+    found["max_load_pf"] = {pin: cells.max_load(runner, cell, corner, paths, pin)
+                            for pin in cell.pairs}
     return found
 
 
@@ -67,6 +69,7 @@ def summary(cell, corner, found):
             "capacitance_ff": {f"{pin}/{edge}": value * 1e15
                                for (pin, edge), value in tables["capacitance"].items()},
             "toggle_ghz": found["toggle_ghz"],
+            "max_load_pf": found["max_load_pf"],
             "vbn_v": found["static"]["vbn"]}
 
 

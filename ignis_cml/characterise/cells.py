@@ -20,6 +20,8 @@ TOGGLE_LOAD    = 5e-15
 TOGGLE_PERIODS = 10
 TOGGLE_SKIP    = 4                                # bits left out while the output starts
 TOGGLE_BRACKET = (0.5, 8.0)                       # GHz, passing end first
+FLOOR_RATE     = 1.28                             # GHz, the link's fastest clock
+LOAD_BRACKET   = (LOADS[0], 0.2)                  # pF, passing end first
 MIN_SWING      = 0.25
 
 
@@ -229,7 +231,7 @@ def opening(waves, out, out_n, start, stop):
     return worst, len(crossings)
 
 
-def toggle_body(cell, corner, pin, frequency, load_cell):
+def toggle_body(cell, corner, pin, frequency, load_cell, load=TOGGLE_LOAD):
     period = 1 / frequency
     low, high = cell.level(pin, corner)
     pin_n = cell.pairs[pin]
@@ -243,17 +245,24 @@ def toggle_body(cell, corner, pin, frequency, load_cell):
             lines.append(f"v{other.lower()} {other} 0 {cell.level(other, corner)[1]:g}")
             lines.append(f"v{other_n.lower()} {other_n} 0 {cell.level(other, corner)[0]:g}")
     out, out_n = next(iter(cell.outputs.items()))
-    lines.append(f"xload {out} {out_n} load_z load_zn VBN VDD VSS {load_cell}")
-    lines.append(f"cload_z {out} 0 {TOGGLE_LOAD:g}")
-    lines.append(f"cload_zn {out_n} 0 {TOGGLE_LOAD:g}")
+    if load_cell:
+        lines.append(f"xload {out} {out_n} load_z load_zn VBN VDD VSS {load_cell}")
+    lines.append(f"cload_z {out} 0 {load:g}")
+    lines.append(f"cload_zn {out_n} 0 {load:g}")
     stop = period * (TOGGLE_PERIODS + 0.25)
     lines.append(tran(stop, [f"v({out})", f"v({out_n})"]))
     return "\n".join(lines), period, stop
 
 
-def toggle_passes(runner, cell, corner, netlists, pin, frequency):
-    body, period, stop = toggle_body(cell, corner, pin, frequency * 1e9, "cml_buf_x1")
-    text = deck(cell, corner, netlists, body, f"toggle of {pin} at {frequency:.4f} GHz")
+def toggle_passes(runner, cell, corner, netlists, pin, frequency, load_pf=None):
+    """One run at a frequency (GHz): into one x1 input and 5 fF, or into load_pf alone."""
+    if load_pf is None:
+        body, period, stop = toggle_body(cell, corner, pin, frequency * 1e9, "cml_buf_x1")
+        title = f"toggle of {pin} at {frequency:.4f} GHz"
+    else:
+        body, period, stop = toggle_body(cell, corner, pin, frequency * 1e9, None, load_pf * 1e-12)
+        title = f"toggle of {pin} at {frequency:.4f} GHz into {load_pf:.5f} pF"
+    text = deck(cell, corner, netlists, body, title)
     _, outputs = runner.run(text, corner.name, ["wave.txt"])
     waves = Waves(outputs["wave.txt"])
     out, out_n = next(iter(cell.outputs.items()))
@@ -265,6 +274,13 @@ def judged(worst, crossings):
     """The output toggles once a bit, give or take the window's ends, and opens enough."""
     expected = 2 * (TOGGLE_PERIODS - TOGGLE_SKIP / 2)
     return abs(crossings - expected) <= 1 and worst >= MIN_SWING
+
+
+def max_load(runner, cell, corner, netlists, pin):
+    """Largest load (pF) on each output that still opens the minimum swing at the floor rate."""
+    good, bad = LOAD_BRACKET
+    return bisect(lambda load: toggle_passes(runner, cell, corner, netlists, pin, FLOOR_RATE, load),
+                  good, bad)
 
 
 def toggle_rate(runner, cell, corner, netlists, pin):

@@ -75,7 +75,7 @@ def cell_group(cell, corner, found):
                       "      direction : output;",
                       "      output_voltage : cml;",
                       f'      function : "{cell.functions[name]}";',
-                      f"      max_capacitance : {LOADS[-1]:.6f};"]
+                      f"      max_capacitance : {min(found['max_load_pf'].values()):.6f};"]
             for related, output, sense in cell.arcs:
                 if output != name:
                     continue

@@ -1,0 +1,6 @@
+* chain rate list, falling
+.control
+foreach rate 2.56e9 2.0e9 1.28e9 1.0e9
+end
+.endc
+.end
