@@ -7,7 +7,8 @@ started (R1 to R10), the cases of the second review (S1 to S4) and of the
 link-rate review (L1 to L4), the faults
 found in the first cell's departures from the plan (B1 to B4) and the faults
 found when the first cell's checks were probed (C1 to C9), in the bias
-cell's design (D1 to D9) and in characterisation (E1 and E2). Each row gives the failing case, its severity, the fix or the reason there is none, and the check
+cell's design (D1 to D9), in characterisation (E1 and E2) and in the
+sizing study (F1 and F2). Each row gives the failing case, its severity, the fix or the reason there is none, and the check
 that covers it.
 
 1 Findings
@@ -485,6 +486,24 @@ findings are listed in the table below.
        layout just built.
      - signoff arcs, which extracts the layout again and compares; the
        order of stages in .ci/run.
+   * - F1 (sizing study)
+     - No stacked topology of the sizing study meets the divider or the mux
+       floor. At ss and one unit the three-level stack, sized to close its
+       levels, opens 148.8 mV at a 1.28 GHz clock and 126.7 mV at
+       2.56 Gb/s. Its upper pairs load each data input with 46 fF, and a
+       source-follower variant loses its swing to the followers' shift.
+     - medium
+     - None yet. No stacked cell is drawn. The topologies not yet run are
+       named in the sizing study, section 4.
+     - ``sh benches/study/run_stack_study.sh``; pending rows
+       cml:spec:divider_floor, cml:spec:mux_floor and cml:spec:mux_bits.
+   * - F2 (sizing study)
+     - At ss the x1 tail of 1.4 µm by 0.5 µm runs in triode (drain at
+       385 mV against a saturation voltage of 504 mV).
+     - low
+     - None. The replica has the same tail, so the loop holds the current,
+       and a saturated 2.8 µm tail gains 2.7 mV of swing.
+     - ``sh benches/study/run_buffer_study.sh``; spec row tail_current.
 
 2 Second-review simulations
 ===========================

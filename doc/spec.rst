@@ -236,6 +236,11 @@ the list is the chain's maximum toggle rate. The figures below were printed by
      - 300.7 mV
      - 257.3 mV
 
+The sizing study (ignis-cml sizing study, section 4) keeps cml_buf_x1 at one
+unit with its present pairs and tail, the least current that meets the chain
+floor. No stacked topology of the study meets the divider and mux floors, so
+those rows are open until one does.
+
 5 Bias cell
 ===========
 

@@ -1,0 +1,267 @@
+=========================
+ignis-cml sizing study
+=========================
+
+The study sizes the unit tail current, the pairs and the tail device of
+cml_buf_x1, and the topology of the stacked cells (and2, mux2 and a
+divide-by-two of two latches), against the level limits and the link-rate
+rows of the ignis-cml specification (sections 1 and 4.3). Its decks are
+pre-layout and are run at tt and ss by the two commands below, which print
+every figure of this document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Cells
+     - Runs
+     - Time on three ngspice processes
+   * - ``sh benches/study/run_buffer_study.sh``
+     - buffer chain
+     - 1088
+     - 10 to 11 min
+   * - ``sh benches/study/run_stack_study.sh``
+     - and2, mux2, divider
+     - 296
+     - 7 min
+
+1 Conditions
+============
+
+Every input is driven from an ideal source at VDD − 250 mV and VDD − 40 mV
+with 30 ps edges. The bias is an ideal replica loop set to 0.28·VDD and scaled
+with the unit. A unit of k takes k times the tail and a load of k times the
+rppd width, so the swing stays at 0.28·VDD. Devices carry the junction areas
+and perimeters of the extracted cml_buf_x1 for each 0.70 µm finger, and each
+output carries the wiring capacitance that the extraction gives on Z (2.0 fF),
+scaled with the cell's width. Every net between cells carries a further 5 fF.
+Transients use Gear integration with steps of at most 5 ps.
+
+Openings are judged by the project's characteriser code
+(ignis_cml/characterise/cells.py), as the smallest level change between the
+centres of neighbouring bits over all but the first two periods. A rate
+passes when the opening is at least 250 mV and the output toggles once a bit.
+Rates are those of a list from 0.5 GHz to 4.0 GHz in steps of 0.25 GHz, with
+1.28 GHz and 2.56 GHz added.
+
+The present buffer run through the buffer deck swings 256.5 mV at ss against
+257.2 mV after extraction, and draws 88.6 µA against 88.0 µA. Its input
+capacitance is 1.7 fF below the extracted figure, because the deck puts no
+wiring on A, so the deck's openings are a little optimistic.
+
+2 Buffer and unit
+=================
+
+Candidates are named kK_pP, where K is the unit and P the pair fingers of
+0.70 µm for each unit on each side, with the present tail of 1.4 µm by 0.5 µm
+for each unit. The table below gives the main figures at ss, with the stage-5
+opening at tt beside them. The swing is that of stage 1 at the weakest drive.
+A width marked ~ is an estimate, because the compactor refused the variant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Supply (µA, ss)
+     - Swing (mV, ss)
+     - C of A (fF, ss)
+     - Delay (ps, ss)
+     - Opening at 1.28 GHz (mV, tt / ss)
+     - Opening at 2.56 GHz (mV, tt / ss)
+     - Chain rate (GHz, tt / ss)
+     - Slices
+   * - k1_p8 (present)
+     - 88.6
+     - 256.5
+     - 8.87
+     - 55.5
+     - 316.9 / 267.3
+     - 245.6 / 170.7
+     - 2.25 / 1.5
+     - 22
+   * - k1_p12
+     - 88.8
+     - 268.2
+     - 12.95
+     - 69.9
+     - 299.7 / 252.8
+     - 204.3 / 131.2
+     - 1.75 / 1.28
+     - ~32
+   * - k1_p16
+     - 89.0
+     - 274.2
+     - 16.97
+     - 84.2
+     - 278.9 / 233.1
+     - 157.7 / 91.9
+     - 1.5 / 1.0
+     - ~42
+   * - k1_p24
+     - 89.2
+     - 280.0
+     - 24.90
+     - 112.0
+     - 237.9 / 191.3
+     - 99.1 / 49.3
+     - 1.0 / 0.75
+     - ~62
+   * - k1.5_p8
+     - 131.9
+     - 256.8
+     - 13.08
+     - 52.2
+     - 320.4 / 271.7
+     - 256.1 / 185.1
+     - 2.56 / 1.5
+     - ~42
+   * - k2_p8
+     - 175.2
+     - 257.0
+     - 17.29
+     - 48.2
+     - 324.1 / 276.7
+     - 268.2 / 202.3
+     - 2.75 / 1.75
+     - ~44
+   * - k3_p8
+     - 261.8
+     - 257.1
+     - 25.71
+     - 45.8
+     - 326.1 / 279.7
+     - 275.5 / 212.8
+     - 3.0 / 1.75
+     - ~66
+
+Every candidate meets the level limits at both corners. Inside the chain each
+stage is driven by a like stage, whose levels are stronger than the weakest
+legal ones, so stage 5 swings about 292 mV at DC at ss against 256.5 mV at
+stage 1. The opening at speed is then set by the time constant and not by the
+swing. Wider pairs raise the swing of stage 1 but add input capacitance, and
+the opening at ss and 1.28 GHz falls from 267 mV to 191 mV as the pair grows
+from 5.6 µm to 16.8 µm a unit. A larger unit helps only through the fixed
+wiring, as design review L1 found. No candidate opens 250 mV at 2.56 GHz at
+ss, and only k1.5_p8 and larger units do at tt.
+
+At ss the tail of 1.4 µm a unit runs in triode (its drain at 385 mV against a
+saturation voltage of 504 mV), and a tail of 2.8 µm is saturated. The wider
+tail gains 2.7 mV of swing and 1.4 mV of opening at 0.9 µA more. The replica
+has the same tail, so the loop holds the current either way.
+
+3 Stacked cells
+===============
+
+Two topologies were run. T1 is the three-level stack of the architecture,
+with a lower pair of 16.8 µm a unit on B, S or the clock and upper pairs of
+32.2 µm a unit, the narrowest that close the levels at ss. T2 drives the
+lower pair through NMOS source followers of 2.8 µm a unit, each with its own
+current source on VBN, so that the lower and upper pairs can stay at 5.6 µm.
+The hold pair of the latch is given in fingers (h). Widths are estimates of
+one slice a finger and two a load head.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and case
+     - Supply (µA, ss)
+     - Swing (mV, ss)
+     - Levels closed
+     - Input C (fF, ss)
+     - Speed figure (tt / ss)
+     - Slices
+   * - and2 T1 k=1
+     - 94.1
+     - 251.0
+     - yes
+     - A 45.6, B 24.9
+     - delay A 186 / 210 ps
+     - ~146
+   * - and2 T2 k=1
+     - 33.8
+     - 46.3
+     - no
+     - A 5.8, B 1.7
+     - delay A 55 / 71 ps
+     - ~48
+   * - mux2 T1 k=1
+     - 91.8
+     - 271.0
+     - yes
+     - D 46.3, S 22.8
+     - opening at 2.56 Gb/s 13.6 / 126.7 mV, no wrong bit
+     - ~238
+   * - mux2 T1 k=2
+     - 181.4
+     - 271.1
+     - yes
+     - D 92.2, S 45.3
+     - opening at 2.56 Gb/s 14.4 / 137.2 mV, no wrong bit
+     - ~476
+   * - mux2 T2 k=1
+     - 29.9
+     - 47.4
+     - no
+     - D 5.8, S 1.7
+     - opening at 2.56 Gb/s 82.2 / 34.0 mV
+     - ~64
+   * - divider T1 k=1 h=24
+     - 91.8
+     - 273.4
+     - yes
+     - D 47.1, G 21.8
+     - opening at 1.28 GHz 198.1 / 148.8 mV, highest clock 0.75 / 0.5 GHz
+     - ~194
+   * - divider T1 k=1 h=46
+     - 92.3
+     - 284.6
+     - yes
+     - D 46.7, G 22.3
+     - opening at 1.28 GHz 145.6 / 44.6 mV, highest clock 0.5 GHz / none
+     - ~238
+   * - divider T1 k=2 h=48
+     - 181.4
+     - 273.7
+     - yes
+     - D 93.8, G 43.1
+     - opening at 1.28 GHz 208.7 / 159.8 mV, highest clock 0.75 / 0.5 GHz
+     - ~388
+   * - divider T2 k=1 h=8
+     - 30.3
+     - 3.2
+     - no
+     - D 5.8, G 1.7
+     - divides at no clock of the list
+     - ~64
+
+No candidate meets the divider or the mux floor. T1 closes the levels, but
+the upper pairs that the levels need at ss load each data input with 46 fF to
+52 fF, four times the input of cml_buf_x1, and a T1 cell is wider than
+140 slices. Doubling the unit gains about 2 % of delay, because the widths and
+the wiring grow with it. In T2 the followers shift the lower input down by
+about 0.6 V at ss through the body effect, the tail node falls to 20 mV to
+80 mV, and the swing collapses to below 70 mV at ss. A wider hold pair slows
+the latch more than it helps it hold. At tt the mux opens less than at ss
+(13.6 mV against 126.7 mV) with every bit right, which the study does not
+explain.
+
+4 Choice
+========
+
+The buffer keeps one unit of 112 µA at tt, pairs of 5.6 µm and the tail of
+1.4 µm by 0.5 µm. It is the candidate with the least supply current that meets
+the chain floor at both corners, and it is the present cell, so cml_buf_x1 is
+not resized. The tail-current window stays at 85 µA to 145 µA. After
+extraction the chain opens 320.3 mV at tt and 259.7 mV at ss at 1.28 GHz
+(doc/spec.rst, section 4.3).
+
+No stacked topology of the study meets the floors, so no stacked cell is drawn
+on it. T1 at one unit is the candidate with the least current that closes the
+levels, and it stands as the provisional topology, with the figures of
+section 3. A double-height template would give T1 room but not speed, so it is
+not taken. The divider and mux rows stay on signoff/pending with these
+figures. Topologies that the study did not run include a larger set point for
+the stacked cells within the 400 mV limit, so that narrower upper pairs can
+switch less completely, lower-level inputs taken from drivers at other
+levels, and tails steered separately, which need PMOS mirrors and an NWell in
+the cell.

@@ -1,0 +1,109 @@
+#-------------------------------------------------------------------------------
+# test_study.py       judging code of the sizing study
+#-------------------------------------------------------------------------------
+
+import math
+import sys
+
+import pytest
+
+from bench import ROOT
+from ignis_cml.characterise import CharacteriseError
+
+sys.path.insert(0, str(ROOT / "benches" / "study"))
+
+import buffer_study  # noqa: E402
+import stack_study   # noqa: E402
+
+
+def divider_wave(folder, clock, toggles_every=2, short=None, stop_after=None, tau=20e-12, step=1e-12):
+    """Q and Q_N as first-order edges that change every toggles_every half clock periods."""
+    half = 0.5 / clock
+    periods = stack_study.SKIP + stack_study.PERIODS
+    rows = ["time v(q) v(qn)"]
+    level, time, high, low = 0.88, 0.0, 1.18, 0.88
+    while time <= periods / clock:
+        index = int(time / (half * toggles_every))
+        target = high if index % 2 else low
+        if stop_after is not None and index >= stop_after:
+            target = high
+        if short and index == short[0]:
+            target = short[1]
+        level = target + (level - target) * math.exp(-step / tau)
+        rows.append(f"{time:.6g} {level:.6g} {high + low - level:.6g}")
+        time += step
+    (folder / "case").mkdir(exist_ok=True)
+    (folder / "case" / "wave.txt").write_text("\n".join(rows) + "\n")
+
+
+#=== Levels ====================================================================
+
+
+@pytest.mark.parametrize("pairs", [[(1.18, 0.88), (0.90, 1.17)], [(0.90, 1.17), (1.18, 0.88)]])
+def test_worst_levels_in_either_order(pairs):
+    expected = [1, 0] if pairs[0][0] > pairs[0][1] else [0, 1]
+    found = stack_study.levels(1.2, pairs, expected)
+    assert found["voh"] == pytest.approx(0.03)
+    assert found["vol"] == pytest.approx(0.30)
+    assert found["swing"] == pytest.approx(0.27)
+    assert found["wrong"] == 0
+
+
+def test_wrong_side_is_counted():
+    assert stack_study.levels(1.2, [(0.88, 1.18)], [1])["wrong"] == 1
+
+
+@pytest.mark.parametrize("change, closed", [
+    ({}, True),
+    ({"voh": 0.0401}, False),
+    ({"vol": 0.2499}, False),
+    ({"swing": 0.2499}, False),
+    ({"swing_max": 0.4001}, False),
+    ({"wrong": 1}, False),
+])
+def test_closed_levels_at_their_limits(change, closed):
+    found = {"voh": 0.040, "vol": 0.250, "swing": 0.250, "swing_max": 0.400, "wrong": 0}
+    found.update(change)
+    assert stack_study.closed(found) is closed
+
+
+#=== Divider ===================================================================
+
+
+def test_divider_that_divides_passes(tmp_path):
+    divider_wave(tmp_path, 1.28e9)
+    worst, crossings, passes = stack_study.divider_pass(str(tmp_path), "case", 1.28)
+    assert passes
+    assert worst > 0.25
+
+
+def test_output_at_the_clock_rate_fails(tmp_path):
+    divider_wave(tmp_path, 1.28e9, toggles_every=1)
+    assert not stack_study.divider_pass(str(tmp_path), "case", 1.28)[2]
+
+
+def test_output_that_stops_fails(tmp_path):
+    divider_wave(tmp_path, 1.28e9, stop_after=6)
+    assert not stack_study.divider_pass(str(tmp_path), "case", 1.28)[2]
+
+
+def test_one_short_bit_fails_the_divider(tmp_path):
+    divider_wave(tmp_path, 1.28e9, short=(9, 1.10))
+    worst, _, passes = stack_study.divider_pass(str(tmp_path), "case", 1.28)
+    assert worst < 0.25
+    assert not passes
+
+
+#=== Buffer ====================================================================
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        buffer_study.judge(tmp_path / "none.txt", 1.28e9)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a1) v(an1)\n0 1.1 0.9\n1e-12 x 0.9\n")
+    with pytest.raises(CharacteriseError, match="holds 'x'"):
+        buffer_study.judge(path, 1.28e9)

@@ -31,7 +31,7 @@ Views are written under build/. The build runs the steps below in this order, an
 
 The library is signed off only when the last line printed by `signoff` is SIGNOFF PASS. Items that are not met yet are listed in signoff/pending.
 
-`make check` runs the tests and the scan of every written GDS for forbidden layers (`make layerscan`). The design review's studies are run apart from the build, as listed below. Their results are kept in doc/design_review.rst.
+`make check` runs the tests and the scan of every written GDS for forbidden layers (`make layerscan`). The design review's studies and the sizing study are run apart from the build, as listed below. Their results are kept in doc/design_review.rst and doc/sizing_study.rst.
 
 | Command                               | Needs first                                    |
 |---------------------------------------|------------------------------------------------|
@@ -39,6 +39,8 @@ The library is signed off only when the last line printed by `signoff` is SIGNOF
 | `sh benches/review/run_first_cell.sh` | nothing                                        |
 | `sh benches/review/run_bias_review.sh` | nothing                                       |
 | `sh benches/review/run_chain.sh`      | `signoff extract signoff/cml.toml cml_buf_x1` |
+| `sh benches/study/run_buffer_study.sh` | `make venvs`                                  |
+| `sh benches/study/run_stack_study.sh`  | `make venvs extract`                          |
 
 ## 3 Tools from the machine
 
