@@ -40,7 +40,8 @@ c6n    an6 0  {wire}
 .option method=gear
 
 *=== Figures ===================================================================
-* Each rate runs ten periods; the post script judges stage 5 in every file.
+* Each rate runs ten periods; the post script judges stages 1 and 5 in every
+* file.
 .control
 set num_threads=1
 set wr_singlescale
@@ -62,7 +63,7 @@ foreach rate 0.75e9 1.0e9 1.25e9 1.28e9 1.5e9 1.75e9 2.0e9 2.25e9 2.5e9 2.56e9 2
   let stop = 10 / $rate
   set stop = "$&stop"
   tran 5p $stop 0 5p
-  wrdata chain_$rate v(a5) v(an5)
+  wrdata chain_$rate v(a1) v(an1) v(a5) v(an5)
   destroy all
 end
 .endc

@@ -7,8 +7,8 @@ started (R1 to R10), the cases of the second review (S1 to S4) and of the
 link-rate review (L1 to L4), the faults
 found in the first cell's departures from the plan (B1 to B4) and the faults
 found when the first cell's checks were probed (C1 to C9), in the bias
-cell's design (D1 to D9), in characterisation (E1 and E2) and in the
-sizing study (F1 and F2). Each row gives the failing case, its severity, the fix or the reason there is none, and the check
+cell's design (D1 to D9), in characterisation (E1 and E2), in the sizing
+study (F1 and F2) and in the review of the sizing study (G1 to G5). Each row gives the failing case, its severity, the fix or the reason there is none, and the check
 that covers it.
 
 1 Findings
@@ -40,7 +40,7 @@ findings are listed in the table below.
        buf_x1_swing, buf_x1_voh and buf_x1_vol at tt and ss, through
        cml_bias_x1 on VBN; tests/test_levels_bench.py; signoff logic on
        cml_buf_x1 at tt and ss with the closed levels, and the
-       characteriser's drive at the same levels (doc/spec.rst, section 6).
+       characteriser's drive at the same levels (ignis-cml specification, section 6).
        Pending: the five-stage chain bench.
    * - R2
      - The platform grid places Via1 and Via2 stacks on the rails under
@@ -98,7 +98,7 @@ findings are listed in the table below.
        or more. A double-height template is kept in reserve for a stacked
        x1 cell over 40 slices.
      - kit DRC on cml_buf_x1 in signoff run; cell width in the closing table
-       of doc/spec.rst.
+       of the ignis-cml specification.
    * - R7
      - The kit deck stores the Metal2 to Metal5 rules once under Mn names.
        A test that rejects every unknown name therefore fails on M2.a and
@@ -182,14 +182,13 @@ findings are listed in the table below.
        row across the rail also holds CML cells the spacings are 48 µm and
        76 µm.
      - pending: the bias cell's forty-cell bench with rail resistance, and a
-       strap-spacing rule in doc/spec.rst.
+       strap-spacing rule in the ignis-cml specification.
    * - S4 (second review)
      - No limit holds the library to a rate of several Gb/s. The divider
        study of the architecture (ignis-cml architecture, section 2.6) kept
        250 mV at ss only with a 1 GHz clock.
      - low
-     - The specification states the project's own link rate (doc/spec.rst,
-       section 4.3): a 2.56 Gb/s floor with a 1.28 GHz clock, and
+     - The specification states the project's own link rate (ignis-cml specification, section 4.3): a 2.56 Gb/s floor with a 1.28 GHz clock, and
        5.12 Gb/s as stretch rows.
      - spec rows chain_floor, divider_floor, mux_floor and mux_bits, with
        their stretch rows; the divider and mux rows are pending until
@@ -204,7 +203,7 @@ findings are listed in the table below.
        in its fixed wiring part. The floor is 2.56 Gb/s with a 1.28 GHz
        clock, and 5.12 Gb/s stands as stretch rows.
      - the chain bench (benches/chain.sp) with chain_floor and
-       chain_stretch at tt and ss; the sizing study (doc/sizing_study.rst).
+       chain_stretch at tt and ss; the ignis-cml sizing study.
    * - L2 (link-rate review)
      - cml_mux2_x1 at one unit needs 16.8 µm pairs to close its levels at
        ss. With its select at 2.56 GHz it swung 138 mV at ss, and an
@@ -227,7 +226,7 @@ findings are listed in the table below.
        overload, and each buffer's Liberty max_capacitance is set where its
        output stops reaching the legal levels at the floor rate.
      - the divider bench (pending with cml_dlat_x1); the max_capacitance of
-       cml_buf_x1 in views/lib (doc/spec.rst, section 6.1).
+       cml_buf_x1 in views/lib (ignis-cml specification, section 6.1).
    * - L4 (link-rate review)
      - The requirements name no bit rate, yet a draft stated 5.12 Gb/s as
        the link's rate and every speed row rested on it.
@@ -235,7 +234,7 @@ findings are listed in the table below.
      - The rate is stated as the project's own target with its reason,
        twice the RD53 lane rate as the floor and the low-power GBT uplink
        rate as stretch.
-     - doc/spec.rst, section 4.3.
+     - ignis-cml specification, section 4.3.
 
    * - B1 (first cell)
      - With the NMOS band at y = 0.40 µm the kit's deck flags pSD.j: 18
@@ -340,19 +339,19 @@ findings are listed in the table below.
      - tests/test_review.py (widths in both orders, with three sets of
        passing widths).
    * - C6 (probe)
-     - doc/spec.rst stated a 0.70 µm finger limit. The compactor refused a
+     - The ignis-cml specification stated a 0.70 µm finger limit. The compactor refused a
        finger only above 0.77 µm, and in cml_buf_x1 the Z wire on track 4
        binds first (0.71 µm compacts, 0.72 µm is refused).
      - low
      - The widest finger is a template number, derived from the gate pad
-       and the gate poly limit. doc/spec.rst section 2 gives both figures
+       and the gate poly limit. ignis-cml specification, section 2 gives both figures
        and the command that shows them.
      - tests/test_template.py (the derived 0.77 µm, and a template whose
        pads leave no finger); tests/test_compact.py (0.77 µm and 0.775 µm,
        and the buffer at 0.71 µm and 0.72 µm).
    * - C7 (probe)
      - B3 and B4 quoted figures that no deck in the repository produced,
-       doc/spec.rst section 4.2 quoted run_review.sh without naming it, the
+       ignis-cml specification, section 4.2 quoted run_review.sh without naming it, the
        kit buffer's size named no source, and R8 named a fault that the
        sign-off configuration calls m1_spacing_rule_table.
      - low
@@ -424,12 +423,12 @@ findings are listed in the table below.
      - The settling rows run with forty buffers.
      - spec rows settle_from_ground and settle_from_supply.
    * - D6 (bias cell)
-     - doc/spec.rst gave the OTA gain at ss as about 20. The loop gain at
+     - The ignis-cml specification gave the OTA gain at ss as about 20. The loop gain at
        ss is 8.9, from the set point's move for 1 mV at M1's gate
        (``sh benches/review/run_bias_review.sh``).
      - low
      - The text is corrected.
-     - doc/spec.rst section 5; tests/test_review.py (the script's loop
+     - ignis-cml specification, section 5; tests/test_review.py (the script's loop
        gain on a stand-in, and a failure where the offset has no effect).
    * - D7 (bias cell)
      - The replica's pair device has its gate at VDD, a stronger drive than
@@ -487,14 +486,14 @@ findings are listed in the table below.
      - signoff arcs, which extracts the layout again and compares; the
        order of stages in .ci/run.
    * - F1 (sizing study)
-     - No stacked topology of the sizing study meets the divider or the mux
-       floor. At ss and one unit the three-level stack, sized to close its
-       levels, opens 148.8 mV at a 1.28 GHz clock and 126.7 mV at
-       2.56 Gb/s. Its upper pairs load each data input with 46 fF, and a
-       source-follower variant loses its swing to the followers' shift.
+     - With upper pairs of 32.2 µm a unit, the width that closes the and2's
+       levels at ss, no stacked topology met the divider or the mux floor.
+       At ss and one unit the three-level stack opened 148.8 mV at a
+       1.28 GHz clock and 126.7 mV at 2.56 Gb/s, and a source-follower
+       variant lost its swing to the followers' shift.
      - medium
-     - None yet. No stacked cell is drawn. The topologies not yet run are
-       named in the sizing study, section 4.
+     - Each stacked cell is sized on its own (G1, G2). The chosen latch
+       meets the divider floor before layout, and the mux floor stays open.
      - ``sh benches/study/run_stack_study.sh``; pending rows
        cml:spec:divider_floor, cml:spec:mux_floor and cml:spec:mux_bits.
    * - F2 (sizing study)
@@ -504,6 +503,62 @@ findings are listed in the table below.
      - None. The replica has the same tail, so the loop holds the current,
        and a saturated 2.8 µm tail gains 2.7 mV of swing.
      - ``sh benches/study/run_buffer_study.sh``; spec row tail_current.
+   * - G1 (review of the sizing study)
+     - The study's divider used the and2's 32.2 µm data pairs, which load
+       each latch output with about 46 fF. A latch with a 16.8 µm clock
+       pair, a 5.6 µm data pair, an 8.4 µm hold pair and loads 1.10 times
+       the x1 load divides at a 1.28 GHz clock with 259.9 mV at ss, before
+       layout, and holds its levels at ss, tt and ff.
+     - medium
+     - The study runs that latch (260.9 mV at ss, 314.9 mV at tt) and takes
+       it as the latch of cml_dlat_x1.
+     - ``sh benches/study/run_stack_study.sh``; the divider bench on the
+       extracted cml_dlat_x1 (pending with the cell).
+   * - G2 (review of the sizing study)
+     - 32.2 µm is not the narrowest upper pair that closes the mux's levels
+       at ss. 16.8 µm closes them at the x1 load (256.9 mV), and 11.2 µm
+       does with loads 1.08 times the x1 load (258.4 mV). The limit is the
+       lower pair's on device in triode, with 79 mV across it at ss.
+     - medium
+     - The study runs both mux widths. Neither meets the mux floor (183.3 mV
+       at ss at best), so the mux rows stay open.
+     - ``sh benches/study/run_stack_study.sh``; pending rows
+       cml:spec:mux_floor and cml:spec:mux_bits.
+   * - G3 (review of the sizing study)
+     - cml_buf_x1 driven at the weakest legal levels into one x1 input and
+       5 fF opens 235.7 mV at 1.28 GHz at ss after extraction. The chain
+       passes at stage 5 only because its inner stages are driven by like
+       stages and swing about 292 mV. With the bias cell at its −3σ swing
+       the chain opens 232.9 mV at stage 5 before layout. To open 250 mV a
+       quarter period after its crossing from a swing of 257.8 mV the output
+       needs a time constant under 56 ps, and it has about 75 ps.
+     - high
+     - None yet. A new spec row (chain_first_stage) judges stage 1. A load
+       of about 1.08 times the x1 load on the cells (not the replica) gives
+       251.9 mV at stage 1 before layout, but a like-driven chain then swings
+       395.5 mV at ff, at the edge of the 400 mV limit, and the ff corner is
+       not in the limits yet.
+     - pending row cml:spec:chain_first_stage; the chain bench at tt and ss.
+   * - G4 (review of the sizing study)
+     - Bits bounded by crossings count a double crossing at an isolated bit
+       as a short bit whose centre sits at the crossing level. The 24/46 mux
+       at tt opens 13.6 mV with every bit right, and 157.7 mV once crossings
+       closer than a quarter bit are merged.
+     - low
+     - None in the chain bench, whose square wave has no isolated bits, and
+       the figure can only read low. The mux bench judges each bit on the
+       bit grid when its cell is drawn.
+     - pending rows cml:spec:mux_floor and cml:spec:mux_bits.
+   * - G5 (review of the sizing study)
+     - The study counts one slice for each 0.70 µm finger, but the
+       template's tall strip takes 2.60 µm fingers, so a stacked cell may be
+       narrower and its scaled wiring smaller. The 16.8 µm and 11.2 µm mux
+       at 1.08 times the x1 load opens 182.3 mV with the study's wiring and
+       201.3 mV with 2 fF.
+     - low
+     - None. The verdicts do not change, and each cell's width comes from
+       the compactor when it is drawn.
+     - the width printed by ``python -m ignis_cml.build`` for each cell.
 
 2 Second-review simulations
 ===========================

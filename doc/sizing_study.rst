@@ -22,8 +22,8 @@ every figure of this document.
      - 10 to 11 min
    * - ``sh benches/study/run_stack_study.sh``
      - and2, mux2, divider
-     - 296
-     - 7 min
+     - 450
+     - 16 min
 
 1 Conditions
 ============
@@ -153,12 +153,21 @@ has the same tail, so the loop holds the current either way.
 ===============
 
 Two topologies were run. T1 is the three-level stack of the architecture,
-with a lower pair of 16.8 µm a unit on B, S or the clock and upper pairs of
-32.2 µm a unit, the narrowest that close the levels at ss. T2 drives the
-lower pair through NMOS source followers of 2.8 µm a unit, each with its own
-current source on VBN, so that the lower and upper pairs can stay at 5.6 µm.
-The hold pair of the latch is given in fingers (h). Widths are estimates of
-one slice a finger and two a load head.
+with a lower pair on B, S or the clock and upper pairs on A, on D0 and D1, or
+on the latch's data. T2 drives the lower pair through NMOS source followers of
+2.8 µm a unit, each with its own current source on VBN, so that the lower and
+upper pairs can stay at 5.6 µm. Pair widths are given as lower/upper in
+fingers of 0.70 µm (24/46 is 16.8 µm and 32.2 µm), the hold pair of the latch
+in fingers (h), and a load longer than the x1 load as its factor (x1.10 is
+6.19 µm), which raises the cell's swing over the replica's 0.28·VDD. Widths are
+estimates of one slice a finger and two a load head.
+
+The first four candidates of each cell were the study's own, with upper pairs
+of 32.2 µm a unit, the width that closes the and2's levels at ss. The review
+of the study (ignis-cml design review, G1 and G2) showed narrower upper pairs
+and longer loads, and the last candidates of each cell were run after it. The
+table below gives the main figures at ss, with the speed figure at tt beside
+it.
 
 .. list-table::
    :header-rows: 1
@@ -166,17 +175,24 @@ one slice a finger and two a load head.
    * - Cell and case
      - Supply (µA, ss)
      - Swing (mV, ss)
-     - Levels closed
+     - Levels closed at ss
      - Input C (fF, ss)
      - Speed figure (tt / ss)
      - Slices
-   * - and2 T1 k=1
+   * - and2 T1 k=1 24/46
      - 94.1
      - 251.0
      - yes
      - A 45.6, B 24.9
      - delay A 186 / 210 ps
      - ~146
+   * - and2 T1 k=1 24/24
+     - 94.1
+     - 230.1
+     - no
+     - A 24.0, B 26.2
+     - delay A 114 / 130 ps
+     - ~102
    * - and2 T2 k=1
      - 33.8
      - 46.3
@@ -184,20 +200,34 @@ one slice a finger and two a load head.
      - A 5.8, B 1.7
      - delay A 55 / 71 ps
      - ~48
-   * - mux2 T1 k=1
+   * - mux2 T1 k=1 24/46
      - 91.8
      - 271.0
      - yes
      - D 46.3, S 22.8
-     - opening at 2.56 Gb/s 13.6 / 126.7 mV, no wrong bit
+     - opening at 2.56 Gb/s 13.6 / 126.7 mV
      - ~238
-   * - mux2 T1 k=2
+   * - mux2 T1 k=2 48/92
      - 181.4
      - 271.1
      - yes
      - D 92.2, S 45.3
-     - opening at 2.56 Gb/s 14.4 / 137.2 mV, no wrong bit
+     - opening at 2.56 Gb/s 14.4 / 137.2 mV
      - ~476
+   * - mux2 T1 k=1 24/24
+     - 90.8
+     - 256.7
+     - yes
+     - D 24.6, S 23.4
+     - opening at 2.56 Gb/s 205.8 / 3.1 mV
+     - ~150
+   * - mux2 T1 k=1 24/16 x1.08
+     - 89.7
+     - 258.2
+     - yes
+     - D 17.0, S 23.9
+     - opening at 2.56 Gb/s 228.3 / 183.3 mV
+     - ~118
    * - mux2 T2 k=1
      - 29.9
      - 47.4
@@ -205,27 +235,48 @@ one slice a finger and two a load head.
      - D 5.8, S 1.7
      - opening at 2.56 Gb/s 82.2 / 34.0 mV
      - ~64
-   * - divider T1 k=1 h=24
+   * - divider T1 k=1 24/46 h=24
      - 91.8
      - 273.4
      - yes
      - D 47.1, G 21.8
      - opening at 1.28 GHz 198.1 / 148.8 mV, highest clock 0.75 / 0.5 GHz
      - ~194
-   * - divider T1 k=1 h=46
-     - 92.3
-     - 284.6
-     - yes
-     - D 46.7, G 22.3
-     - opening at 1.28 GHz 145.6 / 44.6 mV, highest clock 0.5 GHz / none
-     - ~238
-   * - divider T1 k=2 h=48
+   * - divider T1 k=2 48/92 h=48
      - 181.4
      - 273.7
      - yes
      - D 93.8, G 43.1
      - opening at 1.28 GHz 208.7 / 159.8 mV, highest clock 0.75 / 0.5 GHz
      - ~388
+   * - divider T1 k=1 24/24 h=24
+     - 91.4
+     - 275.0
+     - yes
+     - D 25.2, G 23.3
+     - opening at 1.28 GHz 233.8 / 187.1 mV, highest clock 1.0 / 0.75 GHz
+     - ~150
+   * - divider T1 k=1 24/16 x1.08 h=16
+     - 90.3
+     - 282.3
+     - yes
+     - D 17.5, G 24.0
+     - opening at 1.28 GHz 277.9 / 229.7 mV, highest clock 1.5 / 1.0 GHz
+     - ~118
+   * - divider T1 k=1 24/8 x1.1 h=12
+     - 89.2
+     - 270.2
+     - yes
+     - D 9.1, G 26.2
+     - opening at 1.28 GHz 314.9 / 260.9 mV, highest clock 2.0 / 1.25 GHz
+     - ~94
+   * - divider T1 k=1 24/8 x1.1 h=16
+     - 90.3
+     - 285.3
+     - yes
+     - D 9.1, G 26.8
+     - opening at 1.28 GHz 309.8 / 256.8 mV, highest clock 1.75 / 1.25 GHz
+     - ~102
    * - divider T2 k=1 h=8
      - 30.3
      - 3.2
@@ -234,16 +285,22 @@ one slice a finger and two a load head.
      - divides at no clock of the list
      - ~64
 
-No candidate meets the divider or the mux floor. T1 closes the levels, but
-the upper pairs that the levels need at ss load each data input with 46 fF to
-52 fF, four times the input of cml_buf_x1, and a T1 cell is wider than
-140 slices. Doubling the unit gains about 2 % of delay, because the widths and
-the wiring grow with it. In T2 the followers shift the lower input down by
-about 0.6 V at ss through the body effect, the tail node falls to 20 mV to
-80 mV, and the swing collapses to below 70 mV at ss. A wider hold pair slows
-the latch more than it helps it hold. At tt the mux opens less than at ss
-(13.6 mV against 126.7 mV) with every bit right, which the study does not
-explain.
+The upper pairs that the and2 needs at ss load each input with 46 fF, four
+times the input of cml_buf_x1, and doubling the unit gains about 2 % of delay,
+because the widths and the wiring grow with it. A latch needs far less. The
+clock pair's off side feeds the hold pair, whose current reinforces the stored
+state, so the data pair can stay at 5.6 µm, and a load of 1.10 times the x1
+load lifts the swing to 270 mV at ss. That latch divides at 1.28 GHz at both
+corners. The mux keeps the wide select pair in its path, and none of its
+candidates opens 250 mV at 2.56 Gb/s at ss (183.3 mV at best). In T2 the
+followers shift the lower input down by about 0.6 V at ss through the body
+effect, the tail node falls to 20 mV to 80 mV, and the swing collapses.
+
+The opening of the 24/24 mux at ss (3.1 mV) and of the 24/46 mux at tt
+(13.6 mV) with every bit right comes from double crossings at isolated bits,
+each pair of which bounds a short bit whose centre sits at the crossing level
+(ignis-cml design review, G4). The figure is conservative, and merging crossings
+closer than a quarter bit gives 157.7 mV for the 24/46 mux at tt.
 
 4 Choice
 ========
@@ -253,15 +310,25 @@ The buffer keeps one unit of 112 µA at tt, pairs of 5.6 µm and the tail of
 the chain floor at both corners, and it is the present cell, so cml_buf_x1 is
 not resized. The tail-current window stays at 85 µA to 145 µA. After
 extraction the chain opens 320.3 mV at tt and 259.7 mV at ss at 1.28 GHz
-(doc/spec.rst, section 4.3).
+(ignis-cml specification, section 4.3). Driven at the weakest legal levels, a
+single stage opens only 235.7 mV at ss, which the row chain_first_stage holds
+open (ignis-cml design review, G3).
 
-No stacked topology of the study meets the floors, so no stacked cell is drawn
-on it. T1 at one unit is the candidate with the least current that closes the
-levels, and it stands as the provisional topology, with the figures of
-section 3. A double-height template would give T1 room but not speed, so it is
-not taken. The divider and mux rows stay on signoff/pending with these
-figures. Topologies that the study did not run include a larger set point for
-the stacked cells within the 400 mV limit, so that narrower upper pairs can
-switch less completely, lower-level inputs taken from drivers at other
-levels, and tails steered separately, which need PMOS mirrors and an NWell in
-the cell.
+The stacked cells keep the three-level stack (T1) at one unit, with the pairs
+of each cell sized on their own. The latch takes a clock pair of 16.8 µm, a
+data pair of 5.6 µm, a hold pair of 8.4 µm and loads of 6.19 µm (1.10 times
+the x1 load). Its divider opens 260.9 mV at ss and 314.9 mV at tt at a
+1.28 GHz clock before layout, at an estimated 94 slices and 89.2 µA at ss. The
+and2 keeps upper pairs of 32.2 µm, the only width of the study that closes its
+levels at ss. No mux candidate meets its floor. The best, 16.8 µm and 11.2 µm
+pairs with loads 1.08 times the x1 load, opens 183.3 mV at ss, so the mux rows
+stay open. The stretch figures of the latch are 203.4 mV at tt and 2.6 mV at
+ss at a 2.56 GHz clock.
+
+Every chosen stacked cell is wider than 40 slices in one strip of 0.70 µm
+fingers. The tall strip of the template, whose fingers reach 2.60 µm, is the
+first remedy, and a double-height template is not taken, because a
+single-height latch meets the divider floor. Topologies that the study did not
+run include a larger set point for the mux within the 400 mV limit, lower-level
+inputs taken from drivers at other levels, and tails steered separately, which
+need PMOS mirrors and an NWell in the cell.

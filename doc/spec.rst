@@ -212,7 +212,10 @@ and VDD − 40 mV with 30 ps edges.
 
 The chain bench (benches/chain.sp) runs ten periods at each rate of a fixed
 list from 0.75 GHz to 3.0 GHz in steps of 0.25 GHz, with 1.28 GHz and
-2.56 GHz added, and judges stage 5 over the last eight. A rate at which
+2.56 GHz added, and judges stage 5 over the last eight. Stage 1, which is
+driven at the weakest legal levels, must also open 250 mV at 1.28 GHz (row
+chain_first_stage), because the levels are closed only if a cell driven at
+those levels meets them at speed. A rate at which
 stage 5 does not toggle once a bit opens 0 mV. The highest passing rate of
 the list is the chain's maximum toggle rate. The figures below were printed by
 ``signoff sim signoff/cml.toml chain``.
@@ -229,6 +232,9 @@ the list is the chain's maximum toggle rate. The figures below were printed by
    * - Stage-5 opening at 2.56 GHz (stretch)
      - 234.4 mV
      - 146.3 mV
+   * - Stage-1 opening at 1.28 GHz
+     - 280.5 mV
+     - 235.7 mV
    * - Highest rate of the list opening 250 mV
      - 2.25 GHz
      - 1.28 GHz
@@ -469,7 +475,7 @@ both), which is close to a fan-out of one.
 
 The figures below were written by ``make characterise`` to
 build/lib/ignis_cml_CORNER.json, run on two cores
-(``taskset -c 0,1 make characterise``). Both corners together took 77 s. Steps
+(``taskset -c 0,1 make characterise``). Both corners together took 127 s. Steps
 of 5 ps move no table entry by more than 0.37 ps (1.2 %) from a run with steps
 of 2 ps, and take a third of its time.
 
@@ -507,8 +513,8 @@ of 2 ps, and take a third of its time.
      - 52
      - 52
    * - Time of the corner's runs, both corners sharing two workers
-     - 68 s
-     - 76 s
+     - 119 s
+     - 126 s
 
 At ss the max_capacitance equals the input capacitance of one x1 input, so a
 cml_buf_x1 driven at the weakest legal levels can drive one x1 input and no

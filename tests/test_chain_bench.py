@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# test_chain_bench.py  chain post script and the first stage by hand
+# test_chain_bench.py  chain post script and a first-stage RC sum
 #-------------------------------------------------------------------------------
 
 import math
@@ -17,7 +17,7 @@ DECK  = ROOT / "benches" / "chain.sp"
 def wave(rate, high=1.18, low=0.88, short=None, tau=20e-12, step=1e-12):
     """Stage 5 as first-order edges at the rate; short = (bit index, level it reaches)."""
     bit = 0.5 / rate
-    rows = ["time v(a5) v(an5)"]
+    rows = ["time v(a1) v(an1) v(a5) v(an5)"]
     level, time = low, 0.0
     while time <= chain.PERIODS / rate:
         index = int(time / bit)
@@ -25,7 +25,8 @@ def wave(rate, high=1.18, low=0.88, short=None, tau=20e-12, step=1e-12):
         if short and index == short[0]:
             target = short[1]
         level = target + (level - target) * math.exp(-step / tau)
-        rows.append(f"{time:.6g} {level:.6g} {high + low - level:.6g}")
+        pair = f"{level:.6g} {high + low - level:.6g}"
+        rows.append(f"{time:.6g} {pair} {pair}")
         time += step
     return "\n".join(rows) + "\n"
 
@@ -55,6 +56,7 @@ def test_highest_passing_rate_in_either_order(tmp_path, capsys, deck):
     found = figures(capsys.readouterr().out)
     assert found["max_ghz"] == "2.00"
     assert float(found["open_1g28_mv"]) > 250
+    assert float(found["open1_1g28_mv"]) > 250
     assert float(found["open_2g56_mv"]) < 250
 
 
@@ -82,7 +84,8 @@ def test_missing_waveform_fails(tmp_path, capsys):
 def test_garbled_waveform_fails(tmp_path, capsys):
     words, _ = chain.rates(CASES / "rates_up.sp")
     write(tmp_path, words, passing=2.0e9)
-    (tmp_path / "chain_1.0e9").write_text("time v(a5) v(an5)\n0 1.1 0.9\n1e-12 x 0.9\n2e-12 1 1\n")
+    (tmp_path / "chain_1.0e9").write_text("time v(a1) v(an1) v(a5) v(an5)\n0 1.1 0.9 1.1 0.9\n"
+                                          "1e-12 x 0.9 1 1\n2e-12 1 1 1 1\n")
     assert chain.main(["--deck", str(CASES / "rates_up.sp"), "--folder", str(tmp_path)]) == 1
 
 
@@ -95,7 +98,8 @@ def test_bad_rate_list_fails(tmp_path, capsys, deck, message):
 
 def test_output_that_does_not_toggle_opens_nothing(tmp_path):
     text = wave(1.28e9)
-    flat = "time v(a5) v(an5)\n" + "".join(f"{t * 1e-12:.6g} 1.18 0.88\n" for t in range(0, 8000, 5))
+    flat = "time v(a1) v(an1) v(a5) v(an5)\n" + "".join(f"{t * 1e-12:.6g} 1.18 0.88 1.18 0.88\n"
+                                                          for t in range(0, 8000, 5))
     assert chain.judge(flat, 1.28e9) == (0.0, 0)
     assert chain.judge(text, 1.28e9)[0] > 0.25
 
@@ -113,7 +117,7 @@ def test_the_bench_lists_its_floor_and_stretch_rates():
     assert max(gaps) <= 0.25e9 + 1
 
 
-#=== First stage by hand =======================================================
+#=== First stage against tail times load =======================================
 
 
 # The tail splits between the two loads, so the two level drops of stage 1 add
@@ -130,3 +134,17 @@ def test_first_stage_against_tail_times_load(tmp_path, corner):
     drops = (found["stage1_voh_drop_mv"] + found["stage1_vol_drop_mv"]) * 1e-3
     assert drops == pytest.approx(found["stage1_tail_ua"] * 1e-6 * ohm, rel=0.03)
     assert found["stage1_swing_mv"] * 1e-3 < found["stage1_tail_ua"] * 1e-6 * ohm
+
+
+def test_stage_one_is_read_from_its_own_nets(tmp_path, capsys):
+    words, _ = chain.rates(CASES / "rates_up.sp")
+    write(tmp_path, words, passing=2.0e9)
+    path = tmp_path / "chain_1.28e9"
+    rows = path.read_text().splitlines()
+    flat = [rows[0]] + [" ".join(line.split()[:1] + ["1.18", "0.88"] + line.split()[3:])
+                        for line in rows[1:]]
+    path.write_text("\n".join(flat) + "\n")
+    assert chain.main(["--deck", str(CASES / "rates_up.sp"), "--folder", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert float(found["open1_1g28_mv"]) == 0.0
+    assert float(found["open_1g28_mv"]) > 250

@@ -11,7 +11,7 @@
 .temp 25
 
 *=== Case ======================================================================
-.param topology=1 k=1 tail=2 lower=24 upper=46 follower=4 source=1 wire=2f
+.param topology=1 k=1 tail=2 lower=24 upper=46 load=1 follower=4 source=1 wire=2f
 .param vih=0.04 vil=0.25 edge=30p link=5f
 
 *=== Cell ======================================================================
@@ -45,8 +45,8 @@ xa     zn     a      mid    0            sg13_lv_nmos w={upper*0.7u} l=0.13u ng=
 +                                        as={upper*ain} ps={upper*pin} ad={upper*ain} pd={upper*pin}
 xan    z      an     mid    0            sg13_lv_nmos w={upper*0.7u} l=0.13u ng={upper}
 +                                        as={upper*ain} ps={upper*pin} ad={upper*ain} pd={upper*pin}
-xrzn   vdd    zn     0      rppd         w={k*0.5u} l=5.63u postsim=1
-xrz    vdd    z      0      rppd         w={k*0.5u} l=5.63u postsim=1
+xrzn   vdd    zn     0      rppd         w={k*0.5u} l={load*5.63u} postsim=1
+xrz    vdd    z      0      rppd         w={k*0.5u} l={load*5.63u} postsim=1
 cz     z      0      {wire}
 czn    zn     0      {wire}
 .ends

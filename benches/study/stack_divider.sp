@@ -11,7 +11,7 @@
 .temp 25
 
 *=== Case ======================================================================
-.param topology=1 k=1 tail=2 lower=24 upper=46 hold=24 follower=4 source=1 wire=2f
+.param topology=1 k=1 tail=2 lower=24 upper=46 load=1 hold=24 follower=4 source=1 wire=2f
 .param measure=1 fclk=1.28g stop=14.1n
 .param vih=0.04 vil=0.25 edge=30p link=5f
 .include cml_buf_x1_extracted.spice
@@ -50,8 +50,8 @@ xh     qn     q      s2     0            sg13_lv_nmos w={hold*0.7u}  l=0.13u ng=
 +                                        as={hold*ain} ps={hold*pin} ad={hold*ain} pd={hold*pin}
 xhn    q      qn     s2     0            sg13_lv_nmos w={hold*0.7u}  l=0.13u ng={hold}
 +                                        as={hold*ain} ps={hold*pin} ad={hold*ain} pd={hold*pin}
-xrqn   vdd    qn     0      rppd         w={k*0.5u} l=5.63u postsim=1
-xrq    vdd    q      0      rppd         w={k*0.5u} l=5.63u postsim=1
+xrqn   vdd    qn     0      rppd         w={k*0.5u} l={load*5.63u} postsim=1
+xrq    vdd    q      0      rppd         w={k*0.5u} l={load*5.63u} postsim=1
 cq     q      0      {wire}
 cqn    qn     0      {wire}
 .ends

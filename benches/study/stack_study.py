@@ -47,20 +47,27 @@ EDGE        = 30e-12
 # Finger counts are per device at 0.70 um. Topology 1 is the three-level stack,
 # topology 2 puts NMOS source followers in front of the lower pair.
 
-def candidate(topology, k, lower, upper, holds, follower=0, source=0):
+def candidate(topology, k, lower, upper, holds, follower=0, source=0, load=1.0):
     return {"topology": topology, "k": k, "tail": 2 * k, "lower": lower, "upper": upper,
-            "holds": holds, "follower": follower, "source": source}
+            "load": load, "holds": holds, "follower": follower, "source": source}
 
+# The last three keep the stack with narrower upper pairs, and the longer loads
+# raise the swing of the cell over the replica's 0.28 VDD.
 CANDIDATES = [
     candidate(1, 1, lower=24, upper=46, holds=(24, 46)),
     candidate(1, 2, lower=48, upper=92, holds=(48, 92)),
     candidate(2, 1, lower=8,  upper=8,  holds=(8, 16),  follower=4, source=1),
     candidate(2, 2, lower=16, upper=16, holds=(16, 32), follower=8, source=2),
+    candidate(1, 1, lower=24, upper=24, holds=(24,)),
+    candidate(1, 1, lower=24, upper=16, holds=(16,),    load=1.08),
+    candidate(1, 1, lower=24, upper=8,  holds=(12, 16), load=1.10),
 ]
 
 
 def label(case, hold=None):
     text = f"T{case['topology']} k={case['k']}"
+    if case["load"] != 1.0 or case["upper"] < 46 * case["k"] and case["topology"] == 1:
+        text += f" {case['lower']}/{case['upper']} x{case['load']:g}"
     return text if hold is None else f"{text} h={hold}"
 
 
@@ -156,7 +163,7 @@ def replace_line(text, start, new):
 
 
 def case_line(case, cell, hold=0):
-    names = ["topology", "k", "tail", "lower", "upper"]
+    names = ["topology", "k", "tail", "lower", "upper", "load"]
     line = ".param " + " ".join(f"{name}={case[name]}" for name in names)
     if cell == "latch":
         line += f" hold={hold}"

@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# chain.py            stage-5 openings of the chain bench
+# chain.py            stage openings of the chain bench
 #-------------------------------------------------------------------------------
 
 import argparse
@@ -15,6 +15,7 @@ from .waveform import Waves
 PERIODS = 10
 SKIP    = 2
 NAMED   = {1.28e9: "open_1g28_mv", 2.56e9: "open_2g56_mv"}
+FIRST   = {1.28e9: "open1_1g28_mv"}
 
 
 def rates(deck):
@@ -33,12 +34,12 @@ def rates(deck):
         raise CharacteriseError(f"{deck}: a rate of '{loops[0]}' is no number") from None
 
 
-def judge(text, rate):
-    """Stage-5 opening in volts, or 0 when the output does not toggle at the input rate."""
+def judge(text, rate, stage=5):
+    """A stage's opening in volts, or 0 when it does not toggle at the input rate."""
     waves = Waves(text)
     period = 1 / rate
     try:
-        worst, crossings = opening(waves, "a5", "an5", SKIP * period, PERIODS * period)
+        worst, crossings = opening(waves, f"a{stage}", f"an{stage}", SKIP * period, PERIODS * period)
     except CharacteriseError:
         return 0.0, 0
     expected = 2 * (PERIODS - SKIP)
@@ -58,21 +59,26 @@ def main(argv=None):
         missing = [rate for rate in NAMED if rate not in values]
         if missing:
             raise CharacteriseError(f"the rate list lacks {', '.join(f'{rate:g}' for rate in missing)}")
-        openings = {}
+        openings, first = {}, {}
         for word, rate in zip(words, values):
             path = Path(args.folder) / f"chain_{word}"
             if not path.is_file():
                 raise CharacteriseError(f"no waveform {path}")
-            worst, crossings = judge(path.read_text(), rate)
+            text = path.read_text()
+            worst, crossings = judge(text, rate)
             if worst == 0.0:
                 print(f"chain: stage 5 does not toggle at {rate / 1e9:g} GHz ({crossings} crossings)")
             openings[rate] = worst
+            if rate in FIRST:
+                first[rate] = judge(text, rate, stage=1)[0]
     except CharacteriseError as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
 
     for rate, name in NAMED.items():
         print(f"{name} = {openings[rate] * 1e3:.2f}")
+    for rate, name in FIRST.items():
+        print(f"{name} = {first[rate] * 1e3:.2f}")
     passing = [rate for rate, worst in openings.items() if worst >= MIN_SWING]
     if passing:
         print(f"max_ghz = {max(passing) / 1e9:.2f}")
