@@ -42,7 +42,9 @@ Openings are judged by the project's characteriser code
 centres of neighbouring bits over all but the first two periods. A rate
 passes when the opening is at least 250 mV and the output toggles once a bit.
 Rates are those of a list from 0.5 GHz to 4.0 GHz in steps of 0.25 GHz, with
-1.28 GHz and 2.56 GHz added.
+1.28 GHz and 2.56 GHz added. The buffer study's highest passing rate is taken
+over the whole list, and the divider's highest clock over the steps of
+0.25 GHz alone, with the openings at 1.28 GHz and 2.56 GHz given apart.
 
 The present buffer run through the buffer deck swings 256.5 mV at ss against
 257.2 mV after extraction, and draws 88.6 µA against 88.0 µA. Its input
