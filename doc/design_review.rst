@@ -139,7 +139,9 @@ findings are listed in the table below.
        a stage budget printed by the CI script.
      - the stage times printed by .ci/run, with a characterisation stage of
        its own; the run count that the characteriser prints for each corner
-       (40 for cml_buf_x1 and cml_bias_x1); tests/test_characterise.py
+       (52 for cml_buf_x1 and cml_bias_x1, 127 s on two cores, projected
+       past the budget for the whole library and pending as
+       ignis:budget:characterisation); tests/test_characterise.py
        (the ceiling at and one past its count, and the bracket at both
        ends).
    * - S1 (second review)
