@@ -8,6 +8,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from ignis_cml.characterise import CharacteriseError
+from ignis_cml.characterise.runner import kit_folder
+
 ROOT = Path(__file__).resolve().parents[1]
 
 #  name   mos       res        temp  vdd
@@ -24,13 +27,10 @@ class BenchError(Exception):
 
 
 def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (models / ".spiceinit").is_file():
-        raise BenchError(f"no ngspice set-up in {models}")
-    return models
+    try:
+        return kit_folder()
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from None
 
 
 def deck_body(path):

@@ -148,3 +148,13 @@ def test_stage_one_is_read_from_its_own_nets(tmp_path, capsys):
     found = figures(capsys.readouterr().out)
     assert float(found["open1_1g28_mv"]) == 0.0
     assert float(found["open_1g28_mv"]) > 250
+
+
+def test_cut_waveform_fails(tmp_path, capsys):
+    words, _ = chain.rates(CASES / "rates_up.sp")
+    write(tmp_path, words, passing=2.0e9)
+    path = tmp_path / "chain_1.28e9"
+    rows = path.read_text().splitlines()
+    path.write_text("\n".join(rows[: len(rows) // 2]) + "\n")
+    assert chain.main(["--deck", str(CASES / "rates_up.sp"), "--folder", str(tmp_path)]) == 1
+    assert "waveform spans" in capsys.readouterr().err

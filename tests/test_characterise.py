@@ -276,3 +276,15 @@ def test_output_against_its_sense_fails():
     text = text.replace("\n", " 0 0\n").replace("v(z_n) 0 0", "v(z_n) i(va) i(va_n)", 1)
     with pytest.raises(CharacteriseError, match="against its positive_unate sense"):
         cells.arc_measure(cell, corner, "A", text, ramp)
+
+
+def test_cut_waveform_is_refused_not_read_as_no_toggle():
+    waves = square([0, 1] * 8)
+    with pytest.raises(CharacteriseError, match="waveform spans") as raised:
+        cells.opening(waves, "z", "zn", 150e-12, 2.0e-9)
+    assert not isinstance(raised.value, cells.NoBits)
+
+
+def test_no_toggle_is_a_measured_failure():
+    with pytest.raises(cells.NoBits):
+        cells.opening(square([1] * 16), "z", "zn", 150e-12, 1.6e-9)

@@ -8,8 +8,7 @@ import re
 import shutil
 import sys
 
-from ignis_cml.characterise import CharacteriseError
-from ignis_cml.characterise.cells import opening
+from ignis_cml.characterise.cells import NoBits, opening
 from ignis_cml.characterise.waveform import Waves
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -292,7 +291,7 @@ def divider_pass(work, name, rate):
     got = waves(work, name)
     try:
         worst, crossings = opening(got, "q", "qn", SKIP * period, got.time[-1])
-    except CharacteriseError:
+    except NoBits:
         return 0.0, 0, False
     return worst, crossings, abs(crossings - PERIODS) <= 1 and worst >= MIN_SWING
 
@@ -323,7 +322,7 @@ def mux_judge(work, name, rate):
     expected = sum(bits[i] != bits[i - 1] for i in range(first, last + 1))
     try:
         worst, count = opening(got, "zm", "znm", start, stop)
-    except CharacteriseError:
+    except NoBits:
         worst, count = 0.0, 0
     passes = errors == 0 and abs(count - expected) <= 1 and worst >= MIN_SWING
     return worst, errors, passes

@@ -209,11 +209,20 @@ def bias_capacitance(runner, cell, corner, netlists, vbn):
 
 #=== Maximum toggle rate =======================================================
 
+class NoBits(CharacteriseError):
+    """The outputs cross too seldom to bound two bits: a measured failure, not a bad file."""
+
+
 def opening(waves, out, out_n, start, stop):
     """Smallest level change between the centres of neighbouring bits, either output.
 
     Bits are bounded by the crossings of out and out_n; the first crossing
-    starts the count."""
+    starts the count. A waveform that ends before stop is refused, so a cut
+    run cannot read as an output that stopped toggling."""
+    if waves.time[0] > start or waves.time[-1] < stop - (stop - start) * 1e-3:
+        raise CharacteriseError(f"the waveform spans {waves.time[0] * 1e9:.3f} to "
+                                f"{waves.time[-1] * 1e9:.3f} ns, not {start * 1e9:.3f} to "
+                                f"{stop * 1e9:.3f} ns")
     times = [time for time in waves.time if start <= time <= stop]
     diff = [waves.at(f"v({out})", time) - waves.at(f"v({out_n})", time) for time in times]
     crossings = []
@@ -222,7 +231,7 @@ def opening(waves, out, out_n, start, stop):
             share = diff[index - 1] / (diff[index - 1] - diff[index])
             crossings.append(times[index - 1] + share * (times[index] - times[index - 1]))
     if len(crossings) < 3:
-        raise CharacteriseError(f"{out} crosses {out_n} {len(crossings)} times: no bits to open")
+        raise NoBits(f"{out} crosses {out_n} {len(crossings)} times: no bits to open")
     centres = [(a + b) / 2 for a, b in zip(crossings, crossings[1:])]
     worst = math.inf
     for pin in (out, out_n):
@@ -267,12 +276,14 @@ def toggle_passes(runner, cell, corner, netlists, pin, frequency, load_pf=None):
     waves = Waves(outputs["wave.txt"])
     out, out_n = next(iter(cell.outputs.items()))
     start = period * TOGGLE_SKIP / 2
-    return judged(*opening(waves, out, out_n, start, stop))
+    try:
+        return judged(*opening(waves, out, out_n, start, stop))
+    except NoBits:
+        return False
 
 
-def judged(worst, crossings):
+def judged(worst, crossings, expected=2 * (TOGGLE_PERIODS - TOGGLE_SKIP / 2)):
     """The output toggles once a bit, give or take the window's ends, and opens enough."""
-    expected = 2 * (TOGGLE_PERIODS - TOGGLE_SKIP / 2)
     return abs(crossings - expected) <= 1 and worst >= MIN_SWING
 
 

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import CharacteriseError
-from .cells import MIN_SWING, opening
+from .cells import MIN_SWING, NoBits, opening
 from .waveform import Waves
 
 PERIODS = 10
@@ -40,7 +40,7 @@ def judge(text, rate, stage=5):
     period = 1 / rate
     try:
         worst, crossings = opening(waves, f"a{stage}", f"an{stage}", SKIP * period, PERIODS * period)
-    except CharacteriseError:
+    except NoBits:
         return 0.0, 0
     expected = 2 * (PERIODS - SKIP)
     if abs(crossings - expected) > 1:
