@@ -1,6 +1,6 @@
-* cml_buf_x1 output levels at the weakest legal drive
+* cml_buf_x1 and cml_and2_x1 output levels at the weakest legal drive
 *-------------------------------------------------------------------------------
-* levels.sp           buffer levels and tail current through the bias
+* levels.sp           gate levels and tail current through the bias
 *-------------------------------------------------------------------------------
 
 *=== Bias on its own supply ====================================================
@@ -15,6 +15,18 @@ vlow   low    0      {vdd-0.25}
 
 xone   high   low    z1     zn1    vbn    vone   0      cml_buf_x1
 xzero  low    high   z0     zn0    vbn    vzero  0      cml_buf_x1
+
+*=== And2 in every input vector, each on its own supply ========================
+* vector n holds A = n mod 2 and B = n div 2
+vand0  vand0  0      {vdd}
+vand1  vand1  0      {vdd}
+vand2  vand2  0      {vdd}
+vand3  vand3  0      {vdd}
+
+xand0  low    high   low    high   y0     yn0    vbn    vand0  0      cml_and2_x1
+xand1  high   low    low    high   y1     yn1    vbn    vand1  0      cml_and2_x1
+xand2  low    high   high   low    y2     yn2    vbn    vand2  0      cml_and2_x1
+xand3  high   low    high   low    y3     yn3    vbn    vand3  0      cml_and2_x1
 
 *=== Worst levels over both nets, mV below VDD ==================================
 .control
@@ -34,11 +46,37 @@ let cml_buf_x1_vol_drop_mv = (z_low+zn_low-abs(z_low-zn_low))/2*1000
 let cml_buf_x1_swing_mv    = (z_swing+zn_swing-abs(z_swing-zn_swing))/2*1000
 let tail_ua                = -i(vone)*1e6
 let replica_swing_mv       = (v(vbias)-v(xbias.rep))*1000
+* and2: Y is high in vector 3 only, Y_N in vectors 0 to 2
+let y_high      = v(vand3)-v(y3)
+let y_low01     = (v(vand0)-v(y0)+v(vand1)-v(y1)-abs(v(vand0)-v(y0)-v(vand1)+v(y1)))/2
+let y_low       = (y_low01+v(vand2)-v(y2)-abs(y_low01-v(vand2)+v(y2)))/2
+let yn_low      = v(vand3)-v(yn3)
+let yn_high01   = (v(vand0)-v(yn0)+v(vand1)-v(yn1)+abs(v(vand0)-v(yn0)-v(vand1)+v(yn1)))/2
+let yn_high     = (yn_high01+v(vand2)-v(yn2)+abs(yn_high01-v(vand2)+v(yn2)))/2
+let y_swing     = y_low-y_high
+let yn_swing    = yn_low-yn_high
+
+* greatest swing of each net: its highest V_OH less its lowest V_OL
+let y_far01     = (v(vand0)-v(y0)+v(vand1)-v(y1)+abs(v(vand0)-v(y0)-v(vand1)+v(y1)))/2
+let y_far       = (y_far01+v(vand2)-v(y2)+abs(y_far01-v(vand2)+v(y2)))/2
+let yn_near01   = (v(vand0)-v(yn0)+v(vand1)-v(yn1)-abs(v(vand0)-v(yn0)-v(vand1)+v(yn1)))/2
+let yn_near     = (yn_near01+v(vand2)-v(yn2)-abs(yn_near01-v(vand2)+v(yn2)))/2
+let y_wide      = y_far-y_high
+let yn_wide     = yn_low-yn_near
+
+let cml_and2_x1_voh_drop_mv = (y_high+yn_high+abs(y_high-yn_high))/2*1000
+let cml_and2_x1_vol_drop_mv = (y_low+yn_low-abs(y_low-yn_low))/2*1000
+let cml_and2_x1_swing_mv    = (y_swing+yn_swing-abs(y_swing-yn_swing))/2*1000
+let cml_and2_x1_swing_greatest_mv = (y_wide+yn_wide+abs(y_wide-yn_wide))/2*1000
 echo "cml_buf_x1_voh_drop_mv = $&cml_buf_x1_voh_drop_mv"
 echo "cml_buf_x1_vol_drop_mv = $&cml_buf_x1_vol_drop_mv"
 echo "cml_buf_x1_swing_mv = $&cml_buf_x1_swing_mv"
 echo "tail_ua = $&tail_ua"
 echo "replica_swing_mv = $&replica_swing_mv"
+echo "cml_and2_x1_voh_drop_mv = $&cml_and2_x1_voh_drop_mv"
+echo "cml_and2_x1_vol_drop_mv = $&cml_and2_x1_vol_drop_mv"
+echo "cml_and2_x1_swing_mv = $&cml_and2_x1_swing_mv"
+echo "cml_and2_x1_swing_greatest_mv = $&cml_and2_x1_swing_greatest_mv"
 .endc
 
 .end

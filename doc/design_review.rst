@@ -8,8 +8,10 @@ link-rate review (L1 to L4), the faults
 found in the first cell's departures from the plan (B1 to B4) and the faults
 found when the first cell's checks were probed (C1 to C9), in the bias
 cell's design (D1 to D9), in characterisation (E1 and E2), in the sizing
-study (F1 and F2) and in the review of the sizing study (G1 to G5). Each row gives the failing case, its severity, the fix or the reason there is none, and the check
-that covers it.
+study (F1 and F2), in the review of the sizing study (G1 to G5) and in the
+drawing and review of cml_and2_x1 (H1 to H8). Each row gives the failing case,
+its severity, the fix or the reason there is none, and the check that covers
+it.
 
 1 Findings
 ==========
@@ -450,9 +452,12 @@ findings are listed in the table below.
        0.47 µm is flagged too. At 118 slices the array no longer meets
        the case, but a placer can.
      - medium
-     - None yet. An NWell band along VDD in every CML cell, or a placement
-       rule, is a template decision for the next cells.
-     - pending: ignis:rule:nwell_gap.
+     - Every cell now carries an NWell band along VDD (y = 3.39 to 4.17 µm,
+       0.24 µm past each side) with an ntap under the rail (ignis-cml
+       specification, section 2). The case came back in the abutment check
+       once cml_and2_x1 joined the array, with two kit wells 0.48 µm apart
+       across the rail beside it, and passes with the band.
+     - signoff abutment; ``pytest tests/test_compact.py -k nwell_band``.
    * - D9 (bias cell)
      - A first layout drew the replica load as two 2.815 µm pieces and
        the divider's lower leg as 6.05 µm and 9.95 µm. LVS merges series
@@ -561,6 +566,85 @@ findings are listed in the table below.
      - None. The verdicts do not change, and each cell's width comes from
        the compactor when it is drawn.
      - the width printed by ``python -m ignis_cml.build`` for each cell.
+   * - H1 (cml_and2_x1)
+     - The sizing study's and2 (32.2 µm upper pairs in 0.70 µm fingers),
+       drawn in the tall strip as 15 and 8 fingers of 2.15 µm, closes the
+       levels at ss with 13.4 mV under the V_OH limit after extraction but
+       loads A with 55.7 fF, and its delay from A into a like input is
+       189.2 ps at tt. Tall fingers switch with less overdrive, so the study's
+       widths do not carry over.
+     - medium
+     - The and2 was sized again on extracted layouts (ignis-cml sizing study,
+       section 5).
+     - ``PYTHONPATH=. .venv/main/bin/python benches/study/and2_tall.py``.
+   * - H2 (cml_and2_x1)
+     - No and2 of that study opens 250 mV at 1.28 GHz at ss into one x1
+       input and 5 fF (201.0 mV at best), so the search for max_capacitance
+       at 1.28 GHz had no passing end and the characteriser stopped.
+     - medium
+     - A gate's max_capacitance is taken at 0.64 GHz, the fastest pattern of
+       the half-rate data ahead of the last multiplexer, and the Liberty file
+       names the rate (ignis-cml specification, section 6.1).
+     - ``make characterise``; the rate table of the characteriser and its
+       test.
+   * - H3 (review of cml_and2_x1)
+     - Gating the 1.28 GHz clock with an and2 (clock on B) opens 184.8 mV at
+       ss into one x1 input and 5 fF, and 214.6 mV into 2 fF, on the 9/8 and2
+       with loads of 1.05.
+     - high
+     - The and2 is a gate for half-rate data only (ignis-cml specification,
+       section 6.1). The routed block must refuse an and2 pin on a net that
+       toggles at the clock rate, and no block exists yet.
+     - pending: ignis:block:and2_clock.
+   * - H4 (review of cml_and2_x1)
+     - VDD − V_OH of Z at ss is 42.9 mV at the mean plus three sigma of 200
+       mismatch samples on the 9/8 and2 with loads of 1.05. About 7.4 µA
+       leaks into Z through the B_N device while the B device runs with
+       59 mV across it.
+     - high
+     - The B_N side of the lower pair is cut to four fingers. It conducts only
+       while Z sits low, and half its width halves the leakage. The chosen
+       and2 (7 upper, 8 and 4 lower fingers, loads of 1.05) has 26.4 mV at ss
+       before mismatch.
+     - spec rows and2_x1_voh_mismatch and and2_x1_swing_mismatch.
+   * - H5 (review of cml_and2_x1)
+     - At ff (mos_ff, res_bcs, −40 °C, 1.32 V) loads of 1.05 times the x1
+       load swing 409.8 mV at the mean plus three sigma on the 9/8 and2, over
+       the 400 mV limit. The chosen and2 swings at most 386.5 mV at ff
+       before mismatch.
+     - low
+     - None yet. The ff corner is not in the limits, and the load window
+       that meets ss and ff together is narrow.
+     - pending: ignis:corner:ff.
+   * - H6 (cml_and2_x1)
+     - The tables stopped at a 240 ps input slew, under the slew that the
+       and2 gives into its own input (284 ps at tt), so the datasheet's
+       lookup at a fan-out of one left the table.
+     - low
+     - A 480 ps row is added, and each edge is given 2.5 ns to settle.
+     - ``make characterise``; ``make datasheet``.
+   * - H7 (cml_and2_x1)
+     - The compactor gave a Metal2 wire of a pin net a Metal1 pin shape with
+       the wire's geometry. Its own check refused the and2 (Pin.e).
+     - low
+     - A pin shape takes the layer of its wire, and a pin joined only on
+       Metal2 is labelled there.
+     - ``pytest tests/test_compact.py -k pin``.
+   * - H8 (review of the NWell band)
+     - The band along VDD (D8) has no slack against NW.d from the tallest
+       strip: its Activ can reach 3.08 µm and the band starts at 3.39 µm,
+       exactly 0.31 µm above. A band snapped down to the 0.02 µm template
+       grid (3.38 µm) fails NW.d. A tap or fill slice without the band,
+       beside a kit cell in the flipped row, leaves a 0.48 µm gap, and an
+       ntap pulled in from the cell sides by the Activ edge margin fails
+       Act.b against a kit cell's ntap.
+     - low
+     - The template refuses a band within NW.d of the tallest strip, and
+       the band and the ntap are drawn by the cell frame, the full width and
+       past each side, so every compacted cell carries them, taps and fills
+       included.
+     - ``pytest tests/test_template.py -k nwell_band`` and
+       ``pytest tests/test_compact.py -k nwell_band``; signoff abutment.
 
 2 Second-review simulations
 ===========================

@@ -25,6 +25,9 @@ every figure of this document.
      - 450
      - 16 min
 
+The and2 was sized again on extracted layouts once the tall strip was taken
+for it. That study is section 5.
+
 1 Conditions
 ============
 
@@ -334,3 +337,150 @@ single-height latch meets the divider floor. Topologies that the study did not
 run include a larger set point for the mux within the 400 mV limit, lower-level
 inputs taken from drivers at other levels, and tails steered separately, which
 need PMOS mirrors and an NWell in the cell.
+
+5 The and2 in tall fingers
+==========================
+
+cml_and2_x1 is drawn in the template's tall strip. One diffusion runs
+Z, B_N, Z, A_N, MID, B, MID, A and Z_N in fingers of 2.15 µm, and each load is
+folded into two rppd halves beside the strip, with the tail under the Z load.
+Fingers of 2.15 µm switch with less overdrive than the 0.70 µm fingers of
+section 3, so narrower pairs close the levels. The pairs were therefore sized
+again, on layouts that the compactor draws and signoff extracts. The upper
+finger count must be odd and the lower counts even for the diffusion to run
+from Z to Z_N without a break. The B_N side of the lower pair may be narrower
+than the B side. A load of 1.05 or 1.10 is that factor times the resistance of
+one x1 load, with the four heads of the halves counted (halves of 2.83 µm and
+2.98 µm against 2.68 µm).
+
+The command ``PYTHONPATH=. .venv/main/bin/python benches/study/and2_tall.py``
+builds and extracts every case and runs it through the extracted cml_bias_x1
+at tt and ss, with the inputs at VDD − 250 mV and VDD − 40 mV. It gives the
+levels over the four input vectors, the opening of Z into one cml_buf_x1 input
+and 5 fF with A or B a square wave with 30 ps edges, and the delay and input
+capacitance of A and B into the same input of a second and2. It made 322
+ngspice runs in 5.4 min on eight workers. The main figures are listed below,
+at ss except the delay at tt beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Upper / lower (B, B_N) fingers, load
+     - Slices
+     - Swing (mV)
+     - VDD − V_OH (mV)
+     - Opening of A, B at 1.28 GHz (mV)
+     - Opening of A, B at 0.64 GHz (mV)
+     - Delay of A, tt / ss (ps)
+     - Input C of A, B (fF)
+   * - 15 / 8, 8, x1.00
+     - 71
+     - 276.3
+     - 26.6
+     - 168.0, 148.6
+     - 237.6, 228.4
+     - 189.2 / 215.2
+     - 55.7, 29.1
+   * - 11 / 8, 8, x1.00
+     - 62
+     - 271.1
+     - 29.9
+     - 179.2, 169.2
+     - 243.9, 239.1
+     - 141.4 / 161.4
+     - 40.7, 29.7
+   * - 9 / 8, 8, x1.00
+     - 58
+     - 266.7
+     - 32.8
+     - 184.4, 179.3
+     - 245.2, 242.4
+     - 117.8 / 134.9
+     - 33.2, 30.1
+   * - 7 / 6, 6, x1.00
+     - 50
+     - 257.2
+     - 37.4
+     - 195.2, 190.6
+     - 245.0, 242.2
+     - 93.3 / 107.1
+     - 25.5, 22.7
+   * - 5 / 4, 4, x1.00
+     - 41
+     - 241.6
+     - 45.0
+     - 201.0, 196.9
+     - 236.3, 234.6
+     - 69.9 / 80.2
+     - 17.9, 15.2
+   * - 9 / 8, 8, x1.05
+     - 59
+     - 279.4
+     - 34.9
+     - 188.1, 184.4
+     - 254.0, 252.5
+     - 122.8 / 140.6
+     - 33.8, 30.1
+   * - 9 / 8, 8, x1.10
+     - 59
+     - 292.0
+     - 37.1
+     - 191.5, 189.3
+     - 262.3, 262.2
+     - 127.7 / 146.2
+     - 34.3, 30.0
+   * - 9 / 8, 4, x1.00
+     - 54
+     - 273.0
+     - 21.4
+     - 209.5, 181.8
+     - 263.0, 248.6
+     - 108.6 / 122.3
+     - 33.8, 27.2
+   * - 7 / 8, 4, x1.00
+     - 50
+     - 268.6
+     - 24.7
+     - 215.1, 192.0
+     - 261.8, 250.6
+     - 85.7 / 96.9
+     - 26.1, 27.8
+   * - 7 / 6, 4, x1.00
+     - 48
+     - 264.1
+     - 29.2
+     - 209.9, 193.6
+     - 255.4, 247.3
+     - 87.9 / 99.9
+     - 25.9, 21.4
+   * - 7 / 8, 4, x1.05
+     - 50
+     - 281.3
+     - 26.4
+     - 220.8, 197.5
+     - 272.6, 261.2
+     - 89.3 / 101.0
+     - 26.6, 27.8
+
+The 15 / 8, 8 case is the study's 32.2 µm upper pair of section 3 in tall
+fingers. It closes the levels with margin, but its 56 fF input makes it the
+slowest. The 5/4 case does not close the levels at ss, because VDD − V_OH
+rises above 40 mV there. With both lower sides alike the off level of Z is
+set by the B_N device, which leaks into Z while the B device runs in triode
+with little voltage across it (ignis-cml design review, H4). B_N conducts
+only while Z sits low, so four fingers carry the tail there, and the leakage
+and VDD − V_OH fall by about 11 mV.
+
+No case opens 250 mV at 1.28 GHz at ss, the best being 220.8 mV. At the
+weakest legal drive a stacked and2 at one unit is therefore no gate for the
+1.28 GHz clock. In a serialiser at half rate the logic ahead of the last
+multiplexer carries 1.28 Gb/s, whose fastest pattern is a 0.64 GHz square
+wave.
+
+The and2 takes 7 upper fingers (15.05 µm), 8 fingers on B (17.2 µm), 4 on B_N
+(8.6 µm) and loads of 1.05 times the x1 load. It opens 272.6 mV (A) and
+261.2 mV (B) at 0.64 GHz at ss, keeps 13.6 mV under the V_OH limit there, and
+is 50 slices wide. Its delay from A into a like input is 0.47 of the 15 / 8, 8
+case's at tt. With loads of 1.00 it opens only 250.6 mV from B at 0.64 GHz at
+ss. Its max_capacitance is taken at 0.64 GHz (ignis-cml specification,
+section 6.1).

@@ -13,7 +13,9 @@ VBN that the row's bias cell drives.
 A CML output is differential, and each of its two nets swings between V_OH and
 V_OL below VDD. The swing of an output is V_OH − V_OL of one net, measured with
 the inputs driven at the weakest legal levels. The limits below hold at every
-corner, after extraction.
+corner, after extraction. A cell with more than one input is judged over every
+input vector, and the swing of each net is its lowest V_OH less its highest
+V_OL, which may come from different vectors.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +77,8 @@ computed in ignis_cml/template.py from the rule table where a rule sets them.
      - Metal2, y = 0.74 to 0.94 µm, full width
      - track 2, 0.595 µm from a 0.29 µm rail via pad
    * - Signal pins
-     - Metal1 on tracks 3 to 7
+     - Metal1 on tracks 3 to 7; an output joined only on Metal2 is pinned
+       on its Metal2 track
      -
    * - Widest finger
      - 0.77 µm
@@ -83,6 +86,10 @@ computed in ignis_cml/template.py from the rule table where a rule sets them.
    * - Tall NMOS strip, widest finger
      - 2.60 µm
      - gate pad Metal1 M1.b below the VDD rail
+   * - NWell band (every cell)
+     - y = 3.39 to 4.17 µm, the full width and 0.24 µm past each side, with
+       an ntap of whole slices under VDD (Activ y = 3.63 to 3.93 µm)
+     - NW.e around the ntap; NW.d above a tall strip's Activ at 3.08 µm
    * - NWell (cells with PMOS)
      - y = 1.75 to 4.17 µm, at least 0.92 µm from a cell side
      - NW.e around the ntap under VDD; NW.b from a kit NWell that reaches
@@ -95,6 +102,12 @@ computed in ignis_cml/template.py from the rule table where a rule sets them.
 The NWell of a cell with PMOS covers its PMOS section only, where the
 architecture draws it 0.24 µm past each side. A cell's sides then look like
 those of a CML logic cell, and its rppd loads stay outside the NWell.
+
+Every cell carries the NWell band along VDD, as the kit's cells carry their
+wells up to 4.17 µm. Without it, two kit cells in rows flipped across the VDD
+rail, each beside a CML cell, can leave their wells one slice apart, under
+NW.b (ignis-cml design review, D8). The band merges with the band or the well
+of every neighbour in either flip, so no notch is left along the rail.
 
 The band starts at 0.48 µm, where the architecture's first figure was 0.40 µm,
 because the kit's deck flags pSD.j for a gate 0.22 µm from the tie implant.
@@ -128,6 +141,13 @@ size is the SIZE line of its macro in the kit's sg13g2_stdcell.lef.
      - rppd 0.5 µm by 5.63 µm (3.0 kΩ)
      - 22 slices (10.56 µm)
      - 39.9 µm²
+   * - cml_and2_x1
+     - 1.4 µm / 0.5 µm, two fingers
+     - B 17.2 µm in eight fingers, B_N 8.6 µm in four, A and A_N 15.05 µm
+       in seven, 0.13 µm long, in the tall strip
+     - two rppd halves 0.5 µm by 2.83 µm in series (1.05 times the x1 load)
+     - 50 slices (24.00 µm)
+     - 90.7 µm²
    * - cml_bias_x1
      - replica tail as cml_buf_x1
      - replica pair as cml_buf_x1
@@ -140,6 +160,18 @@ size is the SIZE line of its macro in the kit's sg13g2_stdcell.lef.
      -
      - 4 slices (1.92 µm)
      - 7.26 µm²
+   * - sg13g2_and2_1 (kit, for comparison)
+     -
+     -
+     -
+     - 5 slices (2.40 µm)
+     - 9.07 µm²
+
+In cml_and2_x1 the lower pair takes B and the upper pair A, as the ignis-cml
+architecture asks in section 2.5. Its outputs are joined only on Metal2 (Z on track 5,
+Z_N on track 4), so their pins and labels are on Metal2, and its inputs are
+Metal1 wires on track 7. The widths come from the ignis-cml sizing study,
+section 5.
 
 The buffer's pair is sized for its swing at ss. With an ideal replica loop in
 place of the bias cell it swings 257.7 mV at ss and 295.7 mV at tt
@@ -218,7 +250,7 @@ chain_first_stage), because the levels are closed only if a cell driven at
 those levels meets them at speed. A rate at which
 stage 5 does not toggle once a bit opens 0 mV. The highest passing rate of
 the list is the chain's maximum toggle rate. The figures below were printed by
-``signoff sim signoff/cml.toml chain``.
+``signoff sim signoff/cml.toml chain`` on the cells with the NWell band.
 
 .. list-table::
    :header-rows: 1
@@ -227,20 +259,20 @@ the list is the chain's maximum toggle rate. The figures below were printed by
      - tt
      - ss
    * - Stage-5 opening at 1.28 GHz
-     - 320.3 mV
-     - 259.7 mV
+     - 320.7 mV
+     - 260.0 mV
    * - Stage-5 opening at 2.56 GHz (stretch)
-     - 234.4 mV
-     - 146.3 mV
+     - 234.8 mV
+     - 146.6 mV
    * - Stage-1 opening at 1.28 GHz
-     - 280.5 mV
-     - 235.7 mV
+     - 280.7 mV
+     - 235.9 mV
    * - Highest rate of the list opening 250 mV
      - 2.25 GHz
      - 1.28 GHz
    * - Stage 1 swing at DC
-     - 300.7 mV
-     - 257.3 mV
+     - 301.0 mV
+     - 257.5 mV
 
 The sizing study (ignis-cml sizing study, section 4) keeps cml_buf_x1 at one
 unit with its present pairs and tail, the least current that meets the chain
@@ -329,10 +361,11 @@ every corner. Its rows are listed below. The level rows are those of section 1.
        55° (design review, row D4)
 
 The tail current and the buffer swing must also hold under mismatch. The
-levels bench (benches/levels.sp) varies the bias cell and the buffers
-together over 200 samples with fixed seeds at tt and ss, and the mean less
-and plus three sigma must lie within the windows above. At ss the rows fail,
-at 81.7 µA and 234.8 mV (design review, row D1).
+levels bench (benches/levels.sp) varies the bias cell and the cells together
+over 200 samples with fixed seeds at tt and ss, and the mean less and plus
+three sigma must lie within the windows above. At ss the rows of the tail and
+of cml_buf_x1 fail, at 81.8 µA and 235.0 mV (design review, row D1). The rows
+of cml_and2_x1 (its least swing and its VDD − V_OH) pass.
 
 The settling time is the last instant at which VBN lies outside 1 % of its
 operating point. The overshoot is taken past the new settled level and given
@@ -352,10 +385,10 @@ than its strap span, takes a second bias cell.
 5.3 Figures
 -----------
 
-The figures below were printed by ``signoff run signoff/cml.toml`` on the
-extracted netlists (wire resistance included) of cml_bias_x1 and cml_buf_x1.
-The levels of cml_buf_x1 through the bias cell come from the levels bench
-(benches/levels.sp) of the same run.
+The figures below were printed by ``signoff sim signoff/cml.toml bias`` and
+``signoff sim signoff/cml.toml levels`` at each corner, on the extracted
+netlists (wire resistance included) of the cells with the NWell band of
+section 2.
 
 .. list-table::
    :header-rows: 1
@@ -364,26 +397,26 @@ The levels of cml_buf_x1 through the bias cell come from the levels bench
      - tt
      - ss
    * - Replica swing
-     - 346.2 mV
-     - 303.9 mV
+     - 346.1 mV
+     - 303.8 mV
    * - Replica swing less 0.28·VDD
-     - 10.2 mV
-     - 1.5 mV
+     - 10.1 mV
+     - 1.4 mV
    * - Current of an x1 tail on VBN
-     - 112.9 µA
-     - 88.0 µA
+     - 113.1 µA
+     - 88.1 µA
    * - VBN
-     - 823.2 mV
-     - 912.4 mV
+     - 823.5 mV
+     - 912.8 mV
    * - Replica node less divider node
-     - −9.7 mV
+     - −9.6 mV
      - −1.4 mV
    * - Settling from VBN = 0, forty buffers
-     - 43.6 ns
-     - 126.7 ns
+     - 43.7 ns
+     - 126.9 ns
    * - Settling from VBN = VDD, forty buffers
      - 60.4 ns
-     - 92.1 ns
+     - 92.0 ns
    * - VBN step after a 5 % supply step
      - 11.6 mV
      - 10.2 mV
@@ -394,14 +427,49 @@ The levels of cml_buf_x1 through the bias cell come from the levels bench
      - 0.0 %
      - 0.0 %
    * - cml_buf_x1 swing, V_OH − V_OL
-     - 300.7 mV
-     - 257.2 mV
+     - 301.0 mV
+     - 257.4 mV
    * - cml_buf_x1, VDD − V_OH
      - 19.8 mV
      - 18.9 mV
    * - cml_buf_x1, VDD − V_OL
-     - 320.5 mV
-     - 276.1 mV
+     - 320.8 mV
+     - 276.4 mV
+
+The rows of cml_and2_x1 on the levels bench are listed below, from the same
+runs. Each is taken over the four input vectors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row of cml_and2_x1
+     - Limit
+     - tt
+     - ss
+   * - Least swing (and2_x1_swing)
+     - 250 mV to 400 mV
+     - 331.2 mV
+     - 281.5 mV
+   * - Greatest swing (and2_x1_swing_greatest)
+     - 400 mV at most
+     - 342.3 mV
+     - 295.8 mV
+   * - VDD − V_OH, greatest (and2_x1_voh)
+     - 40 mV at most
+     - 23.3 mV
+     - 26.5 mV
+   * - VDD − V_OL, least (and2_x1_vol)
+     - 250 mV at least
+     - 341.7 mV
+     - 294.1 mV
+   * - Least swing, mean less three sigma (and2_x1_swing_mismatch)
+     - 250 mV to 400 mV
+     - 299.8 mV
+     - 258.9 mV
+   * - VDD − V_OH, mean plus three sigma (and2_x1_voh_mismatch)
+     - 40 mV at most
+     - 31.0 mV
+     - 33.3 mV
 
 6 Characterisation and models
 =============================
@@ -427,7 +495,7 @@ The conditions of every table are listed below.
      - a straight ramp between VDD − 250 mV and VDD − 40 mV on the true pin,
        the opposite ramp on its complement
    * - Input slew (20 % to 80 % of the drive)
-     - 10, 30, 60, 120 and 240 ps
+     - 10, 30, 60, 120, 240 and 480 ps
    * - Load, on each output of the pair
      - 2, 6, 12, 24 and 48 fF
    * - Delay
@@ -450,9 +518,17 @@ point. A CML cell draws its tail current whether it switches or not, so its
 power is written as leakage and no internal_power tables are written. The
 largest slew of the tables is each input's max_transition. An output's
 max_capacitance is the largest load on each net of the pair at which the
-output still opens 250 mV at every bit of a 1.28 GHz square wave on the
-input, driven at the levels above with 30 ps edges. It is found by bisection
-in ten steps between 2 fF and 200 fF, after both ends have been run.
+output still opens 250 mV at every bit of a square wave on the input, driven
+at the levels above with 30 ps edges, with the other inputs at the levels in
+which the output follows. The square wave is at the 1.28 GHz clock for a
+buffer, which may carry the clock, and at 0.64 GHz for a gate, which carries
+the half-rate data ahead of the last multiplexer (1.28 Gb/s). The Liberty
+file names the rate in a comment at each output. The load is found by
+bisection in ten steps between 2 fF and 200 fF, after both ends have been
+run. A gate is not meant for the clock. Driven at 1.28 GHz, cml_and2_x1 opens
+220.8 mV from A and 197.5 mV from B at ss into one x1 input and 5 fF
+(ignis-cml sizing study, section 5), so a routed block must keep it off
+clock-rate nets.
 cml_bias_x1 is in each Liberty file with its area, its own supply current as
 leakage and VBN as an output, marked dont_use and dont_touch.
 
@@ -467,17 +543,17 @@ runs at one corner.
 
 The Verilog model of each cell is written from the tt Liberty file by
 ``make verilog``. Each specify delay is the entry of its cell_rise or
-cell_fall table at an input slew of 60 ps and a load of 12 fF (index 3 of 5 in
-both), which is close to a fan-out of one.
+cell_fall table at an input slew of 60 ps and a load of 12 fF (index 3 of 6
+and 3 of 5), which is close to a fan-out of one.
 
 6.2 Figures
 -----------
 
 The figures below were written by ``make characterise`` to
-build/lib/ignis_cml_CORNER.json, run on two cores
-(``taskset -c 0,1 make characterise``). Both corners together took 127 s. Steps
-of 5 ps move no table entry by more than 0.37 ps (1.2 %) from a run with steps
-of 2 ps, and take a third of its time.
+build/lib/ignis_cml_CORNER.json. With cml_and2_x1 the run makes 167 ngspice
+runs a corner and took 405 s (tt) and 428 s (ss) on eight workers shared by
+both corners. Steps of 5 ps move no table entry of cml_buf_x1 by more than
+0.37 ps (1.2 %) from a run with steps of 2 ps, and take a third of its time.
 
 .. list-table::
    :header-rows: 1
@@ -486,11 +562,11 @@ of 2 ps, and take a third of its time.
      - tt
      - ss
    * - Swing, V_OH − V_OL
-     - 300.7 mV
-     - 257.2 mV
+     - 301.0 mV
+     - 257.4 mV
    * - Tail current
-     - 112.9 µA
-     - 88.0 µA
+     - 113.1 µA
+     - 88.1 µA
    * - Delay, A to Z rising, at 60 ps and 12 fF
      - 46.2 ps
      - 51.2 ps
@@ -498,28 +574,104 @@ of 2 ps, and take a third of its time.
      - 44.7 ps
      - 50.2 ps
    * - Capacitance of A
-     - 11.59 fF
-     - 10.53 fF
+     - 11.61 fF
+     - 10.54 fF
    * - Leakage (static power)
-     - 135.5 µW
-     - 95.0 µW
+     - 135.7 µW
+     - 95.1 µW
    * - Maximum toggle rate
      - 2.07 GHz
      - 1.01 GHz
-   * - max_capacitance of Z and Z_N
-     - 31.6 fF
-     - 10.5 fF
-   * - ngspice runs, with cml_bias_x1
-     - 52
-     - 52
-   * - Time of the corner's runs, both corners sharing two workers
-     - 119 s
-     - 126 s
+   * - max_capacitance of Z and Z_N (1.28 GHz)
+     - 31.8 fF
+     - 10.7 fF
 
 At ss the max_capacitance equals the input capacitance of one x1 input, so a
 cml_buf_x1 driven at the weakest legal levels can drive one x1 input and no
 wiring at the floor rate. Driven by a like buffer, whose levels are stronger,
-the chain of section 4.3 opens 259.7 mV at ss with 5 fF on every net.
+the chain of section 4.3 opens 260.0 mV at ss with 5 fF on every net.
+
+The figures of cml_and2_x1 are listed below. Its levels are taken over the
+four input vectors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of cml_and2_x1
+     - tt
+     - ss
+   * - Swing, least over the vectors
+     - 331.2 mV
+     - 281.5 mV
+   * - VDD − V_OH, greatest
+     - 23.3 mV
+     - 26.5 mV
+   * - VDD − V_OL, least
+     - 341.7 mV
+     - 294.1 mV
+   * - Supply current, greatest
+     - 114.7 µA
+     - 91.7 µA
+   * - Delay, A to Z rising and falling, at 60 ps and 12 fF
+     - 75.8 ps, 66.8 ps
+     - 85.6 ps, 75.9 ps
+   * - Delay, B to Z rising and falling, at 60 ps and 12 fF
+     - 70.8 ps, 62.6 ps
+     - 78.0 ps, 67.4 ps
+   * - Delay, B to Z_N falling and rising, at 60 ps and 12 fF
+     - 135.1 ps, 121.8 ps
+     - 161.4 ps, 141.6 ps
+   * - Capacitance of A and A_N
+     - 29.41 fF, 29.67 fF
+     - 26.61 fF, 26.85 fF
+   * - Capacitance of B and B_N
+     - 29.37 fF, 16.87 fF
+     - 27.87 fF, 15.20 fF
+   * - Leakage (static power), mean of the vectors
+     - 137.4 µW
+     - 98.7 µW
+   * - Maximum toggle rate of A and of B
+     - 1.50 GHz, 1.31 GHz
+     - 0.93 GHz, 0.76 GHz
+   * - max_capacitance of Z and Z_N (0.64 GHz)
+     - 61.9 fF
+     - 23.3 fF
+
+Z_N follows B more slowly than Z does. When B rises, the current that Z_N
+needs must first pull down MID, which holds the sources of the upper pair and
+the drains of the B device. The B_N side is half the B side (section 3), so
+B_N loads its driver with 16.9 fF against 29.4 fF on B.
+
+The levels of cml_and2_x1 in each input vector, below VDD, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A, B
+     - Z at tt
+     - Z_N at tt
+     - Z at ss
+     - Z_N at ss
+   * - 0, 0
+     - 365.6 mV
+     - 0.1 mV
+     - 322.3 mV
+     - 0.2 mV
+   * - 1, 0
+     - 355.3 mV
+     - 10.5 mV
+     - 310.1 mV
+     - 12.7 mV
+   * - 0, 1
+     - 357.5 mV
+     - 7.3 mV
+     - 311.1 mV
+     - 9.0 mV
+   * - 1, 1
+     - 23.3 mV
+     - 341.7 mV
+     - 26.5 mV
+     - 294.1 mV
 
 6.3 Second extraction
 ---------------------

@@ -723,7 +723,7 @@ class Compactor:
             cell.add(s.layer, (x0, s.bottom, x1, s.top), s.net)
             pinned = s.role in ("pin", "wire") or s.role.startswith("pad")
             if pinned and s.net in source.pins and s.net not in FRAMED:
-                cell.add("Metal1.pin", (x0, s.bottom, x1, s.top), s.net)
+                cell.add(f"{s.layer}.pin", (x0, s.bottom, x1, s.top), s.net)
         self.frame(cell)
         self.label(cell)
         cell.pins = dict(source.pins)
@@ -759,6 +759,17 @@ class Compactor:
         half = r["Cnt.a"] // 2
         for x in range(pitch // 2, w, pitch):
             cell.add("Cont", (x - half, -half, x + half, half), "VSS")
+
+        # NWell band and ntap along VDD, the well past each side as the kit's
+        well = nm(t.kit_nwell_overhang)
+        cell.add("NWell", (-well, nm(t.nwell_band.bottom), w + well, nm(t.nwell_band.top)), "VDD")
+        middle = nm(t.track_y(t.track_count))
+        cell.add("Activ", (0, nm(t.ntap_activ.bottom), w, nm(t.ntap_activ.top)), "VDD")
+        for x in range(pitch // 2, w, pitch):
+            box = (x - half, middle - half, x + half, middle + half)
+            if box + ("VDD",) not in cell.boxes.get("Cont", []):
+                cell.add("Cont", box, "VDD")
+
         bias = (0, nm(t.bias.bottom), w, nm(t.bias.top))
         cell.add("Metal2", bias, "VBN")
         cell.add("Metal2.pin", bias, "VBN")
@@ -770,14 +781,18 @@ class Compactor:
                  "VBN": ("Metal2.text", nm(t.bias_y))}
         for net, (layer, y) in rails.items():
             cell.labels.append((layer, net, cell.width // 2, y))
+        # a pin joined only on Metal2 is labelled there
         for net in self.stick.pins:
             if net in FRAMED:
                 continue
-            shapes = [b for b in cell.boxes.get("Metal1.pin", []) if b[4] == net]
-            if not shapes:
+            for metal in ("Metal1", "Metal2"):
+                shapes = [b for b in cell.boxes.get(f"{metal}.pin", []) if b[4] == net]
+                if shapes:
+                    break
+            else:
                 raise CompactionError(f"{self.stick.path}: pin {net} has no pin shape")
             x0, y0, x1, y1, _ = max(shapes, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-            cell.labels.append(("Metal1.text", net, (x0 + x1) // 10 * 5, (y0 + y1) // 10 * 5))
+            cell.labels.append((f"{metal}.text", net, (x0 + x1) // 10 * 5, (y0 + y1) // 10 * 5))
 
 
 def compact(source, template=None):

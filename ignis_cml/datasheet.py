@@ -13,11 +13,19 @@ from pathlib import Path
 from .characterise import CharacteriseError
 from .characterise.liberty import read
 
-KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_LIBS = {
+    "tt": "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
+    "ss": "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
+}
+CONDITIONS = {"tt": "tt, 1.2 V, 25 °C", "ss": "ss, 1.08 V, 125 °C"}
 ROUNDS  = 200
 
-#  CML cell       kit cell        CML input  kit input
-PAIRS = [("cml_buf_x1", "sg13g2_buf_1", "A", "A")]
+#  CML cell        kit cell          inputs compared
+PAIRS = [("cml_buf_x1",  "sg13g2_buf_1",  ("A",)),
+         ("cml_and2_x1", "sg13g2_and2_1", ("A", "B"))]
+
+# cells whose chain bench gives a maximum toggle rate
+CHAINED = {"cml_buf_x1"}
 
 
 def index(group, name):
@@ -125,31 +133,35 @@ def chain_rate(log, corner="tt"):
     return float(found[0])
 
 
-def figures(report, cml_lib, kit_lib, chain_log):
+def figures(report, cml_lib, kit_lib, chain_log, corner):
     rows = []
-    chain = chain_rate(chain_log)
-    corner = json.loads(Path(report).read_text())
+    chain = chain_rate(chain_log, corner)
+    measured_cells = json.loads(Path(report).read_text())["cells"]
     ours, kit = read(cml_lib), read(kit_lib)
     vdd = float(ours.attributes["nom_voltage"])
     if abs(vdd - float(kit.attributes["nom_voltage"])) > 1e-9:
         raise CharacteriseError("the two libraries are not at one supply")
-    for name, kit_name, pin, kit_pin in PAIRS:
-        if name not in corner["cells"]:
+    for name, kit_name, pins in PAIRS:
+        if name not in measured_cells:
             raise CharacteriseError(f"{report} has no figures of {name}")
-        measured = corner["cells"][name]
+        measured = measured_cells[name]
         cml, cmos = cell_of(ours, name), cell_of(kit, kit_name)
-        cml_fo1, kit_fo1 = fan_out_of_one(cml, pin), fan_out_of_one(cmos, kit_pin)
+        inputs = {}
+        for pin in pins:
+            cml_fo1, kit_fo1 = fan_out_of_one(cml, pin), fan_out_of_one(cmos, pin)
+            inputs[pin] = {"capacitance_ff": (cml_fo1["load"] * 1e3, kit_fo1["load"] * 1e3),
+                           "delay_ps": (cml_fo1["delay"] * 1e3, kit_fo1["delay"] * 1e3),
+                           "toggle_ghz": measured["toggle_ghz"][pin],
+                           "kit_slew": kit_fo1["slew"], "kit_load": kit_fo1["load"]}
+        first = inputs[pins[0]]
         cml_watts = leakage(ours, cml)
         kit_watts = leakage(kit, cmos)
-        energy = switching_energy(cmos, kit_pin, kit_fo1["slew"], kit_fo1["load"], vdd) * 1e-12
-        rows.append({"cell": name, "kit": kit_name,
+        energy = switching_energy(cmos, pins[0], first["kit_slew"], first["kit_load"], vdd) * 1e-12
+        rows.append({"cell": name, "kit": kit_name, "corner": corner, "inputs": inputs,
                      "area": (float(cml.attributes["area"]), float(cmos.attributes["area"])),
                      "swing_mv": measured["swing_mv"], "tail_ua": measured["tail_ua"],
-                     "capacitance_ff": (cml_fo1["load"] * 1e3, kit_fo1["load"] * 1e3),
-                     "delay_ps": (cml_fo1["delay"] * 1e3, kit_fo1["delay"] * 1e3),
                      "static_uw": (cml_watts * 1e6, kit_watts * 1e6),
-                     "toggle_ghz": min(measured["toggle_ghz"].values()),
-                     "chain_ghz": chain,
+                     "chain_ghz": chain if name in CHAINED else None,
                      "kit_energy_fj": energy * 1e15,
                      "crossover_ghz": crossover(cml_watts, kit_watts, energy) * 1e-9})
     return rows
@@ -157,100 +169,119 @@ def figures(report, cml_lib, kit_lib, chain_log):
 
 #=== Writer ====================================================================
 
-def write(path, rows):
+def table_lines(row):
+    cml, kit = row["cell"], row["kit"]
+    char = "``make characterise``"
+    sheet = "``make datasheet`` from the Liberty files"
+    entries = [("Area (µm²)", f"{row['area'][0]:.2f}", f"{row['area'][1]:.2f}",
+                "Liberty area, equal to the LEF size"),
+               ("Single-ended swing (mV)", f"{row['swing_mv']:.1f}", "rail to rail", char),
+               ("Tail current (µA)", f"{row['tail_ua']:.1f}", "none", char)]
+    for pin, found in row["inputs"].items():
+        entries += [(f"Input capacitance of {pin} (fF)", f"{found['capacitance_ff'][0]:.2f}",
+                     f"{found['capacitance_ff'][1]:.2f}", f"{char} and the kit's Liberty"),
+                    (f"Delay from {pin} at a fan-out of one (ps)", f"{found['delay_ps'][0]:.1f}",
+                     f"{found['delay_ps'][1]:.1f}", sheet)]
+    entries += [("Static power (µW)", f"{row['static_uw'][0]:.1f}", f"{row['static_uw'][1]:.5f}",
+                 f"{char} and the kit's Liberty"),
+                ("Energy of one input cycle at a fan-out of one (fJ)",
+                 "none (the power is static)", f"{row['kit_energy_fj']:.2f}", sheet)]
+    if row["chain_ghz"] is not None:
+        entries.append(("Maximum toggle rate of a chain (GHz)", f"{row['chain_ghz']:.2f}",
+                        "not measured",
+                        f"``signoff sim signoff/cml.toml chain --corner {row['corner']}``"))
+    for pin, found in row["inputs"].items():
+        entries.append((f"Toggle rate of one stage from {pin} at the weakest drive (GHz)",
+                        f"{found['toggle_ghz']:.2f}", "not measured", char))
+    lines = [f"The table below sets {cml} beside {kit}.",
+             "",
+             ".. list-table::",
+             "   :header-rows: 1",
+             "",
+             "   * - Figure",
+             f"     - {cml}",
+             f"     - {kit}",
+             "     - Made by"]
+    for figure, ours, theirs, source in entries:
+        lines += [f"   * - {figure}", f"     - {ours}", f"     - {theirs}", f"     - {source}"]
+    lines += ["",
+              f"Above a toggle rate of {row['crossover_ghz']:.2f} GHz {kit} at a fan-out of one",
+              f"would draw more power than {cml}. The static power of the CML cell",
+              "does not include its share of the bias cell."]
+    fastest = max([found["toggle_ghz"] for found in row["inputs"].values()]
+                  + [row["chain_ghz"] or 0.0])
+    if row["crossover_ghz"] > fastest:
+        lines += [f"The crossover lies above the maximum toggle rate of {cml}, so at every",
+                  "rate the CML cell can run it draws more power than the kit's cell."]
+    lines.append("")
+    return lines
+
+
+def write(path, sections):
     lines = [".. datasheet.rst: generated by python -m ignis_cml.datasheet; do not edit",
              "",
              "====================",
              "ignis-cml datasheet",
              "====================",
              "",
-             "1 Cells at 1.2 V",
-             "================",
-             "",
-             "The figures below are those of the typical corner (tt, 1.2 V, 25 °C).",
              "The CML figures come from the characterisation run of ``make characterise``",
              "(``python -m ignis_cml.characterise``) on the netlists of ``make extract``,",
              "each cell's bias from cml_bias_x1 on a supply of its own. The kit figures",
-             "are read from the kit's Liberty file sg13g2_stdcell_typ_1p20V_25C. The",
-             "table is written by ``python -m ignis_cml.datasheet`` from both.",
+             "are read from the kit's Liberty file of the same corner. The tables are",
+             "written by ``python -m ignis_cml.datasheet`` from both.",
              "",
-             "A fan-out of one is the cell's own input capacitance as load, driven at",
-             "the slew the cell itself gives into that load. The delay is the slowest",
-             "edge of every arc there. The maximum toggle rate is that of the chain",
-             "bench (five cells, 5 fF on every net, ignis-cml specification, section 4.3),",
-             "the highest rate of its list at which stage 5 opens 250 mV at every bit.",
-             "The toggle rate of one stage is that of a square wave at VDD − 250 mV",
-             "and VDD − 40 mV with 30 ps edges into one cml_buf_x1 input and 5 fF.",
+             "A fan-out of one is the cell's own input capacitance of the same pin as",
+             "load, driven at the slew the cell itself gives into that load. The delay",
+             "is the slowest edge of every arc from that pin there. The maximum toggle",
+             "rate of a chain is that of the chain bench (five cells, 5 fF on every net,",
+             "ignis-cml specification, section 4.3), the highest rate of its list at",
+             "which stage 5 opens 250 mV at every bit. The toggle rate of one stage is",
+             "that of a square wave at VDD − 250 mV and VDD − 40 mV with 30 ps edges",
+             "into one cml_buf_x1 input and 5 fF, with the other inputs of the cell",
+             "holding the levels in which the output follows.",
              ""]
-    for row in rows:
-        cml, kit = row["cell"], row["kit"]
-        char = "``make characterise``"
-        sheet = "``make datasheet`` from the Liberty files"
-        entries = [
-            ("Area (µm²)", f"{row['area'][0]:.2f}", f"{row['area'][1]:.2f}",
-             "Liberty area, equal to the LEF size"),
-            ("Single-ended swing (mV)", f"{row['swing_mv']:.1f}", "1200 (rail to rail)", char),
-            ("Tail current (µA)", f"{row['tail_ua']:.1f}", "none", char),
-            ("Input capacitance (fF)", f"{row['capacitance_ff'][0]:.2f}",
-             f"{row['capacitance_ff'][1]:.2f}", f"{char} and the kit's Liberty"),
-            ("Delay at a fan-out of one (ps)", f"{row['delay_ps'][0]:.1f}",
-             f"{row['delay_ps'][1]:.1f}", sheet),
-            ("Static power (µW)", f"{row['static_uw'][0]:.1f}", f"{row['static_uw'][1]:.5f}",
-             f"{char} and the kit's Liberty"),
-            ("Energy of one input cycle at a fan-out of one (fJ)", "none (the power is static)",
-             f"{row['kit_energy_fj']:.2f}", sheet),
-            ("Maximum toggle rate of a chain (GHz)", f"{row['chain_ghz']:.2f}", "not measured",
-             "``signoff sim signoff/cml.toml chain --corner tt``"),
-            ("Toggle rate of one stage at the weakest drive (GHz)", f"{row['toggle_ghz']:.2f}",
-             "not measured", char),
-        ]
-        lines += [f"The table below sets {cml} beside {kit}.",
-                  "",
-                  ".. list-table::",
-                  "   :header-rows: 1",
-                  "",
-                  "   * - Figure",
-                  f"     - {cml}",
-                  f"     - {kit}",
-                  "     - Made by"]
-        for figure, ours, theirs, source in entries:
-            lines += [f"   * - {figure}", f"     - {ours}", f"     - {theirs}", f"     - {source}"]
-        lines += ["",
-                  f"Above a toggle rate of {row['crossover_ghz']:.2f} GHz {kit} at a fan-out of one",
-                  f"would draw more power than {cml}. The static power of the CML cell",
-                  "does not include its share of the bias cell."]
-        if row["crossover_ghz"] > max(row["toggle_ghz"], row["chain_ghz"]):
-            lines += [f"The crossover lies above the maximum toggle rate of {cml}, so at every",
-                      "rate the CML cell can run it draws more power than the kit's cell."]
-        lines.append("")
+    for number, (corner, rows) in enumerate(sections.items(), 1):
+        title = f"{number} Cells at {CONDITIONS.get(corner, corner)}"
+        lines += [title, "=" * len(title), ""]
+        for row in rows:
+            lines += table_lines(row)
     Path(path).write_text("\n".join(lines))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ignis_cml.datasheet")
-    parser.add_argument("--report", default="build/lib/ignis_cml_tt.json")
-    parser.add_argument("--lib", default="views/lib/ignis_cml_tt.lib")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--report", default="build/lib/ignis_cml_{corner}.json")
+    parser.add_argument("--lib", default="views/lib/ignis_cml_{corner}.lib")
     parser.add_argument("--kit-lib", default=None)
-    parser.add_argument("--chain", default="build/lib/chain_tt.txt")
+    parser.add_argument("--chain", default="build/lib/chain_{corner}.txt")
     parser.add_argument("--out", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
+    sections = {}
     try:
-        kit_lib = args.kit_lib
-        if kit_lib is None:
-            if not os.environ.get("PDK_ROOT"):
+        for corner in args.corners:
+            if args.kit_lib is not None:
+                kit_lib = args.kit_lib.format(corner=corner)
+            elif corner not in KIT_LIBS:
+                raise CharacteriseError(f"no kit Liberty file is known for corner {corner}")
+            elif not os.environ.get("PDK_ROOT"):
                 raise CharacteriseError("PDK_ROOT is not set")
-            kit_lib = Path(os.environ["PDK_ROOT"]) / KIT_LIB
-        for path in (args.report, args.lib, kit_lib, args.chain):
-            if not Path(path).is_file():
-                raise CharacteriseError(f"no file {path}")
-        rows = figures(args.report, args.lib, kit_lib, args.chain)
+            else:
+                kit_lib = Path(os.environ["PDK_ROOT"]) / KIT_LIBS[corner]
+            paths = [pattern.format(corner=corner) for pattern in (args.report, args.lib, args.chain)]
+            for path in paths[:2] + [kit_lib] + paths[2:]:
+                if not Path(path).is_file():
+                    raise CharacteriseError(f"no file {path}")
+            sections[corner] = figures(paths[0], paths[1], kit_lib, paths[2], corner)
     except (CharacteriseError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    write(args.out, rows)
-    for row in rows:
-        print(f"datasheet: {row['cell']}: {row['delay_ps'][0]:.1f} ps against "
-              f"{row['delay_ps'][1]:.1f} ps, crossover {row['crossover_ghz']:.2f} GHz")
+    write(args.out, sections)
+    for corner, rows in sections.items():
+        for row in rows:
+            for pin, found in row["inputs"].items():
+                print(f"datasheet: {corner} {row['cell']} {pin}: {found['delay_ps'][0]:.1f} ps "
+                      f"against {found['delay_ps'][1]:.1f} ps")
     return 0
 
 

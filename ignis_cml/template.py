@@ -99,6 +99,11 @@ class Template:
         # NWell of cells with PMOS, NW.e around the ntap under VDD
         self.nwell = Band(self.kit_nwell_bottom, round(self.ntap_activ.top + r["NW.e"], 6))
 
+        # NWell band of every cell along VDD, NW.e around the ntap, so that kit
+        # cells' wells in rows flipped across the rail never meet in a notch
+        self.nwell_band = Band(round(self.ntap_activ.bottom - r["NW.e"], 6), self.nwell.top)
+        self.tallest_activ = round(self.nmos.bottom + self.tall_finger_max, 6)
+
         # PMOS band: gate pads below the Activ keep Gat.b from the NMOS gate
         # poly; the pSD keeps pSD.d1 from the ntap and encloses the gates by
         # pSD.i
@@ -186,6 +191,11 @@ class Template:
             problems.append(f"PMOS Activ at {self.pmos.bottom} um is within NW.c of the NWell edge")
         if self.nwell.bottom < self.nmos.top + r["NW.d"] - 1e-9:
             problems.append(f"NWell at {self.nwell.bottom} um is within NW.d of the NMOS band")
+        if self.nwell_band.height < r["NW.a"] - 1e-9:
+            problems.append(f"NWell band of {self.nwell_band.height} um is under NW.a")
+        if self.nwell_band.bottom < self.tallest_activ + r["NW.d"] - 1e-9:
+            problems.append(f"NWell band at {self.nwell_band.bottom} um is within NW.d of a "
+                            f"tall strip's Activ at {self.tallest_activ} um")
         return problems
 
     def check(self):

@@ -288,3 +288,141 @@ def test_cut_waveform_is_refused_not_read_as_no_toggle():
 def test_no_toggle_is_a_measured_failure():
     with pytest.raises(cells.NoBits):
         cells.opening(square([1] * 16), "z", "zn", 150e-12, 1.6e-9)
+
+
+#=== Functions and side states =================================================
+
+AND2 = library.Cell("cml_and2_x1", ["A", "A_N", "B", "B_N", "Z", "Z_N", "VBN", "VDD", "VSS"],
+                    {"A": "A_N", "B": "B_N"}, {"Z": "Z_N"}, {"Z": "A&B", "Z_N": "!(A&B)"},
+                    [("A", "Z", "positive_unate"), ("A", "Z_N", "negative_unate"),
+                     ("B", "Z", "positive_unate"), ("B", "Z_N", "negative_unate")], "",
+                    {pin: ["vdd - 0.25", "vdd - 0.04"] for pin in ("A", "A_N", "B", "B_N")})
+TT = library.Corner("tt", "tt", 1.2, 25)
+
+
+@pytest.mark.parametrize("function, values, result", [
+    ("A&B",       {"A": 1, "B": 1}, 1),
+    ("A&B",       {"A": 1, "B": 0}, 0),
+    ("!(A&B)",    {"A": 1, "B": 1}, 0),
+    ("!(A&B)",    {"A": 0, "B": 1}, 1),
+    ("A|B&C",     {"A": 1, "B": 0, "C": 0}, 1),
+    ("A|B&C",     {"A": 0, "B": 1, "C": 0}, 0),
+    ("A^B&C",     {"A": 1, "B": 1, "C": 0}, 1),
+    ("!A^B",      {"A": 0, "B": 1}, 0),
+    ("(A|B)&!C",  {"A": 0, "B": 1, "C": 0}, 1),
+])
+def test_evaluate(function, values, result):
+    assert library.evaluate(function, values) == result
+
+
+@pytest.mark.parametrize("function, message", [
+    ("A&",    "ends early"),
+    ("A&&B",  "names &"),
+    ("A B",   "left over"),
+    ("(A&B",  "ends early"),
+    ("A&C",   "names C"),
+    ("A+B",   "not read"),
+    ("A&B)",  "left over"),
+])
+def test_garbled_function_fails(function, message):
+    with pytest.raises(CharacteriseError, match=message):
+        library.evaluate(function, {"A": 1, "B": 0})
+
+
+def test_side_state_of_each_and2_input():
+    assert AND2.side("A") == {"B": 1}
+    assert AND2.side("B") == {"A": 1}
+
+
+@pytest.mark.parametrize("function", ["A^B", "A"])
+def test_side_state_must_be_one(function):
+    cell = library.Cell("two", [], {"A": "A_N", "B": "B_N"}, {"Z": "Z_N"},
+                        {"Z": function, "Z_N": f"!({function})"}, [], "")
+    with pytest.raises(CharacteriseError, match="side states"):
+        cell.side("B")
+
+
+def levels_of(lines, name):
+    (line,) = [line for line in lines if line.split()[:2] == [f"v{name.lower()}", name]]
+    return line
+
+
+def test_arc_deck_holds_the_other_input_at_its_side_state():
+    lines = cells.sources(AND2, TT, "A", [(0, 0), (1e-9, 1)])
+    assert levels_of(lines, "B").split()[3] == "1.16"
+    assert levels_of(lines, "B_N").split()[3] == "0.95"
+    lines = cells.sources(AND2, TT, "B", [(0, 0), (1e-9, 1)])
+    assert levels_of(lines, "A").split()[3] == "1.16"
+    assert levels_of(lines, "A_N").split()[3] == "0.95"
+
+
+def test_toggle_deck_holds_the_other_input_at_its_side_state():
+    body, _, _ = cells.toggle_body(AND2, TT, "B", 1e9, "cml_buf_x1")
+    lines = body.splitlines()
+    assert levels_of(lines, "A").split()[3] == "1.16"
+    assert levels_of(lines, "A_N").split()[3] == "0.95"
+
+
+def test_undriven_deck_sits_low():
+    lines = cells.sources(AND2, TT)
+    assert levels_of(lines, "A").split()[3] == "0.95"
+    assert levels_of(lines, "B").split()[3] == "0.95"
+
+
+#=== Worst levels over the states ==============================================
+
+def found_with(levels):
+    """A characterisation result whose static part holds the given (Z, Z_N) per state."""
+    states = [{"state": {"A": index & 1, "B": index >> 1}, "current": 100e-6,
+               "levels": {"Z": z, "Z_N": zn}} for index, (z, zn) in enumerate(levels)]
+    delay = [[1e-11] * len(cells.LOADS) for _ in cells.SLEWS]
+    return {"static": {"states": states, "vbn": 0.5},
+            "tables": {"delay": {("A", "Z", "rise"): delay}, "capacitance": {}},
+            "toggle_ghz": {"A": 2.0}, "max_load_pf": {"A": 0.02}}
+
+
+# Z is high only with A = B = 1. Its worst low is the highest of the three
+# low states, wherever that state stands; Z_N's worst high likewise.
+@pytest.mark.parametrize("order", [0, 1, 2])
+def test_summary_takes_the_worst_low_state_in_any_place(order):
+    from ignis_cml.characterise.__main__ import summary
+    lows = [0.88, 0.87, 0.86]
+    lows[order], lows[0] = lows[0], lows[order]
+    highs = [1.17, 1.165, 1.175]
+    levels = [(lows[index], highs[index]) for index in range(3)] + [(1.18, 0.85)]
+    found = summary(AND2, TT, found_with(levels))
+    assert found["vol_drop_mv"] == pytest.approx(1.2e3 - 880.0)
+    assert found["voh_drop_mv"] == pytest.approx(1.2e3 - 1165.0)
+    # Z: 1180 - 880 = 300 mV; Z_N: 1165 - 850 = 315 mV
+    assert found["swing_mv"] == pytest.approx(300.0)
+
+
+def test_summary_refuses_an_output_stuck_in_every_state():
+    from ignis_cml.characterise.__main__ import summary
+    with pytest.raises(CharacteriseError, match="holds one level"):
+        summary(library.Cell("stuck", [], {"A": "A_N", "B": "B_N"}, {"Z": "Z_N"},
+                             {"Z": "A|!A", "Z_N": "A&!A"}, [], ""),
+                TT, found_with([(1.18, 0.85)] * 4))
+
+
+#=== Rates of max_capacitance ==================================================
+
+
+@pytest.mark.parametrize("name, rate", [("cml_buf_x1", 1.28), ("cml_and2_x1", 0.64)])
+def test_rate_of_max_capacitance(name, rate):
+    assert library.cell(name, "signoff/cml.toml", ROOT).rate == rate
+
+
+def test_cell_without_a_rate_is_refused(monkeypatch):
+    monkeypatch.delitem(library.RATE, "cml_and2_x1")
+    with pytest.raises(CharacteriseError, match="no cell of the characteriser"):
+        library.cell("cml_and2_x1", "signoff/cml.toml", ROOT)
+
+
+def test_max_load_searches_at_the_cells_rate(monkeypatch):
+    seen = []
+    monkeypatch.setattr(cells, "toggle_passes",
+                        lambda runner, cell, corner, paths, pin, rate, load: seen.append(rate) or load < 0.01)
+    found = cells.max_load(None, library.cell("cml_and2_x1", "signoff/cml.toml", ROOT), TT, [], "A")
+    assert set(seen) == {0.64}
+    assert found == pytest.approx(0.01, abs=0.0002)

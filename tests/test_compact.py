@@ -203,24 +203,29 @@ def test_bias_own_check_clean(bias_cell, rows):
     assert check.check(bias_cell, rows.rules) == []
 
 
+def is_band(box, rows):
+    return (box[1], box[3]) == (nm_of(rows.nwell_band.bottom), nm_of(rows.nwell_band.top))
+
+
 # The sides must meet kit cells and cml_buf_x1 as the buffer's do.
 @pytest.mark.parametrize("layer", ["NWell", "pSD", "EXTBlock", "SalBlock", "PolyRes"])
 def test_bias_sides_clear(bias_cell, rows, layer):
     margin = nm_of(rows.edge_margin("pSD" if layer == "PolyRes" else layer))
     inner = [box for box in boxes(bias_cell, layer)
-             if not (layer == "pSD" and box[4] == "VSS")]
+             if not (layer == "pSD" and box[4] == "VSS") and not (layer == "NWell" and is_band(box, rows))]
     assert inner
     assert all(box[0] >= margin and box[2] <= bias_cell.width - margin for box in inner), inner
 
 
 def test_ntap_under_vdd(bias_cell, rows):
-    (tap,) = [box for box in boxes(bias_cell, "Activ", "VDD")]
-    (well,) = boxes(bias_cell, "NWell")
+    (tap,) = [box for box in boxes(bias_cell, "Activ", "VDD") if box[2] < bias_cell.width]
+    (well,) = [box for box in boxes(bias_cell, "NWell") if not is_band(box, rows)]
     assert (tap[1], tap[3]) == (3630, 3930)
     assert tap[0] % SLICE == 0 and tap[2] % SLICE == 0
     assert tap[0] - well[0] >= nm_of(rows.rules["NW.e"])
     assert well[2] - tap[2] >= nm_of(rows.rules["NW.e"])
-    cuts = [box for box in boxes(bias_cell, "Cont", "VDD") if box[1] == 3700]
+    cuts = [box for box in boxes(bias_cell, "Cont", "VDD")
+            if box[1] == 3700 and tap[0] <= box[0] and box[2] <= tap[2]]
     assert len(cuts) == (tap[2] - tap[0]) // SLICE
     assert all((box[0] + box[2]) // 2 % SLICE == SLICE // 2 for box in cuts)
 
@@ -339,3 +344,117 @@ def test_head_reaches_track(bias_cell, rows):
     reach = rows.track_y(4) - 0.145
     nb = [box for box in boxes(bias_cell, "Metal1", "NB") if box[3] > 2400]
     assert nb and min(box[1] for box in nb) <= nm_of(reach)
+
+
+#=== cml_and2_x1 ===============================================================
+
+
+@pytest.fixture(scope="module")
+def and2_cell(root, rows):
+    return compact.compact(stick.read(root / "cells" / "cml_and2_x1" / "cml_and2_x1.stick"), rows)
+
+
+def test_and2_size(and2_cell):
+    assert and2_cell.width % SLICE == 0
+    assert and2_cell.height == 3780
+    # the drawn width, so that growth is seen
+    assert and2_cell.width // SLICE <= 50, f"{and2_cell.width // SLICE} slices"
+
+
+def test_and2_on_grid(and2_cell):
+    off = [(layer, box) for layer, found in and2_cell.boxes.items() for box in found
+           if any(value % GRID for value in box[:4])]
+    off += [label for label in and2_cell.labels if label[2] % GRID or label[3] % GRID]
+    assert not off
+
+
+def test_and2_own_check_clean(and2_cell, rows):
+    assert check.check(and2_cell, rows.rules) == []
+
+
+@pytest.mark.parametrize("layer", ["pSD", "EXTBlock", "SalBlock", "PolyRes"])
+def test_and2_sides_clear(and2_cell, rows, layer):
+    margin = nm_of(rows.edge_margin("pSD" if layer == "PolyRes" else layer))
+    inner = [box for box in boxes(and2_cell, layer)
+             if not (layer == "pSD" and box[4] == "VSS")]
+    assert inner
+    assert all(box[0] >= margin and box[2] <= and2_cell.width - margin for box in inner), inner
+
+
+# Inputs are Metal1 wires on track 7; the outputs are joined only on Metal2,
+# so their pins and labels are there. No pin of one layer may carry the
+# geometry of another.
+@pytest.mark.parametrize("net, layer, track", [("A", "Metal1", 7), ("A_N", "Metal1", 7),
+                                               ("B", "Metal1", 7), ("B_N", "Metal1", 7),
+                                               ("Z", "Metal2", 5), ("Z_N", "Metal2", 4)])
+def test_and2_pins_on_tracks(and2_cell, rows, net, layer, track):
+    pins = boxes(and2_cell, f"{layer}.pin", net)
+    assert pins
+    metal = db.Region([db.Box(*box[:4]) for box in boxes(and2_cell, layer, net)])
+    for box in pins:
+        assert (db.Region(db.Box(*box[:4])) - metal).is_empty()
+        assert box[1] < nm_of(rows.track_y(track)) < box[3]
+    (label,) = [label for label in and2_cell.labels if label[1] == net]
+    assert label[0] == f"{layer}.text"
+    other = "Metal2" if layer == "Metal1" else "Metal1"
+    assert not boxes(and2_cell, f"{other}.pin", net)
+
+
+def test_metal2_wire_of_a_pin_net_is_a_metal2_pin(rows):
+    text = (CASES / "metal2_pin.stick").read_text()
+    cell = compact.compact(stick.parse(text, "metal2_pin.stick"), rows)
+    assert boxes(cell, "Metal2.pin", "Y")
+    assert not boxes(cell, "Metal1.pin", "Y")
+    assert [label[0] for label in cell.labels if label[1] == "Y"] == ["Metal2.text"]
+    assert check.check(cell, rows.rules) == []
+
+
+def test_pin_without_a_pin_shape_refused(rows):
+    text = (CASES / "metal2_pin.stick").read_text().replace("pin out Y", "pin out Y Q")
+    with pytest.raises(compact.CompactionError, match="pin Q has no pin shape"):
+        compact.compact(stick.parse(text, "metal2_pin.stick"), rows)
+
+
+# Each load is two halves in series, joined at their far heads.
+@pytest.mark.parametrize("net", ["FZ", "FZN"])
+def test_and2_folds_joined(and2_cell, net):
+    metal = db.Region([db.Box(*box[:4]) for box in boxes(and2_cell, "Metal1", net)]).merged()
+    assert metal.count() == 1
+    assert metal.bbox().bottom <= 2040 and metal.bbox().top >= 3200
+
+
+#=== NWell band along VDD ======================================================
+
+CELLS_DRAWN = ["cml_buf_x1", "cml_and2_x1", "cml_bias_x1"]
+
+
+@pytest.fixture(scope="module", params=CELLS_DRAWN)
+def drawn(request, root, rows):
+    name = request.param
+    return compact.compact(stick.read(root / "cells" / name / f"{name}.stick"), rows)
+
+
+# The band runs the whole width and 0.24 um past each side, like the kit's
+# wells, and encloses an ntap of whole slices with a contact at each centre.
+def test_nwell_band_along_vdd(drawn, rows):
+    bands = [box for box in boxes(drawn, "NWell") if is_band(box, rows)]
+    assert [box[:4] for box in bands] == [(-240, 3390, drawn.width + 240, 4170)]
+    taps = [box for box in boxes(drawn, "Activ", "VDD") if box[2] == drawn.width]
+    assert [box[:4] for box in taps] == [(0, 3630, drawn.width, 3930)]
+    centres = sorted((box[0] + box[2]) // 2 for box in boxes(drawn, "Cont", "VDD")
+                     if (box[1] + box[3]) // 2 == 3780)
+    assert centres == list(range(SLICE // 2, drawn.width, SLICE))
+
+
+def test_nwell_band_keeps_nw_d_from_the_tallest_strip(rows):
+    assert nm_of(rows.nwell_band.bottom) - nm_of(rows.tallest_activ) >= nm_of(rows.rules["NW.d"])
+
+
+def test_nwell_band_clear_of_the_cells_own_nmos(drawn, rows):
+    assert check.check(drawn, rows.rules) == []
+    band = db.Region(db.Box(-240, 3390, drawn.width + 240, 4170))
+    implant = db.Region([db.Box(*box[:4]) for box in boxes(drawn, "pSD")])
+    nmos = db.Region([db.Box(*box[:4]) for box in boxes(drawn, "Activ")
+                      if box[4] not in ("VDD", "VSS")]) - implant
+    assert not nmos.is_empty()
+    assert (band & nmos.sized(nm_of(rows.rules["NW.d"]))).is_empty()

@@ -97,3 +97,45 @@ def test_toggle_rate_against_rc(ohm, corner):
     swing = found["swing_mv"] * 1e-3
     rate = 1 / (4 * tau * math.log(swing / (swing - 0.25)))
     assert found["toggle_ghz"]["A"] * 1e9 == pytest.approx(rate, rel=0.15)
+
+
+#=== cml_and2_x1 ===============================================================
+# Each load is two rppd halves of 2.83 um in series. In every input vector
+# the whole tail flows through the two loads, so the drops of Z and Z_N add
+# up to the supply current times one folded load.
+
+AND2_EXTRACTED = ROOT / "build" / "extracted" / "cml_and2_x1.spice"
+BIAS_EXTRACTED = ROOT / "build" / "extracted" / "cml_bias_x1.spice"
+HALF_AREA = (0.5, 2.83)
+
+AND2_DECK = """
+vbias  vbias  0      {vdd}
+xbias  vbn    vbias  0      cml_bias_x1
+vhigh  high   0      {vdd-0.04}
+vlow   low    0      {vdd-0.25}
+""" + "\n".join(
+    f"vs{n} s{n} 0 {{vdd}}\n"
+    f"x{n} {'high low' if n & 1 else 'low high'} {'high low' if n >> 1 else 'low high'} "
+    f"z{n} zn{n} vbn s{n} 0 cml_and2_x1" for n in range(4)) + """
+.control
+op
+""" + "\n".join(
+    f"let drops{n} = 2*v(s{n})-v(z{n})-v(zn{n})\nlet supply{n} = -i(vs{n})\n"
+    f'echo "drops{n} = $&drops{n}"\necho "supply{n} = $&supply{n}"' for n in range(4)) + """
+.endc
+"""
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_and2_drops_against_supply_times_load(tmp_path, corner):
+    from bench import run
+    assert AND2_EXTRACTED.is_file(), f"{AND2_EXTRACTED} is missing: run make extract"
+    half = rppd_ohm(tmp_path / "half", corner, *HALF_AREA)
+    found = run(AND2_DECK, [BIAS_EXTRACTED, AND2_EXTRACTED], corner, tmp_path / "and2")
+    for n in range(4):
+        assert found[f"drops{n}"] == pytest.approx(found[f"supply{n}"] * 2 * half, rel=0.03), n
+    path = ROOT / "build" / "lib" / f"ignis_cml_{corner}.json"
+    assert path.is_file(), f"{path} is missing: run make extract characterise"
+    characterised = json.loads(path.read_text())["cells"]["cml_and2_x1"]
+    least = min(found[f"supply{n}"] for n in range(4)) * 2 * half
+    assert 0.8 * least < characterised["swing_mv"] * 1e-3 < least

@@ -183,8 +183,9 @@ def test_interpolation_by_hand(written):
     # Halfway between slews 30 and 60 ps (rows 1 and 2) and loads 6 and 12 fF
     # (columns 1 and 2): (111 + 112 + 121 + 122) / 4 ps.
     assert datasheet.interpolate(rise, 0.045, 0.009) == pytest.approx(0.1165)
+    datasheet.interpolate(rise, 0.48, 0.009)
     with pytest.raises(CharacteriseError, match="outside the table"):
-        datasheet.interpolate(rise, 0.3, 0.009)
+        datasheet.interpolate(rise, 0.4801, 0.009)
 
 
 @pytest.mark.parametrize("order", [KEYS, KEYS[::-1]])

@@ -30,6 +30,20 @@ CELLS = {
             "xRZ":  ("rppd",  ["VDD", "Z", "VSS"],               0.5e-6,  5.63e-6, None),
             "xTAP": ("ptap1", ["VSS", "VSS"],                    None,    None,    None),
         }),
+    "cml_and2_x1": (
+        ["A", "A_N", "B", "B_N", "Z", "Z_N", "VBN", "VDD", "VSS"],
+        {
+            "xMT":  (NMOS,    ["TAIL", "VBN", "VSS", "VSS"],     1.4e-6,  0.5e-6,  2),
+            "xMB":  (NMOS,    ["MID", "B", "TAIL", "VSS"],       17.2e-6, 0.13e-6, 8),
+            "xMBN": (NMOS,    ["Z", "B_N", "TAIL", "VSS"],       8.6e-6,  0.13e-6, 4),
+            "xMA":  (NMOS,    ["Z_N", "A", "MID", "VSS"],        15.05e-6, 0.13e-6, 7),
+            "xMAN": (NMOS,    ["Z", "A_N", "MID", "VSS"],        15.05e-6, 0.13e-6, 7),
+            "xRZA": ("rppd",  ["VDD", "FZ", "VSS"],              0.5e-6,  2.83e-6, None),
+            "xRZB": ("rppd",  ["FZ", "Z", "VSS"],                0.5e-6,  2.83e-6, None),
+            "xRZNA": ("rppd", ["VDD", "FZN", "VSS"],             0.5e-6,  2.83e-6, None),
+            "xRZNB": ("rppd", ["FZN", "Z_N", "VSS"],             0.5e-6,  2.83e-6, None),
+            "xTAP": ("ptap1", ["VSS", "VSS"],                    None,    None,    None),
+        }),
     "cml_bias_x1": (
         ["VBN", "VDD", "VSS"],
         {

@@ -12,6 +12,7 @@ from ignis_cml.characterise import CharacteriseError
 
 sys.path.insert(0, str(ROOT / "benches" / "study"))
 
+import and2_tall     # noqa: E402
 import buffer_study  # noqa: E402
 import stack_study   # noqa: E402
 
@@ -107,3 +108,52 @@ def test_garbled_waveform_fails(tmp_path):
     path.write_text("time v(a1) v(an1)\n0 1.1 0.9\n1e-12 x 0.9\n")
     with pytest.raises(CharacteriseError, match="holds 'x'"):
         buffer_study.judge(path, 1.28e9)
+
+
+#=== Tall-strip and2 ===========================================================
+
+from ignis_cml import stick  # noqa: E402
+
+CHOSEN = (7, 8, 4, 1.05)
+
+
+# The committed cell is the study's chosen case, so the study's figures hold
+# for it: the same strip, finger width and load halves.
+def test_committed_and2_is_the_chosen_case():
+    committed = stick.read(ROOT / "cells" / "cml_and2_x1" / "cml_and2_x1.stick")
+    studied = stick.parse(and2_tall.stick_text("cml_and2_x1", *CHOSEN), "chosen")
+    assert len(committed.strips) == len(studied.strips) == 2
+    for ours, theirs in zip(committed.strips, studied.strips):
+        assert (ours.kind, ours.width) == (theirs.kind, theirs.width)
+        assert [(type(item).__name__, item.net) for item in ours.items] == \
+               [(type(item).__name__, item.net) for item in theirs.items]
+    assert sorted((r.name, r.length, r.left, r.right) for r in committed.resistors) == \
+           sorted((r.name, r.length, r.left, r.right) for r in studied.resistors)
+
+
+@pytest.mark.parametrize("upper, lower, lower_n", [(8, 8, 8), (9, 7, 8), (10, 5, 4), (9, 8, 3)])
+def test_strip_needs_odd_upper_and_even_lower(upper, lower, lower_n):
+    with pytest.raises(ValueError, match="must be odd"):
+        and2_tall.strip_lines(upper, lower, lower_n)
+
+
+def test_strip_runs_from_z_to_z_n():
+    lines = and2_tall.strip_lines(5, 6, 4)
+    diffusions = [line.split()[1] for line in lines if line.split()[0] == "sd"]
+    gates = [line.split()[1] for line in lines if line.split()[0] == "gate"]
+    assert diffusions[0] == "Z" and diffusions[-1] == "Z_N"
+    assert gates == ["B_N"] * 4 + ["A_N"] * 5 + ["B"] * 6 + ["A"] * 5
+
+
+LEVELS = {"voh_drop_mv": 30.0, "vol_drop_mv": 280.0, "swing_mv": 270.0}
+
+
+@pytest.mark.parametrize("change, closed", [
+    ({}, True),
+    ({"voh_drop_mv": 40.0}, True), ({"voh_drop_mv": 40.01}, False),
+    ({"vol_drop_mv": 250.0}, True), ({"vol_drop_mv": 249.99}, False),
+    ({"swing_mv": 250.0}, True), ({"swing_mv": 249.99}, False),
+    ({"swing_mv": 400.0}, True), ({"swing_mv": 400.01}, False),
+])
+def test_and2_levels_closed_at_their_limits(change, closed):
+    assert and2_tall.closed({**LEVELS, **change}) is closed

@@ -310,3 +310,21 @@ def test_larger_kit_overhang_moves_the_keep_out():
 def test_unknown_layer_has_no_margin(rows):
     with pytest.raises(KeyError):
         rows.edge_margin("TopMetal2")
+
+
+#=== NWell band ================================================================
+
+
+def test_nwell_band_values(rows):
+    assert (rows.nwell_band.bottom, rows.nwell_band.top) == (3.39, 4.17)
+    assert rows.nwell_band.bottom == pytest.approx(rows.ntap_activ.bottom - rows.rules["NW.e"])
+
+
+# A taller finger brings the strip's Activ within NW.d of the band.
+@pytest.mark.parametrize("finger, refused", [(0.0, False), (0.005, True)])
+def test_nwell_band_against_the_tallest_strip(finger, refused):
+    from ignis_cml import template
+    rows = template.Template()
+    rows.tallest_activ = round(rows.tallest_activ + finger, 6)
+    found = [p for p in rows.validate() if "NWell band" in p]
+    assert bool(found) is refused

@@ -47,20 +47,14 @@ def summary(cell, corner, found):
         return {"supply_ua": state["current"] * 1e6, "vbn_v": found["static"]["vbn"],
                 "leakage_nw": [corner.vdd * state["current"] * 1e9]}
     tables = found["tables"]
-    middle = (len(cells.SLEWS) // 2, len(cells.LOADS) // 2)
+    middle = cells.MIDDLE
     states = found["static"]["states"]
-    swings, highs, lows = [], [], []
-    for out, out_n in cell.outputs.items():
-        for pin in (out, out_n):
-            levels = [state["levels"][pin] for state in states]
-            swings.append(max(levels) - min(levels))
-            highs.append(max(levels))
-            lows.append(min(levels))
+    levels = cells.worst_levels(cell, corner.vdd, states)
     delays = {f"{related}-{out}/{kind}": rows[middle[0]][middle[1]] * 1e12
               for (related, out, kind), rows in tables["delay"].items()}
-    return {"swing_mv": min(swings) * 1e3,
-            "voh_drop_mv": (corner.vdd - min(highs)) * 1e3,
-            "vol_drop_mv": (corner.vdd - max(lows)) * 1e3,
+    return {"swing_mv": levels["swing"] * 1e3,
+            "voh_drop_mv": levels["voh_drop"] * 1e3,
+            "vol_drop_mv": levels["vol_drop"] * 1e3,
             "tail_ua": max(state["current"] for state in states) * 1e6,
             "leakage_nw": [corner.vdd * state["current"] * 1e9 for state in states],
             "delay_ps": delays,
@@ -70,7 +64,11 @@ def summary(cell, corner, found):
                                for (pin, edge), value in tables["capacitance"].items()},
             "toggle_ghz": found["toggle_ghz"],
             "max_load_pf": found["max_load_pf"],
-            "vbn_v": found["static"]["vbn"]}
+            "vbn_v": found["static"]["vbn"],
+            "states": [{"state": state["state"], "supply_ua": state["current"] * 1e6,
+                        "drop_mv": {pin: (corner.vdd - level) * 1e3
+                                    for pin, level in state["levels"].items()}}
+                       for state in states]}
 
 
 def one_corner(runner, names, corner, config, folder, out):
@@ -93,7 +91,7 @@ def one_corner(runner, names, corner, config, folder, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ignis_cml.characterise")
-    parser.add_argument("--cells", nargs="+", default=["cml_buf_x1", "cml_bias_x1"])
+    parser.add_argument("--cells", nargs="+", default=["cml_buf_x1", "cml_and2_x1", "cml_bias_x1"])
     parser.add_argument("--corners", nargs="+", default=None)
     parser.add_argument("--config", default="signoff/cml.toml")
     parser.add_argument("--limits", default="signoff/cml.limits.toml")

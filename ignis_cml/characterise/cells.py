@@ -5,13 +5,15 @@
 import math
 
 from . import CharacteriseError
+from .library import evaluate
 from .search import bisect
 from .waveform import Waves, edge
 
-SLEWS    = (0.01, 0.03, 0.06, 0.12, 0.24)        # ns, 20 to 80 % of the input levels
+SLEWS    = (0.01, 0.03, 0.06, 0.12, 0.24, 0.48)  # ns, 20 to 80 % of the input levels
 LOADS    = (0.002, 0.006, 0.012, 0.024, 0.048)   # pF on every output
+MIDDLE   = (2, 2)                                 # 60 ps and 12 fF, near a fan-out of one
 START    = 0.2e-9
-WINDOW   = 2.0e-9
+WINDOW   = 2.5e-9
 STEP     = "5p"
 RAMP     = 0.6                                    # share of a straight ramp from 20 to 80 %
 
@@ -20,7 +22,6 @@ TOGGLE_LOAD    = 5e-15
 TOGGLE_PERIODS = 10
 TOGGLE_SKIP    = 4                                # bits left out while the output starts
 TOGGLE_BRACKET = (0.5, 8.0)                       # GHz, passing end first
-FLOOR_RATE     = 1.28                             # GHz, the link's fastest clock
 LOAD_BRACKET   = (LOADS[0], 0.2)                  # pF, passing end first
 MIN_SWING      = 0.25
 
@@ -42,10 +43,14 @@ def pwl(points):
 
 
 def sources(cell, corner, driven=None, points=None):
-    """Sources on every input pair: the driven pair follows points, the others sit low."""
+    """Sources on every input pair: the driven pair follows points, the others hold
+    the side state in which it moves the outputs, or sit low with nothing driven."""
     lines = []
+    side = cell.side(driven) if driven else {}
     for pin, pin_n in cell.pairs.items():
         low, high = cell.level(pin, corner)
+        if side.get(pin):
+            low, high = high, low
         if pin == driven:
             true = [(time, low + share * (high - low)) for time, share in points]
             false = [(time, high - share * (high - low)) for time, share in points]
@@ -122,14 +127,13 @@ def tables(runner, cell, corner, netlists):
                 text = deck(cell, corner, netlists, body, f"arcs of {pin}, slew {slew} ns, load {load} pF")
                 jobs[(pin, i, j)] = (runner.submit(text, corner.name, ["wave.txt"]), ramp)
     result = {"delay": {}, "slew": {}, "capacitance": {}}
-    middle = (len(SLEWS) // 2, len(LOADS) // 2)
     for (pin, i, j), (job, ramp) in jobs.items():
         _, outputs = job.result()
         found = arc_measure(cell, corner, pin, outputs["wave.txt"], ramp)
         for (out, kind), (delay, slew, _, _) in found["tables"].items():
             result["delay"].setdefault((pin, out, kind), [[None] * len(LOADS) for _ in SLEWS])[i][j] = delay
             result["slew"].setdefault((pin, out, kind), [[None] * len(LOADS) for _ in SLEWS])[i][j] = slew
-        if (i, j) == middle:
+        if (i, j) == MIDDLE:
             result["capacitance"].update(found["charge"])
     return result
 
@@ -180,6 +184,26 @@ def static(runner, cell, corner, netlists):
                   for out, out_n in cell.outputs.items() for pin in (out, out_n)}
         found["states"].append({"state": state, "current": supply, "levels": levels})
     return found
+
+
+def worst_levels(cell, vdd, states):
+    """Least swing, greatest VDD - V_OH and least VDD - V_OL (V) over every state.
+
+    Each output's swing is its lowest high level less its highest low level,
+    which may come from different states."""
+    swings, highs, lows = [], [], []
+    for out, out_n in cell.outputs.items():
+        for pin in (out, out_n):
+            high = [state["levels"][pin] for state in states
+                    if evaluate(cell.functions[pin], state["state"])]
+            low = [state["levels"][pin] for state in states
+                   if not evaluate(cell.functions[pin], state["state"])]
+            if not high or not low:
+                raise CharacteriseError(f"{cell.name}: {pin} holds one level in every state")
+            swings.append(min(high) - max(low))
+            highs.append(min(high))
+            lows.append(max(low))
+    return {"swing": min(swings), "voh_drop": vdd - min(highs), "vol_drop": vdd - max(lows)}
 
 
 def bias_static(runner, cell, corner, netlists):
@@ -249,10 +273,13 @@ def toggle_body(cell, corner, pin, frequency, load_cell, load=TOGGLE_LOAD):
              f"{TOGGLE_EDGE:g} {width:.6g} {period:.6g})",
              f"v{pin_n.lower()} {pin_n} 0 pulse({high:g} {low:g} {period / 4:.6g} {TOGGLE_EDGE:g} "
              f"{TOGGLE_EDGE:g} {width:.6g} {period:.6g})"]
+    side = cell.side(pin)
     for other, other_n in cell.pairs.items():
         if other != pin:
-            lines.append(f"v{other.lower()} {other} 0 {cell.level(other, corner)[1]:g}")
-            lines.append(f"v{other_n.lower()} {other_n} 0 {cell.level(other, corner)[0]:g}")
+            low, high = cell.level(other, corner)
+            true, false = (high, low) if side[other] else (low, high)
+            lines.append(f"v{other.lower()} {other} 0 {true:g}")
+            lines.append(f"v{other_n.lower()} {other_n} 0 {false:g}")
     out, out_n = next(iter(cell.outputs.items()))
     if load_cell:
         lines.append(f"xload {out} {out_n} load_z load_zn VBN VDD VSS {load_cell}")
@@ -288,9 +315,9 @@ def judged(worst, crossings, expected=2 * (TOGGLE_PERIODS - TOGGLE_SKIP / 2)):
 
 
 def max_load(runner, cell, corner, netlists, pin):
-    """Largest load (pF) on each output that still opens the minimum swing at the floor rate."""
+    """Largest load (pF) on each output that still opens the minimum swing at the cell's rate."""
     good, bad = LOAD_BRACKET
-    return bisect(lambda load: toggle_passes(runner, cell, corner, netlists, pin, FLOOR_RATE, load),
+    return bisect(lambda load: toggle_passes(runner, cell, corner, netlists, pin, cell.rate, load),
                   good, bad)
 
 

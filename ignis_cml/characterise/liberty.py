@@ -75,6 +75,7 @@ def cell_group(cell, corner, found):
                       "      direction : output;",
                       "      output_voltage : cml;",
                       f'      function : "{cell.functions[name]}";',
+                      f"      /* 250 mV opening at {cell.rate:g} GHz, weakest legal drive */",
                       f"      max_capacitance : {min(found['max_load_pf'].values()):.6f};"]
             for related, output, sense in cell.arcs:
                 if output != name:

@@ -43,6 +43,22 @@ class Cell:
     fixture: str
     levels: dict = field(default_factory=dict)
     area: float = 0.0
+    rate: float = 1.28
+
+    def side(self, pin):
+        """The one state of the other true inputs in which pin moves the outputs."""
+        others = [other for other in self.pairs if other != pin]
+        out = next(iter(self.outputs))
+        found = []
+        for index in range(2 ** len(others)):
+            state = {other: (index >> bit) & 1 for bit, other in enumerate(others)}
+            if evaluate(self.functions[out], {**state, pin: 0}) != \
+                    evaluate(self.functions[out], {**state, pin: 1}):
+                found.append(state)
+        if len(found) != 1:
+            raise CharacteriseError(f"{self.name}: {pin} moves {out} in {len(found)} side "
+                                    f"states, and the characteriser takes exactly one")
+        return found[0]
 
     def level(self, pin, corner):
         """(low, high) of a pin at a corner, from the configured levels."""
@@ -60,6 +76,70 @@ def value(text, vdd):
     if not match:
         raise CharacteriseError(f"level '{text}' is neither a number nor 'vdd - number'")
     return vdd - float(match[1])
+
+
+#=== Functions =================================================================
+
+OPERATORS = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|^()])")
+
+
+def evaluate(function, values):
+    """Value (0 or 1) of a Liberty function: ! before &, then ^, then |."""
+    tokens = []
+    position = 0
+    text = function.rstrip()
+    while position < len(text):
+        match = OPERATORS.match(text, position)
+        if not match:
+            raise CharacteriseError(f"function '{function}' is not read at offset {position}")
+        tokens.append(match[1])
+        position = match.end()
+
+    def take(expected=None):
+        if not tokens:
+            raise CharacteriseError(f"function '{function}' ends early")
+        token = tokens.pop(0)
+        if expected and token != expected:
+            raise CharacteriseError(f"function '{function}' has {token} for {expected}")
+        return token
+
+    def atom():
+        token = take()
+        if token == "!":
+            return 1 - atom()
+        if token == "(":
+            value = either()
+            take(")")
+            return value
+        if token not in values:
+            raise CharacteriseError(f"function '{function}' names {token}, which has no value")
+        return int(bool(values[token]))
+
+    def both():
+        value = atom()
+        while tokens and tokens[0] == "&":
+            take()
+            value &= atom()
+        return value
+
+    def differ():
+        value = both()
+        while tokens and tokens[0] == "^":
+            take()
+            value ^= both()
+        return value
+
+    def either():
+        value = differ()
+        while tokens and tokens[0] == "|":
+            take()
+            value |= differ()
+        return value
+
+    result = either()
+    if tokens:
+        raise CharacteriseError(f"function '{function}' has {tokens[0]} left over")
+    return result
 
 
 def corners(limits):
@@ -89,15 +169,29 @@ def area(lef_path, name):
 
 #  cell        input pairs    output pairs   functions on the true inputs
 LOGIC = {
-    "cml_buf_x1": ({"A": "A_N"}, {"Z": "Z_N"}, {"Z": "A", "Z_N": "!A"}),
+    "cml_buf_x1":  ({"A": "A_N"}, {"Z": "Z_N"}, {"Z": "A", "Z_N": "!A"}),
+    "cml_and2_x1": ({"A": "A_N", "B": "B_N"}, {"Z": "Z_N"}, {"Z": "A&B", "Z_N": "!(A&B)"}),
 }
 
 #  cell        related pin, output, sense
 ARCS = {
     "cml_buf_x1": [("A", "Z",   "positive_unate"),
                    ("A", "Z_N", "negative_unate")],
+    "cml_and2_x1": [("A", "Z",   "positive_unate"),
+                    ("A", "Z_N", "negative_unate"),
+                    ("B", "Z",   "positive_unate"),
+                    ("B", "Z_N", "negative_unate")],
 }
 
+
+# Rate (GHz) at which max_capacitance is taken: a buffer may carry the clock,
+# a gate carries the half-rate data ahead of the last multiplexer
+CLOCK_RATE = 1.28
+DATA_RATE  = 0.64
+RATE = {
+    "cml_buf_x1":  CLOCK_RATE,
+    "cml_and2_x1": DATA_RATE,
+}
 
 BIAS = {"cml_bias_x1"}
 
@@ -107,7 +201,7 @@ def cell(name, config, root="."):
     if name in BIAS:
         lef = Path(root, "views", "lef", f"{name}.lef")
         return Cell(name, ["VBN", "VDD", "VSS"], {}, {}, {}, [], "", {}, area(lef, name))
-    if name not in LOGIC:
+    if name not in LOGIC or name not in ARCS or name not in RATE:
         raise CharacteriseError(f"{name} is no cell of the characteriser")
     data = tomllib.loads(Path(root, config).read_text())
     entries = [entry for entry in data.get("cell", []) if entry.get("name") == name]
@@ -120,4 +214,4 @@ def cell(name, config, root="."):
     pairs, outputs, functions = LOGIC[name]
     lef = Path(root, "views", "lef", f"{name}.lef")
     return Cell(name, entry["ports"].split(), pairs, outputs, functions, ARCS[name],
-                entry["fixture"], entry["levels"], area(lef, name))
+                entry["fixture"], entry["levels"], area(lef, name), RATE[name])

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from . import CharacteriseError
 
-# The delay of each path is the table entry at the middle input slew and the
-# middle load, which is close to a fan-out of one x1 input.
+# The delay of each path is the table entry at an input slew of 60 ps and a
+# load of 12 fF, which is close to a fan-out of one x1 input.
 ENTRY = (2, 2)
 
 

@@ -10,8 +10,8 @@ module cml_buf_x1 (Z, Z_N, A, A_N, VBN);
   assign Z_N = ~A;
 
   specify
-    (A => Z) = (0.046216, 0.044735);
-    (A => Z_N) = (0.044737, 0.043431);
+    (A => Z) = (0.046208, 0.044729);
+    (A => Z_N) = (0.044729, 0.043427);
   endspecify
 
 endmodule

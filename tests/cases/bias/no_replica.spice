@@ -9,3 +9,7 @@ eref    ref    vss vdd vss 0.71
 .subckt cml_buf_x1 a an z zn vbn vdd vss
 rtail   vdd    vss 10k
 .ends
+
+.subckt cml_and2_x1 a an b bn z zn vbn vdd vss
+rtail   vdd    vss 10k
+.ends

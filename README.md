@@ -2,7 +2,7 @@
 
 ## 1 Overview
 
-ignis-cml is a library of MOS current-mode logic (CML) cells for the IHP SG13G2 process at a 1.2 V supply. Each cell is described by an Hdl21 schematic and a layout generator, from which its SPICE netlist, GDS and LEF views are built. The project's characteriser simulates the extracted netlists with ngspice and writes the Liberty files at tt and ss, from which the Verilog models with specify blocks are written. doc/datasheet.rst sets the cells beside the kit's. The cells are cml_buf_x1, a differential buffer with an NMOS pair, an NMOS tail current source and rppd polysilicon loads, and cml_bias_x1, the replica bias cell that sets the tail current of every cell on its row's VBN line.
+ignis-cml is a library of MOS current-mode logic (CML) cells for the IHP SG13G2 process at a 1.2 V supply. Each cell is described by an Hdl21 schematic and a layout generator, from which its SPICE netlist, GDS and LEF views are built. The project's characteriser simulates the extracted netlists with ngspice and writes the Liberty files at tt and ss, from which the Verilog models with specify blocks are written. doc/datasheet.rst sets the cells beside the kit's. The cells are cml_buf_x1, a differential buffer with an NMOS pair, an NMOS tail current source and rppd polysilicon loads, cml_and2_x1, a two-input AND gate that stacks its A pair on its B pair over one tail, and cml_bias_x1, the replica bias cell that sets the tail current of every cell on its row's VBN line.
 
 ## 2 Building and testing
 
@@ -25,7 +25,7 @@ Views are written under build/. The build runs the steps below in this order, an
 | `make kpex`        | build/kpex/cml_buf_x1.spice, a second extraction by the 2.5D engine of klayout-pex      |
 | `make verilog`     | build/verilog/NAME.v with specify blocks, from the committed Liberty at tt              |
 | `make characterise`| build/lib/ignis_cml_CORNER.lib and a figure report ignis_cml_CORNER.json at tt and ss   |
-| `make datasheet`   | doc/datasheet.rst from the tt report and Liberty and the kit's own Liberty              |
+| `make datasheet`   | doc/datasheet.rst from the reports and Liberty at tt and ss and the kit's own Liberty   |
 
 `make views` copies the SPICE, LEF and Liberty views into views/ and writes the Verilog from them, where they are committed after a deliberate change. The characteriser runs one ngspice process a worker, in a folder of its own under build/characterise/, with as many workers as the machine has cores, and stops past 2,000 runs a corner.
 
@@ -41,6 +41,7 @@ The library is signed off only when the last line printed by `signoff` is SIGNOF
 | `sh benches/review/run_chain.sh`      | `signoff extract signoff/cml.toml cml_buf_x1` |
 | `sh benches/study/run_buffer_study.sh` | `make venvs`                                  |
 | `sh benches/study/run_stack_study.sh`  | `make venvs extract`                          |
+| `PYTHONPATH=. .venv/main/bin/python benches/study/and2_tall.py` | `make venvs extract` |
 
 ## 3 Tools from the machine
 
