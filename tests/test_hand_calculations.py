@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from bench import ROOT, CORNERS, rppd_ohm
+from bench import ROOT, CORNERS, rppd_ohm, run
 from ignis_cml.characterise.liberty import read
 
 LOAD_AREA = (0.5, 5.63)
@@ -128,7 +128,6 @@ op
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_and2_drops_against_supply_times_load(tmp_path, corner):
-    from bench import run
     assert AND2_EXTRACTED.is_file(), f"{AND2_EXTRACTED} is missing: run make extract"
     half = rppd_ohm(tmp_path / "half", corner, *HALF_AREA)
     found = run(AND2_DECK, [BIAS_EXTRACTED, AND2_EXTRACTED], corner, tmp_path / "and2")

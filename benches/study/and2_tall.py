@@ -11,7 +11,6 @@ from pathlib import Path
 from ignis_cml import check, compact, stick, template, writers
 from ignis_cml.characterise import CharacteriseError, cells, library
 from ignis_cml.characterise.runner import Runner
-from ignis_cml.characterise.waveform import Waves
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -152,18 +151,13 @@ def worst_levels(cell, corner, found):
 
 
 def open_at_rate(runner, cell, corner, paths, pin, rate):
-    """Opening (mV) of Z into one x1 input and 5 fF with pin toggling at rate (GHz)."""
-    body, period, stop = cells.toggle_body(cell, corner, pin, rate * 1e9, "cml_buf_x1")
-    text = cells.deck(cell, corner, paths, body, f"toggle of {pin} at {rate} GHz")
-    _, outputs = runner.run(text, corner.name, ["wave.txt"])
-    waves = Waves(outputs["wave.txt"])
-    start = period * cells.TOGGLE_SKIP / 2
+    """Opening (mV) of Z into one x1 input and 5 fF with pin toggling at rate (GHz);
+    an output that stops or misses a bit opens 0 mV."""
     try:
-        worst, crossings = cells.opening(waves, "Z", "Z_N", start, stop)
+        worst, crossings = cells.toggle_opening(runner, cell, corner, paths, pin, rate)
     except cells.NoBits:
         return 0.0
-    # a wrong count of crossings is a failed toggle, whatever the opening
-    return worst * 1e3 if cells.judged(cells.MIN_SWING, crossings) else 0.0
+    return worst * 1e3 if cells.once_a_bit(crossings) else 0.0
 
 
 def delay_into_like(runner, cell, corner, paths, pin):

@@ -290,8 +290,9 @@ def toggle_body(cell, corner, pin, frequency, load_cell, load=TOGGLE_LOAD):
     return "\n".join(lines), period, stop
 
 
-def toggle_passes(runner, cell, corner, netlists, pin, frequency, load_pf=None):
-    """One run at a frequency (GHz): into one x1 input and 5 fF, or into load_pf alone."""
+def toggle_opening(runner, cell, corner, netlists, pin, frequency, load_pf=None):
+    """Opening (V) and crossings of one run at a frequency (GHz): into one x1 input
+    and 5 fF, or into load_pf alone. Raises NoBits where the output stops."""
     if load_pf is None:
         body, period, stop = toggle_body(cell, corner, pin, frequency * 1e9, "cml_buf_x1")
         title = f"toggle of {pin} at {frequency:.4f} GHz"
@@ -302,16 +303,25 @@ def toggle_passes(runner, cell, corner, netlists, pin, frequency, load_pf=None):
     _, outputs = runner.run(text, corner.name, ["wave.txt"])
     waves = Waves(outputs["wave.txt"])
     out, out_n = next(iter(cell.outputs.items()))
-    start = period * TOGGLE_SKIP / 2
+    return opening(waves, out, out_n, period * TOGGLE_SKIP / 2, stop)
+
+
+def toggle_passes(runner, cell, corner, netlists, pin, frequency, load_pf=None):
+    """One run at a frequency (GHz) judged by its opening and its crossings."""
     try:
-        return judged(*opening(waves, out, out_n, start, stop))
+        return judged(*toggle_opening(runner, cell, corner, netlists, pin, frequency, load_pf))
     except NoBits:
         return False
 
 
-def judged(worst, crossings, expected=2 * (TOGGLE_PERIODS - TOGGLE_SKIP / 2)):
-    """The output toggles once a bit, give or take the window's ends, and opens enough."""
-    return abs(crossings - expected) <= 1 and worst >= MIN_SWING
+def once_a_bit(crossings, expected=2 * (TOGGLE_PERIODS - TOGGLE_SKIP / 2)):
+    """The output crosses once a bit, give or take the window's ends."""
+    return abs(crossings - expected) <= 1
+
+
+def judged(worst, crossings):
+    """The output toggles once a bit and opens enough."""
+    return once_a_bit(crossings) and worst >= MIN_SWING
 
 
 def max_load(runner, cell, corner, netlists, pin):
