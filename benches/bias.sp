@@ -6,7 +6,7 @@
 * vdd comes from the corner
 .param step=0.05 tstep=200n
 
-*=== Inputs at the weakest legal levels, A = 1 ================================
+*=== Inputs at the weakest legal levels, A = 1 =================================
 vah    ah     0      {vdd-0.04}
 val    al     0      {vdd-0.25}
 

@@ -7,7 +7,7 @@
 vbias  vbias  0      {vdd}
 xbias  vbn    vbias  0      cml_bias_x1
 
-*=== Buffers in both states, each on its own supply ===========================
+*=== Buffers in both states, each on its own supply ============================
 vone   vone   0      {vdd}
 vzero  vzero  0      {vdd}
 vhigh  high   0      {vdd-0.04}
@@ -23,12 +23,12 @@ vand1  vand1  0      {vdd}
 vand2  vand2  0      {vdd}
 vand3  vand3  0      {vdd}
 
-xand0  low    high   low    high   y0     yn0    vbn    vand0  0      cml_and2_x1
-xand1  high   low    low    high   y1     yn1    vbn    vand1  0      cml_and2_x1
-xand2  low    high   high   low    y2     yn2    vbn    vand2  0      cml_and2_x1
-xand3  high   low    high   low    y3     yn3    vbn    vand3  0      cml_and2_x1
+xand0  low    high   low    high   and_z0 and_zn0 vbn   vand0  0      cml_and2_x1
+xand1  high   low    low    high   and_z1 and_zn1 vbn   vand1  0      cml_and2_x1
+xand2  low    high   high   low    and_z2 and_zn2 vbn   vand2  0      cml_and2_x1
+xand3  high   low    high   low    and_z3 and_zn3 vbn   vand3  0      cml_and2_x1
 
-*=== Worst levels over both nets, mV below VDD ==================================
+*=== Worst levels over both nets, mV below VDD =================================
 .control
 set num_threads=1
 op
@@ -46,28 +46,28 @@ let cml_buf_x1_vol_drop_mv = (z_low+zn_low-abs(z_low-zn_low))/2*1000
 let cml_buf_x1_swing_mv    = (z_swing+zn_swing-abs(z_swing-zn_swing))/2*1000
 let tail_ua                = -i(vone)*1e6
 let replica_swing_mv       = (v(vbias)-v(xbias.rep))*1000
-* and2: Y is high in vector 3 only, Y_N in vectors 0 to 2
-let y_high      = v(vand3)-v(y3)
-let y_low01     = (v(vand0)-v(y0)+v(vand1)-v(y1)-abs(v(vand0)-v(y0)-v(vand1)+v(y1)))/2
-let y_low       = (y_low01+v(vand2)-v(y2)-abs(y_low01-v(vand2)+v(y2)))/2
-let yn_low      = v(vand3)-v(yn3)
-let yn_high01   = (v(vand0)-v(yn0)+v(vand1)-v(yn1)+abs(v(vand0)-v(yn0)-v(vand1)+v(yn1)))/2
-let yn_high     = (yn_high01+v(vand2)-v(yn2)+abs(yn_high01-v(vand2)+v(yn2)))/2
-let y_swing     = y_low-y_high
-let yn_swing    = yn_low-yn_high
+* and2: Z is high in vector 3 only, Z_N in vectors 0 to 2
+let and_z_high     = v(vand3)-v(and_z3)
+let and_z_low01    = (v(vand0)-v(and_z0)+v(vand1)-v(and_z1)-abs(v(vand0)-v(and_z0)-v(vand1)+v(and_z1)))/2
+let and_z_low      = (and_z_low01+v(vand2)-v(and_z2)-abs(and_z_low01-v(vand2)+v(and_z2)))/2
+let and_zn_low     = v(vand3)-v(and_zn3)
+let and_zn_high01  = (v(vand0)-v(and_zn0)+v(vand1)-v(and_zn1)+abs(v(vand0)-v(and_zn0)-v(vand1)+v(and_zn1)))/2
+let and_zn_high    = (and_zn_high01+v(vand2)-v(and_zn2)+abs(and_zn_high01-v(vand2)+v(and_zn2)))/2
+let and_z_swing    = and_z_low-and_z_high
+let and_zn_swing   = and_zn_low-and_zn_high
 
 * greatest swing of each net: its highest V_OH less its lowest V_OL
-let y_far01     = (v(vand0)-v(y0)+v(vand1)-v(y1)+abs(v(vand0)-v(y0)-v(vand1)+v(y1)))/2
-let y_far       = (y_far01+v(vand2)-v(y2)+abs(y_far01-v(vand2)+v(y2)))/2
-let yn_near01   = (v(vand0)-v(yn0)+v(vand1)-v(yn1)-abs(v(vand0)-v(yn0)-v(vand1)+v(yn1)))/2
-let yn_near     = (yn_near01+v(vand2)-v(yn2)-abs(yn_near01-v(vand2)+v(yn2)))/2
-let y_wide      = y_far-y_high
-let yn_wide     = yn_low-yn_near
+let and_z_far01    = (v(vand0)-v(and_z0)+v(vand1)-v(and_z1)+abs(v(vand0)-v(and_z0)-v(vand1)+v(and_z1)))/2
+let and_z_far      = (and_z_far01+v(vand2)-v(and_z2)+abs(and_z_far01-v(vand2)+v(and_z2)))/2
+let and_zn_near01  = (v(vand0)-v(and_zn0)+v(vand1)-v(and_zn1)-abs(v(vand0)-v(and_zn0)-v(vand1)+v(and_zn1)))/2
+let and_zn_near    = (and_zn_near01+v(vand2)-v(and_zn2)-abs(and_zn_near01-v(vand2)+v(and_zn2)))/2
+let and_z_wide     = and_z_far-and_z_high
+let and_zn_wide    = and_zn_low-and_zn_near
 
-let cml_and2_x1_voh_drop_mv = (y_high+yn_high+abs(y_high-yn_high))/2*1000
-let cml_and2_x1_vol_drop_mv = (y_low+yn_low-abs(y_low-yn_low))/2*1000
-let cml_and2_x1_swing_mv    = (y_swing+yn_swing-abs(y_swing-yn_swing))/2*1000
-let cml_and2_x1_swing_greatest_mv = (y_wide+yn_wide+abs(y_wide-yn_wide))/2*1000
+let cml_and2_x1_voh_drop_mv = (and_z_high+and_zn_high+abs(and_z_high-and_zn_high))/2*1000
+let cml_and2_x1_vol_drop_mv = (and_z_low+and_zn_low-abs(and_z_low-and_zn_low))/2*1000
+let cml_and2_x1_swing_mv    = (and_z_swing+and_zn_swing-abs(and_z_swing-and_zn_swing))/2*1000
+let cml_and2_x1_swing_greatest_mv = (and_z_wide+and_zn_wide+abs(and_z_wide-and_zn_wide))/2*1000
 echo "cml_buf_x1_voh_drop_mv = $&cml_buf_x1_voh_drop_mv"
 echo "cml_buf_x1_vol_drop_mv = $&cml_buf_x1_vol_drop_mv"
 echo "cml_buf_x1_swing_mv = $&cml_buf_x1_swing_mv"

@@ -2,9 +2,13 @@
 # test_levels_bench.py  worst output levels of the levels bench
 #-------------------------------------------------------------------------------
 
+import math
+import re
+from pathlib import Path
+
 import pytest
 
-from bench import ROOT, BenchError, deck_body, run
+from bench import ROOT, BenchError, deck_body, rppd_ohm, run
 
 DECK = ROOT / "benches" / "levels.sp"
 CASES = ROOT / "tests" / "cases" / "bias"
@@ -66,17 +70,203 @@ def test_missing_replica_fails(tmp_path):
         run(deck_body(DECK), [CASES / "no_replica.spice"], "tt", tmp_path)
 
 
-# Both loads carry the whole tail, so V_OH + V_OL (below VDD) is about 0.28
-# VDD plus twice the off side's leakage drop, and the swing V_OH - V_OL.
+#=== Schematic levels against tail times load ==================================
+
+DROPS_TOLERANCE = 0.03
+ON_SHARE        = 0.8
+
+SUPPLIES = {"cml_buf_x1":  ["vone", "vzero"],
+            "cml_and2_x1": ["vand0", "vand1", "vand2", "vand3"]}
+
+
+def rppd_bodies(netlist, cell):
+    """Terminals and width and length in um of every rppd of a subcircuit."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    bodies, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".SUBCKT", cell]:
+            inside = True
+        elif inside and words[:1] == [".ENDS"]:
+            break
+        elif inside and len(words) > 4 and words[4] == "rppd":
+            values = dict(re.findall(r"(\w+)='([^']*)'", line))
+            assert values.get("m") == "1", f"{words[0]} of {cell}: m={values.get('m')}"
+            bodies.append((words[1], words[2], float(values["w"].rstrip("u")),
+                           float(values["l"].rstrip("u"))))
+    assert inside, f"no subcircuit {cell} in {netlist}"
+    return bodies
+
+
+def load_bodies(netlist, cell, output):
+    """Width and length of the rppd bodies in series from an output to VDD."""
+    bodies = rppd_bodies(netlist, cell)
+    chain, node = [], output
+    while node != "VDD":
+        touching = [body for body in bodies if node in body[:2]]
+        assert len(touching) == 1, f"no single rppd on {node} of {cell}"
+        body = touching[0]
+        bodies.remove(body)
+        chain.append(body[2:])
+        node = body[1] if body[0] == node else body[0]
+    assert chain, f"no load on {output} of {cell}"
+    return chain
+
+
+@pytest.fixture(scope="module")
+def load_ohm(tmp_path_factory):
+    """One output load of each cell at a corner, from its schematic view."""
+    known = {}
+
+    def ohm(cell, corner):
+        if (cell, corner) not in known:
+            netlist = VIEWS / f"{cell}.spice"
+            chain = load_bodies(netlist, cell, "Z")
+            assert sorted(chain) == sorted(load_bodies(netlist, cell, "Z_N")), cell
+            known[cell, corner] = sum(rppd_ohm(tmp_path_factory.mktemp(corner), corner, *area)
+                                      for area in chain)
+        return known[cell, corner]
+    return ohm
+
+
+def schematic_levels(folder, corner, views=()):
+    """The levels bench on the schematic views with every supply current read."""
+    readout = "\n".join(f"let supply_{source}_ua = -i({source})*1e6\n"
+                        f'echo "supply_{source}_ua = $&supply_{source}_ua"'
+                        for sources in SUPPLIES.values() for source in sources)
+    body = deck_body(DECK)
+    assert body.count(".endc") == 1
+    cells = {cell: VIEWS / f"{cell}.spice" for cell in ("cml_bias_x1", "cml_buf_x1", "cml_and2_x1")}
+    cells.update(views)
+    return run(body.replace(".endc", readout + "\n.endc"), list(cells.values()), corner, folder)
+
+
+# The tail flows through the two loads only, so in every state the drops of
+# the two nets add up to the supply current times one load. The worst V_OH
+# and the worst V_OL may come from two states, and their sum then lies
+# between the least and the greatest of these products. The on side carries
+# at least ON_SHARE of the tail, and no net swings more than the whole of it.
+def judge_cell(found, cell, load_ohm, greatest=False):
+    """Failures of a cell's worst levels against its supply current times one load."""
+    names = [f"{cell}_voh_drop_mv", f"{cell}_vol_drop_mv", f"{cell}_swing_mv"]
+    names += [f"{cell}_swing_greatest_mv"] if greatest else []
+    names += [f"supply_{source}_ua" for source in SUPPLIES[cell]]
+    bad = [name for name in names if not math.isfinite(found.get(name, math.nan))]
+    if bad:
+        return [f"figure {name} missing or not finite" for name in bad]
+
+    voh, vol, swing = (found[name] for name in names[:3])
+    full = [found[f"supply_{source}_ua"] * load_ohm / 1000 for source in SUPPLIES[cell]]
+    least, most = min(full), max(full)
+    failures = []
+    if not (1 - DROPS_TOLERANCE) * least <= voh + vol <= (1 + DROPS_TOLERANCE) * most:
+        failures.append(f"V_OH + V_OL of {voh + vol:.1f} mV against supply x load "
+                        f"of {least:.1f} to {most:.1f} mV")
+    if not vol >= ON_SHARE * least:
+        failures.append(f"V_OL of {vol:.1f} mV below {ON_SHARE:.0%} of {least:.1f} mV")
+    if not swing >= (2 * ON_SHARE - 1) * least:
+        failures.append(f"swing of {swing:.1f} mV below {(2 * ON_SHARE - 1) * least:.1f} mV")
+    if not voh >= 0:
+        failures.append(f"V_OH of {voh:.1f} mV above VDD")
+    if greatest and not swing <= found[names[3]] <= (1 + DROPS_TOLERANCE) * most:
+        failures.append(f"greatest swing of {found[names[3]]:.1f} mV outside "
+                        f"{swing:.1f} to {(1 + DROPS_TOLERANCE) * most:.1f} mV")
+    return failures
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_schematic_levels_agree(tmp_path, corner):
-    found = run(deck_body(DECK), [VIEWS / "cml_bias_x1.spice", VIEWS / "cml_buf_x1.spice",
-                                  VIEWS / "cml_and2_x1.spice"], corner, tmp_path)
-    swing = found["cml_buf_x1_vol_drop_mv"] - found["cml_buf_x1_voh_drop_mv"]
-    assert found["cml_buf_x1_swing_mv"] == pytest.approx(swing, abs=2.0)
-    assert 0 < found["cml_buf_x1_voh_drop_mv"] < found["cml_buf_x1_vol_drop_mv"]
-    # the and2's worst swing is taken net by net, so it is at least the
-    # difference of the worst levels over both nets
-    swing = found["cml_and2_x1_vol_drop_mv"] - found["cml_and2_x1_voh_drop_mv"]
-    assert found["cml_and2_x1_swing_mv"] >= swing - 0.01 > 0
-    assert 0 < found["cml_and2_x1_voh_drop_mv"] < found["cml_and2_x1_vol_drop_mv"]
+def test_schematic_levels_agree(tmp_path, load_ohm, corner):
+    found = schematic_levels(tmp_path, corner)
+    assert judge_cell(found, "cml_buf_x1", load_ohm("cml_buf_x1", corner)) == []
+    assert judge_cell(found, "cml_and2_x1", load_ohm("cml_and2_x1", corner), greatest=True) == []
+
+
+#=== Planted loads =============================================================
+# The copy of a view carries the fault, and the load to judge by stays the
+# product view's.
+
+def planted_view(tmp_path, cell, old, new, count):
+    text = (VIEWS / f"{cell}.spice").read_text()
+    assert text.count(old) == count, f"{old} in {cell}"
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(text.replace(old, new))
+    return {cell: path}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_short_buffer_loads_fail(tmp_path, load_ohm, corner):
+    views = planted_view(tmp_path, "cml_buf_x1", "l='5.63u'", "l='1.0u'", 2)
+    found = schematic_levels(tmp_path / "run", corner, views)
+    failures = judge_cell(found, "cml_buf_x1", load_ohm("cml_buf_x1", corner))
+    assert any(failure.startswith("V_OH + V_OL") for failure in failures), failures
+    assert any(failure.startswith("swing of") for failure in failures), failures
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_short_and2_halves_fail(tmp_path, load_ohm, corner):
+    views = planted_view(tmp_path, "cml_and2_x1", "l='2.83u'", "l='0.5u'", 4)
+    found = schematic_levels(tmp_path / "run", corner, views)
+    failures = judge_cell(found, "cml_and2_x1", load_ohm("cml_and2_x1", corner), greatest=True)
+    assert any(failure.startswith("V_OH + V_OL") for failure in failures), failures
+    assert any(failure.startswith("swing of") for failure in failures), failures
+
+
+#=== Judge on made-up figures ==================================================
+# Loads of 3000 ohm and supplies of 100 and 104 uA give 300 and 312 mV.
+
+AND2 = {"cml_and2_x1_voh_drop_mv": 20.0, "cml_and2_x1_vol_drop_mv": 285.0,
+        "cml_and2_x1_swing_mv": 265.0, "cml_and2_x1_swing_greatest_mv": 290.0,
+        "supply_vand0_ua": 100.0, "supply_vand1_ua": 102.0, "supply_vand2_ua": 103.0,
+        "supply_vand3_ua": 104.0}
+
+
+def judged(order, **changes):
+    found = dict(AND2, **changes)
+    supplies = [found[f"supply_vand{n}_ua"] for n in range(4)]
+    if order == "reversed":
+        supplies.reverse()
+    for n, value in enumerate(supplies):
+        found[f"supply_vand{n}_ua"] = value
+    return judge_cell(found, "cml_and2_x1", 3000.0, greatest=True)
+
+
+@pytest.mark.parametrize("order", ["rising", "reversed"])
+@pytest.mark.parametrize("changes, passes", [
+    ({}, True),
+    ({"cml_and2_x1_vol_drop_mv": 301.3}, True), ({"cml_and2_x1_vol_drop_mv": 301.5}, False),
+    ({"cml_and2_x1_voh_drop_mv": 11.1, "cml_and2_x1_vol_drop_mv": 280.0}, True),
+    ({"cml_and2_x1_voh_drop_mv": 10.9, "cml_and2_x1_vol_drop_mv": 280.0}, False),
+    ({"cml_and2_x1_voh_drop_mv": 59.9, "cml_and2_x1_vol_drop_mv": 240.1}, True),
+    ({"cml_and2_x1_voh_drop_mv": 60.1, "cml_and2_x1_vol_drop_mv": 239.9}, False),
+    ({"cml_and2_x1_swing_mv": 180.1}, True), ({"cml_and2_x1_swing_mv": 179.9}, False),
+    ({"cml_and2_x1_voh_drop_mv": -0.1, "cml_and2_x1_vol_drop_mv": 300.0}, False),
+    ({"cml_and2_x1_swing_greatest_mv": 321.3}, True),
+    ({"cml_and2_x1_swing_greatest_mv": 321.5}, False),
+    ({"cml_and2_x1_swing_greatest_mv": 264.9}, False),
+    ({"cml_and2_x1_swing_mv": math.nan}, False),
+    ({"supply_vand2_ua": math.inf}, False),
+])
+def test_judge_cell_limits(order, changes, passes):
+    assert (judged(order, **changes) == []) == passes
+
+
+def test_judge_cell_missing_figure_fails():
+    found = {name: value for name, value in AND2.items() if name != "supply_vand3_ua"}
+    assert judge_cell(found, "cml_and2_x1", 3000.0, greatest=True) == [
+        "figure supply_vand3_ua missing or not finite"]
+
+
+def test_load_bodies_of_the_views():
+    buf, and2 = VIEWS / "cml_buf_x1.spice", VIEWS / "cml_and2_x1.spice"
+    assert load_bodies(buf, "cml_buf_x1", "Z") == [(0.5, 5.63)]
+    assert load_bodies(and2, "cml_and2_x1", "Z_N") == [(0.5, 2.83), (0.5, 2.83)]
+
+
+@pytest.mark.parametrize("new, output", [("+ VDD ZX VSS", "Z"), ("+ VDD Z_N VSS", "Z_N")])
+def test_load_without_single_path_fails(tmp_path, new, output):
+    path = tmp_path / "cml_buf_x1.spice"
+    text = (VIEWS / "cml_buf_x1.spice").read_text()
+    assert text.count("+ VDD Z VSS") == 1
+    path.write_text(text.replace("+ VDD Z VSS", new))
+    with pytest.raises(AssertionError, match=f"no single rppd on {output} of"):
+        load_bodies(path, "cml_buf_x1", output)

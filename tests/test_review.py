@@ -10,13 +10,17 @@ from pathlib import Path
 
 import pytest
 
+import bench
+from bench import CORNERS, rppd_ohm
+from test_first_cell_review import judge_levels, judge_swing, load_area, number
+
 REVIEW = Path(__file__).resolve().parents[1] / "benches" / "review"
-LOAD_OHM = 3000.0
+STACK_LEVELS = REVIEW / "stack_levels.sp"
 
 
 def run(folder=REVIEW, env=None, script="run_review.sh"):
     return subprocess.run(["sh", str(folder / script)], capture_output=True,
-                          text=True, env=env or dict(os.environ), timeout=600)
+                          text=True, env=env or dict(os.environ))
 
 
 def fake_ngspice(folder, figures, extra=""):
@@ -38,33 +42,135 @@ def output():
     return result.stdout
 
 
-def row(text, corner, cell):
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] == [corner, cell]:
-            return [float(word) for word in words[2:7]]
-    raise AssertionError(f"no row {corner} {cell}")
+@pytest.fixture(scope="module")
+def load_ohm(tmp_path_factory):
+    return {corner: rppd_ohm(tmp_path_factory.mktemp(corner), corner, *load_area(STACK_LEVELS))
+            for corner in CORNERS}
 
 
-def test_both_loads_carry_the_tail(output):
-    tail, voh, vol, swing, drop = row(output, "tt", "buf")
-    assert (voh + vol) == pytest.approx(tail * LOAD_OHM / 1000, rel=0.05)
+#=== Levels against tail times load ============================================
+
+def cells(script=REVIEW / "run_review.sh"):
+    found = re.search(r'^widths="([\d ]+)"$', Path(script).read_text(), re.M)
+    assert found, f"no and2 widths in {script}"
+    return ["buf"] + [f"and2_w{width}" for width in found[1].split()]
 
 
-def test_swing_is_high_minus_low(output):
-    for corner in ("tt", "ss"):
-        tail, voh, vol, swing, drop = row(output, corner, "buf")
-        assert vol > voh
-        assert swing == pytest.approx(vol - voh, abs=0.11)
-        assert drop == pytest.approx(vol, abs=0.11)
+def level_failures(text, corner, ohm):
+    """Failures of every row of the levels table at a corner."""
+    failures = []
+    for cell in cells():
+        found = [line.split() for line in text.splitlines() if line.split()[:2] == [corner, cell]]
+        if len(found) != 1:
+            failures.append(f"{len(found)} rows {corner} {cell}")
+            continue
+        try:
+            tail, voh, vol, swing = (number(word) for word in found[0][2:6])
+        except ValueError as error:
+            failures.append(f"row {corner} {cell}: {error}")
+            continue
+        judged = judge_levels(tail, voh, vol, ohm) + judge_swing(swing, tail, ohm)
+        failures += [f"{corner} {cell}: {failure}" for failure in judged]
+    return failures
 
 
-def test_rail_rise_by_hand(output):
-    line = next(l for l in output.splitlines() if l.startswith("tt_one_row"))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_levels_against_tail_times_load(output, load_ohm, corner):
+    assert level_failures(output, corner, load_ohm[corner]) == []
+
+
+#=== Planted faults ============================================================
+# Each fault is applied to a copy of the decks, and the load to judge by stays
+# the product deck's.
+
+def planted(tmp_path, old, new, count, block):
+    copy = tmp_path / "review"
+    shutil.copytree(REVIEW, copy)
+    path = copy / STACK_LEVELS.name
+    text = path.read_text()
+    start = text.index(block)
+    end = text.index(".ends", start)
+    part = text[start:end]
+    assert part.count(old) == count, f"{old!r} in {block}"
+    path.write_text(text[:start] + part.replace(old, new) + text[end:])
+    result = run(copy)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_buffer_pair_on_vdd_fails(tmp_path, load_ohm):
+    text = planted(tmp_path, "xa     zn     a      tail   0", "xa     vdd    a      tail   0",
+                   1, ".subckt buf")
+    for corner in CORNERS:
+        failures = level_failures(text, corner, load_ohm[corner])
+        assert any(failure.startswith(f"{corner} buf: V_OL of")
+                   for failure in failures), failures
+        assert not any(" and2_w" in failure for failure in failures), failures
+
+
+def test_and2_short_loads_fail(tmp_path, load_ohm):
+    text = planted(tmp_path, "l={rl}", "l=1.2u", 2, ".subckt and2")
+    for corner in CORNERS:
+        failures = level_failures(text, corner, load_ohm[corner])
+        for cell in cells()[1:]:
+            assert any(failure.startswith(f"{corner} {cell}: swing of")
+                       for failure in failures), failures
+        assert not any(" buf:" in failure for failure in failures), failures
+
+
+#=== Levels table on made-up rows ==============================================
+
+ROW = "ss     buf              88.5    18.9   276.6     257.7     276.6    pass\n"
+
+
+def test_level_rows_pass():
+    text = "".join(ROW.replace("buf   ", cell.ljust(6)) for cell in cells())
+    assert level_failures(text, "ss", 3336.0) == []
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 rows ss buf"),
+    (ROW + ROW, "2 rows ss buf"),
+    (ROW.replace("18.9", "nan"), "row ss buf"),
+    (ROW.replace("276.6  ", "27.6.6 "), "row ss buf"),
+])
+def test_level_rows_missing_or_garbled_fail(text, message):
+    failures = level_failures(text, "ss", 3336.0)
+    assert any(failure.startswith(message) for failure in failures), failures
+
+
+#=== Rail rise and failures ====================================================
+
+# A second simulation: the rail as a ladder of 72 segments between two straps,
+# each inner node sinking its share of the cells' current. The middle node's
+# rise of a lumped ladder is exactly j r S^2 / 8.
+RAIL_SEGMENTS = 72
+
+
+def ladder_rise(sheet, current_ua, folder, corner="tt"):
+    step = 75.6 / RAIL_SEGMENTS
+    ohm = sheet / 0.44 * step
+    amps = current_ua * 1e-6 / (22 * 0.48) * step
+    lines = ["vleft n0 0 0", f"vright n{RAIL_SEGMENTS} 0 0"]
+    lines += [f"r{k} n{k} n{k + 1} {ohm:.6g}" for k in range(RAIL_SEGMENTS)]
+    lines += [f"i{k} 0 n{k} {amps:.6g}" for k in range(1, RAIL_SEGMENTS)]
+    lines += [".control", "op", f"let rise = v(n{RAIL_SEGMENTS // 2})*1000",
+              'echo "rise = $&rise"', ".endc"]
+    return bench.run("\n".join(lines), [], corner, folder)["rise"]
+
+
+@pytest.mark.parametrize("label", ["tt_one_row", "ss_one_row", "tt_two_rows", "ss_two_rows"])
+def test_rail_rise_against_a_ladder(output, tmp_path, label):
+    line = next(l for l in output.splitlines() if l.startswith(label))
     sheet, current, rise = (float(v) for v in re.findall(r"[\d.]+", line.split(None, 1)[1])[:3])
-    per_um = current * 1e-6 / (22 * 0.48)
-    expected = per_um * (sheet / 0.44) * 75.6 ** 2 / 8 * 1000
-    assert rise == pytest.approx(expected, rel=0.01)
+    assert rise == pytest.approx(ladder_rise(sheet, current, tmp_path), rel=0.01)
+
+
+def test_ladder_is_not_a_single_segment(tmp_path):
+    # a rail fed from one end only would rise four times as far
+    rise = ladder_rise(0.1, 112.0, tmp_path)
+    one_end = 112e-6 / (22 * 0.48) * (0.1 / 0.44) * 75.6 ** 2 / 2 * 1000
+    assert rise == pytest.approx(one_end / 4, rel=1e-3)
 
 
 def test_missing_kit_fails():
@@ -87,7 +193,7 @@ def test_missing_figure_fails(tmp_path):
 def test_chain_needs_extraction(tmp_path):
     env = dict(os.environ, EXTRACTED=str(tmp_path / "absent.spice"))
     result = subprocess.run(["sh", str(REVIEW / "run_chain.sh")], capture_output=True,
-                            text=True, env=env, timeout=60)
+                            text=True, env=env)
     assert result.returncode != 0
     assert "signoff extract" in result.stderr
 
@@ -157,10 +263,17 @@ def test_chain_missing_figure_fails(tmp_path, missing):
     assert f"figure {missing} missing" in result.stderr
 
 
-def test_chain_garbled_figure_fails(tmp_path):
-    result = run_chain(tmp_path, dict(CHAIN, stage5_swing_mv="nan"))
+@pytest.mark.parametrize("garbled", ["nan", "-nan", "inf", "1.2.3", "-", "e5", "2.9e"])
+def test_chain_garbled_figure_fails(tmp_path, garbled):
+    result = run_chain(tmp_path, dict(CHAIN, stage5_swing_mv=garbled))
     assert result.returncode != 0
     assert "figure stage5_swing_mv is no number" in result.stderr
+
+
+def test_chain_exponent_figure_passes(tmp_path):
+    result = run_chain(tmp_path, dict(CHAIN, stage5_swing_mv="2.938e+02"))
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^stage5_swing_mv\s+293\.8$", result.stdout, re.M), result.stdout
 
 
 def test_chain_repeated_figure_fails(tmp_path):

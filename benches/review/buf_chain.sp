@@ -12,6 +12,10 @@
 .param k=0.28 vih=0.04 vil=0.25 freq=1.5g edge=30p wire=5f
 .include cml_buf_x1_extracted.spice
 
+*=== Iteration limits ==========================================================
+* ngspice's own defaults, stated because the scripts run without a time limit
+.options itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1
+
 *=== Supply and bias loop ======================================================
 vdd    vdd    0      {vdd}
 vddr   vddr   0      {vdd}

@@ -28,12 +28,15 @@ figure() {
   count=$(awk -v name="$2" '$1 == name && $2 == "=" { n++ } END { print n + 0 }' "$1")
   [ "$count" -le 1 ] || fail "figure $2 printed $count times in $(basename "$1")"
   value=$(awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1")
-  case "$value" in
-    "") fail "figure $2 missing in $(basename "$1")" ;;
-    *[!0-9eE.+-]*) fail "figure $2 is no number in $(basename "$1"): $value" ;;
-  esac
+  [ -n "$value" ] || fail "figure $2 missing in $(basename "$1")"
+  echo "$value" | awk '!/^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/ { exit 1 }' \
+    || fail "figure $2 is no number in $(basename "$1"): $value"
   echo "$value"
 }
+
+# No run has a time limit. Every operating point ends within ngspice's
+# iteration limits (its defaults itl1=100, itl2=50, gminsteps=1 and
+# srcsteps=1), which the review decks state and levels.sp leaves unset.
 
 # run_deck_in_work DECK LOG runs a deck of $work and stops on any error
 run_deck_in_work() {

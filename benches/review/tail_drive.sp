@@ -11,6 +11,10 @@
 
 .param k=0.28 vih=0.04 vil=0.25 rl=5.63u
 
+*=== Iteration limits ==========================================================
+* ngspice's own defaults, stated because the scripts run without a time limit
+.options itl1=100 itl2=50 gminsteps=1 srcsteps=1
+
 *=== Supply and bias loops =====================================================
 vdd    vdd    0      {vdd}
 
