@@ -9,7 +9,7 @@ import subprocess
 from pathlib import Path
 
 from ignis_cml.characterise import CharacteriseError
-from ignis_cml.characterise.runner import kit_folder
+from ignis_cml.characterise.runner import kit_folder, number
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -57,7 +57,7 @@ def run(body, cells, corner, folder):
 
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     errors = [line for line in log.splitlines()
@@ -65,15 +65,20 @@ def run(body, cells, corner, folder):
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice failed at {corner}: " + "; ".join(errors[:3]))
 
-    figures = {}
+    return figures(log)
+
+
+def figures(log):
+    """Every 'name = value' line of a log; a value that is no finite number is refused."""
+    found = {}
     for line in log.splitlines():
-        found = FIGURE.match(line.strip())
-        if found:
+        match = FIGURE.match(line.strip())
+        if match:
             try:
-                figures[found[1]] = float(found[2])
-            except ValueError:
-                raise BenchError(f"figure {found[1]} is no number: {found[2]}") from None
-    return figures
+                found[match[1]] = number(match[1], match[2])
+            except CharacteriseError as error:
+                raise BenchError(str(error)) from None
+    return found
 
 
 def rppd_ohm(folder, corner, width, length):

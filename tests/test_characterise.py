@@ -2,6 +2,7 @@
 # test_characterise.py  runner, waveforms, bisection and openings
 #-------------------------------------------------------------------------------
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from ignis_cml.characterise import CharacteriseError, cells, library
+from ignis_cml.characterise import __main__ as characterise
 from ignis_cml.characterise.runner import Result, Runner
 from ignis_cml.characterise.search import bisect
 from ignis_cml.characterise.waveform import SETTLED, Waves, edge
@@ -59,6 +61,30 @@ def test_figures_are_read(runner):
 def test_bad_figures_fail(lines, message):
     with pytest.raises(CharacteriseError, match=message):
         Result("\n".join(lines), ".").figures(["x", "y"])
+
+
+# ngspice prints a failed measurement or a division by zero as NAN or INF, in
+# either case and with either sign
+NON_FINITE = ["nan", "NAN", "-NAN", "-nan", "inf", "INF", "-INF", "+inf"]
+
+
+@pytest.mark.parametrize("text", NON_FINITE)
+def test_non_finite_figure_fails(text):
+    with pytest.raises(CharacteriseError, match="not finite"):
+        Result(f"x = 1\ny = {text}", ".").figures(["x", "y"])
+
+
+@pytest.mark.parametrize("text", ["-NAN", "INF", "-INF"])
+def test_bias_current_that_is_no_number_fails(tmp_path, text):
+    printing = [sys.executable, "-c", f"print('supply = {text}'); print('vbn = 0.9')"]
+    made = Runner(tmp_path, workers=1, ceiling=1, command=printing)
+    corner = library.Corner("tt", "tt", 1.2, 25)
+    cell = library.Cell("cml_bias_x1", ["VBN", "VDD", "VSS"], {}, {}, {}, [], "")
+    try:
+        with pytest.raises(CharacteriseError, match="supply is not finite"):
+            cells.bias_static(made, cell, corner, [])
+    finally:
+        made.close()
 
 
 def test_missing_output_file_fails(runner):
@@ -426,3 +452,63 @@ def test_max_load_searches_at_the_cells_rate(monkeypatch):
     found = cells.max_load(None, library.cell("cml_and2_x1", "signoff/cml.toml", ROOT), TT, [], "A")
     assert set(seen) == {0.64}
     assert found == pytest.approx(0.01, abs=0.0002)
+
+
+#=== Progress ==================================================================
+# The buffer has one input pair, the and2 two: 30 table runs and two
+# bisections of 12 runs each per pair, with the static and VBN runs, and one
+# run for the bias cell.
+
+def test_planned_runs_by_hand():
+    buf = library.Cell("cml_buf_x1", [], {"A": "A_N"}, {"Z": "Z_N"}, {}, [], "")
+    and2 = library.Cell("cml_and2_x1", [], {"A": "A_N", "B": "B_N"}, {"Z": "Z_N"}, {}, [], "")
+    bias = library.Cell("cml_bias_x1", [], {}, {}, {}, [], "")
+    assert [cells.planned(cell) for cell in (buf, and2, bias)] == [56, 110, 1]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_planned_runs_are_the_runs_taken(corner):
+    path = ROOT / "build" / "lib" / f"ignis_cml_{corner}.json"
+    assert path.is_file(), f"{path} is missing: run make extract characterise"
+    report = json.loads(path.read_text())
+    described = [library.cell(name, "signoff/cml.toml", ROOT) for name in report["cells"]]
+    assert sum(cells.planned(cell) for cell in described) == report["runs"]
+
+
+class CountingRunner:
+    def __init__(self):
+        self.decks = []
+
+    def submit(self, deck, corner, outputs=()):
+        self.decks.append(deck)
+        return Done()
+
+
+class Done:
+    def result(self):
+        return "result"
+
+
+def test_tally_counts_runs_and_submissions():
+    inner = CountingRunner()
+    tally = characterise.Tally(inner)
+    assert tally.run("a", "tt") == "result"
+    tally.submit("b", "tt")
+    assert tally.runs == 2 and inner.decks == ["a", "b"]
+
+
+@pytest.mark.parametrize("order", [("cml_buf_x1", "cml_and2_x1"), ("cml_and2_x1", "cml_buf_x1")])
+def test_progress_adds_up_in_either_order(order):
+    pairs = {"cml_buf_x1": {"A": "A_N"}, "cml_and2_x1": {"A": "A_N", "B": "B_N"}}
+    runs = {"cml_buf_x1": 56, "cml_and2_x1": 110}
+    progress = characterise.Progress(2, 166)
+    lines = []
+    for name in order:
+        tally = characterise.Tally(CountingRunner())
+        tally.runs = runs[name]
+        cell = library.Cell(name, [], pairs[name], {"Z": "Z_N"}, {}, [], "")
+        lines.append(progress.line("tt", cell, tally))
+    first, second = order
+    assert lines[0] == (f"characterise: tt {first} done, {runs[first]} of {runs[first]} planned "
+                        f"runs (1 of 2 cells and corners, {runs[first]} of 166 runs)")
+    assert lines[1].endswith("(2 of 2 cells and corners, 166 of 166 runs)")

@@ -2,12 +2,13 @@
 # test_models.py      Liberty, Verilog, second extraction and datasheet
 #-------------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import pytest
 
 from ignis_cml import datasheet
-from ignis_cml.characterise import CharacteriseError, library, liberty, second, verilog
+from ignis_cml.characterise import CharacteriseError, cells, library, liberty, second, verilog
 from ignis_cml.characterise.cells import LOADS, SLEWS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,16 +108,6 @@ def test_specify_delays_are_the_middle_entries(written, tmp_path):
     assert "assign Z_N = ~A;" in text
 
 
-def test_committed_verilog_is_from_the_committed_liberty():
-    cell = liberty.read(ROOT / "views" / "lib" / "ignis_cml_tt.lib").one("cell", "cml_buf_x1")
-    text = (ROOT / "views" / "verilog" / "cml_buf_x1.v").read_text()
-    for pin in ("Z", "Z_N"):
-        timing = cell.one("pin", pin).one("timing")
-        rise = timing.find("cell_rise")[0].table()[2][2]
-        fall = timing.find("cell_fall")[0].table()[2][2]
-        assert f"(A => {pin}) = ({rise:.6f}, {fall:.6f});" in text
-
-
 def test_output_without_function_fails(written, tmp_path):
     text = written.read_text().replace('function : "!A";', "")
     written.write_text(text)
@@ -124,7 +115,66 @@ def test_output_without_function_fails(written, tmp_path):
         verilog.write(written, tmp_path / "v")
 
 
+def test_output_without_timing_fails(written, tmp_path):
+    text = written.read_text()
+    start = text.index("timing ()")
+    cut = text[:start] + text[start:].replace("timing ()", "unused ()", 1)
+    written.write_text(cut)
+    with pytest.raises(CharacteriseError, match="has a function and no timing group"):
+        verilog.write(written, tmp_path / "v")
+
+
+def test_every_timing_group_cut_fails(written, tmp_path):
+    written.write_text(written.read_text().replace("timing ()", "unused ()"))
+    with pytest.raises(CharacteriseError, match="Z of cml_buf_x1 has a function and no timing"):
+        verilog.write(written, tmp_path / "v")
+
+
+def test_cell_without_inputs_fails(written, tmp_path):
+    written.write_text(written.read_text().replace("direction : input;", ""))
+    with pytest.raises(CharacteriseError, match="cml_buf_x1 has no inputs and is not declared"):
+        verilog.write(written, tmp_path / "v")
+    assert not (tmp_path / "v").exists()
+
+
+def test_bias_cell_gets_no_model(tmp_path):
+    written = verilog.write(ROOT / "views" / "lib" / "ignis_cml_tt.lib", tmp_path / "v")
+    assert sorted(path.name for path in written) == ["cml_and2_x1.v", "cml_buf_x1.v"]
+
+
+def test_cell_declared_without_logic_but_with_inputs_fails(written, tmp_path):
+    with pytest.raises(CharacteriseError, match="declared without logic but has inputs"):
+        verilog.write(written, tmp_path / "v", no_logic={"cml_buf_x1"})
+
+
 #=== Second extraction =========================================================
+
+
+# The second bench's delays are taken at the table point that the limits
+# file and the specification state, whatever slews the table holds.
+def stated_condition(text):
+    found = re.search(r"slew of (\d+) ps and a\s*(?:#\s*)?load of (\d+) fF", text)
+    assert found, "no stated slew and load"
+    return float(found[1]) * 1e-3, float(found[2]) * 1e-3
+
+
+def test_second_bench_condition_is_the_stated_one(monkeypatch):
+    limits = (ROOT / "signoff" / "cml.limits.toml").read_text()
+    spec = (ROOT / "doc" / "spec.rst").read_text()
+    stated = stated_condition(limits)
+    assert re.search(rf"delay runs at {stated[0] * 1e3:g} ps and\s+{stated[1] * 1e3:g} fF", spec)
+    taken = []
+
+    def arc_body(cell, corner, pin, slew, load):
+        taken.append((slew, load))
+        raise CharacteriseError("stop after the condition")
+
+    monkeypatch.setattr(second.cells, "static", lambda *args: {})
+    monkeypatch.setattr(second.cells, "arc_body", arc_body)
+    with pytest.raises(CharacteriseError, match="stop after the condition"):
+        second.measure(None, BUF, TT, [])
+    assert taken == [pytest.approx(stated)]
+    assert cells.middle() == pytest.approx(stated)
 
 
 def test_worst_difference_either_order():

@@ -5,6 +5,7 @@
 import argparse
 import json
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -58,8 +59,8 @@ def summary(cell, corner, found):
             "tail_ua": max(state["current"] for state in states) * 1e6,
             "leakage_nw": [corner.vdd * state["current"] * 1e9 for state in states],
             "delay_ps": delays,
-            "slew_ns": cells.SLEWS[middle[0]],
-            "load_pf": cells.LOADS[middle[1]],
+            "slew_ns": cells.middle()[0],
+            "load_pf": cells.middle()[1],
             "capacitance_ff": {f"{pin}/{edge}": value * 1e15
                                for (pin, edge), value in tables["capacitance"].items()},
             "toggle_ghz": found["toggle_ghz"],
@@ -71,12 +72,54 @@ def summary(cell, corner, found):
                        for state in states]}
 
 
-def one_corner(runner, names, corner, config, folder, out):
+class Tally:
+    """Runs of one cell, counted as they are handed to the runner."""
+
+    def __init__(self, runner):
+        self.runner = runner
+        self.runs = 0
+
+    def submit(self, *args, **keywords):
+        self.runs += 1
+        return self.runner.submit(*args, **keywords)
+
+    def run(self, *args, **keywords):
+        return self.submit(*args, **keywords).result()
+
+
+class Progress:
+    """One line as each cell finishes at a corner."""
+
+    def __init__(self, jobs, runs):
+        self.jobs = jobs
+        self.runs = runs
+        self.done_jobs = 0
+        self.done_runs = 0
+        self.lock = threading.Lock()
+
+    def line(self, corner, cell, tally):
+        with self.lock:
+            self.done_jobs += 1
+            self.done_runs += tally.runs
+            return (f"characterise: {corner} {cell.name} done, {tally.runs} of "
+                    f"{cells.planned(cell)} planned runs ({self.done_jobs} of {self.jobs} cells "
+                    f"and corners, {self.done_runs} of {self.runs} runs)")
+
+
+def timed_cell(runner, cell, corner, paths, progress):
+    tally = Tally(runner)
+    found = one_cell(tally, cell, corner, paths)
+    print(progress.line(corner.name, cell, tally), flush=True)
+    return found
+
+
+def one_corner(runner, names, corner, config, folder, out, progress):
     start = time.monotonic()
     paths = netlists(folder, names)
     described = [library.cell(name, config) for name in names]
     with ThreadPoolExecutor(max_workers=len(described)) as threads:
-        jobs = {cell.name: threads.submit(one_cell, runner, cell, corner, paths) for cell in described}
+        jobs = {cell.name: threads.submit(timed_cell, runner, cell, corner, paths, progress)
+                for cell in described}
         results = {name: job.result() for name, job in jobs.items()}
     source = ", ".join(str(path.relative_to(Path.cwd())) if path.is_relative_to(Path.cwd())
                        else str(path) for path in paths)
@@ -109,11 +152,14 @@ def main(argv=None):
             if unknown:
                 raise CharacteriseError(f"no corner {', '.join(sorted(unknown))} in {args.limits}")
             corners = [corner for corner in corners if corner.name in args.corners]
+        described = [library.cell(name, args.config) for name in args.cells]
+        progress = Progress(len(described) * len(corners),
+                            len(corners) * sum(cells.planned(cell) for cell in described))
         runner = Runner(args.work, args.workers, args.ceiling)
         try:
             with ThreadPoolExecutor(max_workers=len(corners)) as threads:
                 jobs = [threads.submit(one_corner, runner, args.cells, corner, args.config,
-                                       args.netlists, args.out) for corner in corners]
+                                       args.netlists, args.out, progress) for corner in corners]
                 reports = [job.result() for job in jobs]
         finally:
             runner.close()

@@ -6,7 +6,7 @@ import math
 
 from . import CharacteriseError
 from .library import evaluate
-from .search import bisect
+from .search import STEPS, bisect
 from .waveform import Waves, edge
 
 SLEWS    = (0.01, 0.03, 0.06, 0.12, 0.24, 0.48)  # ns, 20 to 80 % of the input levels
@@ -24,6 +24,19 @@ TOGGLE_SKIP    = 4                                # bits left out while the outp
 TOGGLE_BRACKET = (0.5, 8.0)                       # GHz, passing end first
 LOAD_BRACKET   = (LOADS[0], 0.2)                  # pF, passing end first
 MIN_SWING      = 0.25
+
+
+def middle():
+    """Input slew (ns) and load (pF) of the table point near a fan-out of one."""
+    return SLEWS[MIDDLE[0]], LOADS[MIDDLE[1]]
+
+
+def planned(cell):
+    """ngspice runs of one cell at one corner: the tables, two bisections of
+    STEPS from a checked bracket per input, and the static and VBN runs."""
+    if not cell.pairs:
+        return 1
+    return len(cell.pairs) * (len(SLEWS) * len(LOADS) + 2 * (2 + STEPS)) + 2
 
 
 def deck(cell, corner, netlists, body, title, fixture=True, dut=True):
@@ -118,7 +131,6 @@ def arc_measure(cell, corner, pin, text, ramp):
 
 
 def tables(runner, cell, corner, netlists):
-    """Five by five delay and slew tables of every arc, and the input capacitances."""
     jobs = {}
     for pin in cell.pairs:
         for i, slew in enumerate(SLEWS):
@@ -141,14 +153,12 @@ def tables(runner, cell, corner, netlists):
 #=== Supply current and levels =================================================
 
 def states(cell):
-    """Every legal input state: each pair at one of its two sides."""
     pins = list(cell.pairs)
     return [{pin: (index >> bit) & 1 for bit, pin in enumerate(pins)}
             for index in range(2 ** len(pins))]
 
 
 def static(runner, cell, corner, netlists):
-    """Supply current, output levels and VBN in every legal state."""
     lines = []
     names = ["vbn"]
     echoes = ['echo "vbn = $&vbn_op"']
@@ -307,7 +317,6 @@ def toggle_opening(runner, cell, corner, netlists, pin, frequency, load_pf=None)
 
 
 def toggle_passes(runner, cell, corner, netlists, pin, frequency, load_pf=None):
-    """One run at a frequency (GHz) judged by its opening and its crossings."""
     try:
         return judged(*toggle_opening(runner, cell, corner, netlists, pin, frequency, load_pf))
     except NoBits:
@@ -320,7 +329,6 @@ def once_a_bit(crossings, expected=2 * (TOGGLE_PERIODS - TOGGLE_SKIP / 2)):
 
 
 def judged(worst, crossings):
-    """The output toggles once a bit and opens enough."""
     return once_a_bit(crossings) and worst >= MIN_SWING
 
 

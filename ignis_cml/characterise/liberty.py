@@ -8,7 +8,7 @@ from pathlib import Path
 from . import CharacteriseError
 from .cells import LOADS, SLEWS
 
-TEMPLATE = "cml_delay_5x5"
+TEMPLATE = f"cml_delay_{len(SLEWS)}x{len(LOADS)}"
 
 
 def numbers(values, digits=6):

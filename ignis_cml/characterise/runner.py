@@ -2,6 +2,7 @@
 # runner.py           ngspice runs in worker folders, counted
 #-------------------------------------------------------------------------------
 
+import math
 import os
 import queue
 import re
@@ -27,6 +28,17 @@ def kit_folder():
     return folder
 
 
+def number(name, text):
+    """A printed figure as a float; NAN and INF, which ngspice prints, are refused."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise CharacteriseError(f"figure {name} is no number: {text}") from None
+    if not math.isfinite(value):
+        raise CharacteriseError(f"figure {name} is not finite: {text}")
+    return value
+
+
 class Result:
     def __init__(self, log, folder):
         self.log = log
@@ -41,10 +53,7 @@ class Result:
                 continue
             if match[1] in found:
                 raise CharacteriseError(f"figure {match[1]} is printed twice")
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise CharacteriseError(f"figure {match[1]} is no number: {match[2]}") from None
+            found[match[1]] = number(match[1], match[2])
         missing = [name for name in names if name not in found]
         if missing:
             raise CharacteriseError("ngspice printed no " + ", ".join(missing))

@@ -75,7 +75,7 @@ def worst(differences):
 
 def measure(runner, cell, corner, netlists):
     found = cells.static(runner, cell, corner, netlists)
-    slew, load = cells.SLEWS[len(cells.SLEWS) // 2], cells.LOADS[len(cells.LOADS) // 2]
+    slew, load = cells.middle()
     delays = {}
     for pin in cell.pairs:
         body, ramp = cells.arc_body(cell, corner, pin, slew, load)

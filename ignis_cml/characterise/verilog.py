@@ -6,10 +6,11 @@ import re
 from pathlib import Path
 
 from . import CharacteriseError
+from .cells import MIDDLE
+from .library import BIAS
 
-# The delay of each path is the table entry at an input slew of 60 ps and a
-# load of 12 fF, which is close to a fan-out of one x1 input.
-ENTRY = (2, 2)
+# The delay of each path is the table entry near a fan-out of one x1 input
+ENTRY = MIDDLE
 
 
 def expression(function):
@@ -53,7 +54,11 @@ def module(cell, source):
         if "function" not in pin.attributes:
             raise CharacteriseError(f"output {name} of {cell.args[0]} has no function")
         lines.append(f"  assign {name} = {expression(pin.attributes['function'])};")
-        for timing in pin.find("timing"):
+        timings = pin.find("timing")
+        if not timings:
+            raise CharacteriseError(f"output {name} of {cell.args[0]} has a function and no "
+                                    f"timing group")
+        for timing in timings:
             related = timing.attributes.get("related_pin")
             if related not in inputs:
                 raise CharacteriseError(f"arc of {name} from unknown pin {related}")
@@ -63,17 +68,26 @@ def module(cell, source):
     return "\n".join(lines)
 
 
-def write(liberty, folder):
-    """A model for each cell with inputs; a bias cell has none and gets no model."""
+def write(liberty, folder, no_logic=BIAS):
+    """A model for each logic cell; the cells named in no_logic get none."""
     from .liberty import read
     library = read(liberty)
-    written = []
+    models = {}
     for cell in library.find("cell"):
-        if not any(pin.attributes.get("direction") == "input" for pin in cell.find("pin")):
+        name = cell.args[0]
+        has_inputs = any(pin.attributes.get("direction") == "input" for pin in cell.find("pin"))
+        if name in no_logic:
+            if has_inputs:
+                raise CharacteriseError(f"{name} is declared without logic but has inputs")
             continue
-        path = Path(folder) / f"{cell.args[0]}.v"
+        if not has_inputs:
+            raise CharacteriseError(f"cell {name} has no inputs and is not declared without logic")
+        models[name] = module(cell, liberty)
+    written = []
+    for name, text in models.items():
+        path = Path(folder) / f"{name}.v"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(module(cell, liberty))
+        path.write_text(text)
         written.append(path)
     return written
 
