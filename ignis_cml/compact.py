@@ -77,30 +77,34 @@ PAIR_RULES = {
 CONDUCTORS = {"GatPoly", "Metal1", "Metal2", "Activ"}
 
 
-def pair_rule(s, t):
+def pair_rule(first, second):
     """Spacing rule between two shapes, or None where none applies. Implant
     and well rules concern NMOS Activ and the PMOS implant only; resistors
     share their pSD, EXTBlock and SalBlock with each other."""
-    rule = PAIR_RULES.get((s.layer, t.layer)) or PAIR_RULES.get((t.layer, s.layer))
-    by_layer = {s.layer: s, t.layer: t}
+    rule = (PAIR_RULES.get((first.layer, second.layer))
+            or PAIR_RULES.get((second.layer, first.layer)))
+    by_layer = {first.layer: first, second.layer: second}
     if rule in ("NW.d", "pSD.d") and by_layer["Activ"].role != "n":
         return None
-    if rule in ("pSD.b", "EXTB.c") and "pmos" not in (s.role, t.role):
+    if rule in ("pSD.b", "EXTB.c") and "pmos" not in (first.role, second.role):
         return None
-    if rule == "Sal.d" and (s if t.layer == "SalBlock" else t).strip < 0:
+    if rule == "Sal.d" and (first if second.layer == "SalBlock" else second).strip < 0:
         return None
     return rule
 
 
-def joined(s, t):
+def joined(first, second):
     """Same-net conductors that may touch: anything but single-column Metal
     shapes, or resistor heads, in different columns."""
-    if s.layer != t.layer or s.layer not in CONDUCTORS or s.net != t.net or not s.net:
+    if first.layer != second.layer or first.layer not in CONDUCTORS:
         return False
-    apart = s.left[0] == s.right[0] and t.left[0] == t.right[0] and s.left[0] != t.left[0]
-    if s.layer == "GatPoly":
-        apart = apart and s.role == t.role == "head"
-    return not apart or s.layer == "Activ"
+    if first.net != second.net or not first.net:
+        return False
+    apart = (first.left[0] == first.right[0] and second.left[0] == second.right[0]
+             and first.left[0] != second.left[0])
+    if first.layer == "GatPoly":
+        apart = apart and first.role == second.role == "head"
+    return not apart or first.layer == "Activ"
 
 
 class Compactor:
@@ -145,14 +149,15 @@ class Compactor:
     def build_strip(self, index, strip):
         if strip.kind != "lower":
             return self.build_device_strip(index, strip)
-        r = self.rules
-        t = self.template
-        contact = r["Cnt.a"]
-        bottom = nm(t.nmos.bottom)
+        rules = self.rules
+        template = self.template
+        contact = rules["Cnt.a"]
+        bottom = nm(template.nmos.bottom)
         top = bottom + nm(strip.width)
-        if nm(strip.width) > nm(t.finger_max):
+        if nm(strip.width) > nm(template.finger_max):
             raise CompactionError(f"{self.stick.path}:{strip.line}: finger width "
-                                  f"{strip.width} um is over the template's {t.finger_max} um")
+                                  f"{strip.width} um is over the template's "
+                                  f"{template.finger_max} um")
         items = strip.items
         if not isinstance(items[0], stick_reader.Diffusion) or \
                 not isinstance(items[-1], stick_reader.Diffusion):
@@ -163,109 +168,109 @@ class Compactor:
                 raise CompactionError(f"{self.stick.path}:{b.line}: diffusions and gates "
                                       f"must alternate")
 
-        bar_bottom = top + r["Gat.d"]
-        bar_top = bar_bottom + r["Gat.a"]
-        pad_contact = (top + r["Cnt.e"], top + r["Cnt.e"] + contact)
-        pad_top = pad_contact[1] + r["Cnt.d"]
+        bar_bottom = top + rules["Gat.d"]
+        bar_top = bar_bottom + rules["Gat.a"]
+        pad_contact = (top + rules["Cnt.e"], top + rules["Cnt.e"] + contact)
+        pad_top = pad_contact[1] + rules["Cnt.d"]
         half = contact // 2
         gates = {}
 
         for offset, item in enumerate(items):
             column = strip.column + offset
             here = element = self.element()
-            col = lambda dx: (column, dx)
+            at = lambda dx: (column, dx)
 
             if isinstance(item, stick_reader.Gate):
                 length = nm(item.length)
                 gates.setdefault(item.net, []).append((column, length, item))
-                poly_top = top + r["Gat.c"]
+                poly_top = top + rules["Gat.c"]
                 if item.bias or item.pad:
                     poly_top = pad_top
                 elif any(not g.bias and g.net == item.net
                          for g in items if isinstance(g, stick_reader.Gate)):
                     poly_top = bar_top
-                self.shape("GatPoly", item.net, col(-length // 2), col(length // 2),
-                           bottom - r["Gat.c"], poly_top, here, strip=index)
+                self.shape("GatPoly", item.net, at(-length // 2), at(length // 2),
+                           bottom - rules["Gat.c"], poly_top, here, strip=index)
                 if item.pad:
-                    self.gate_pad(item, col, length, (bar_bottom, pad_top), pad_contact, here,
+                    self.gate_pad(item, at, length, (bar_bottom, pad_top), pad_contact, here,
                                   index)
                 if item.bias:
-                    pad = max(length // 2, half + r["Cnt.d"])
-                    self.shape("GatPoly", item.net, col(-pad), col(pad), bar_bottom, pad_top,
+                    pad = max(length // 2, half + rules["Cnt.d"])
+                    self.shape("GatPoly", item.net, at(-pad), at(pad), bar_bottom, pad_top,
                                here, strip=index)
-                    self.shape("Cont", item.net, col(-half), col(half), *pad_contact, here,
+                    self.shape("Cont", item.net, at(-half), at(half), *pad_contact, here,
                                role="poly", strip=index)
-                    via = r["V1.a"] // 2
-                    stub = via + r["V1.c1"]
-                    bias_y = nm(t.bias_y)
-                    self.shape("Via1", item.net, col(-via), col(via), bias_y - via, bias_y + via,
+                    via = rules["V1.a"] // 2
+                    stub = via + rules["V1.c1"]
+                    bias_y = nm(template.bias_y)
+                    self.shape("Via1", item.net, at(-via), at(via), bias_y - via, bias_y + via,
                                here, strip=index)
-                    low, high = sorted((bias_y - via - r["V1.c"], pad_contact[1]))
-                    self.shape("Metal1", item.net, col(-stub), col(stub), low, high, here,
+                    low, high = sorted((bias_y - via - rules["V1.c"], pad_contact[1]))
+                    self.shape("Metal1", item.net, at(-stub), at(stub), low, high, here,
                                strip=index)
                 continue
 
             # diffusion column
             if item.mode == "rail":
                 levels = []
-                y = bottom + r["Cnt.c"]
-                while y + contact <= top - r["Cnt.c"]:
+                y = bottom + rules["Cnt.c"]
+                while y + contact <= top - rules["Cnt.c"]:
                     levels.append(y)
-                    y += contact + r["Cnt.b"]
+                    y += contact + rules["Cnt.b"]
             elif item.mode == "bus":
-                levels = [bottom + r["Cnt.c"]]
+                levels = [bottom + rules["Cnt.c"]]
             else:
-                levels = [top - r["Cnt.c"] - contact]
+                levels = [top - rules["Cnt.c"] - contact]
             if not levels:
                 raise CompactionError(f"{self.stick.path}:{item.line}: no contact fits")
             for y in levels:
-                self.shape("Cont", item.net, col(-half), col(half), y, y + contact, here,
+                self.shape("Cont", item.net, at(-half), at(half), y, y + contact, here,
                            role="active", strip=index)
 
             if item.mode == "rail":
-                rail = t.vss_rail if item.net == "VSS" else t.vdd_rail
+                rail = template.vss_rail if item.net == "VSS" else template.vdd_rail
                 if item.net not in ("VSS", "VDD"):
                     raise CompactionError(f"{self.stick.path}:{item.line}: only VSS and VDD "
                                           f"have rails")
-                self.shape("Metal1", item.net, col(-half), col(half), nm(rail.bottom),
-                           levels[-1] + contact + r["M1.c1"], here, strip=index)
+                self.shape("Metal1", item.net, at(-half), at(half), nm(rail.bottom),
+                           levels[-1] + contact + rules["M1.c1"], here, strip=index)
             elif item.mode == "bus":
-                self.shape("Metal1", item.net, col(-half), col(half),
-                           levels[0] - r["M1.c1"], levels[0] + contact + r["M1.c1"], here,
+                self.shape("Metal1", item.net, at(-half), at(half),
+                           levels[0] - rules["M1.c1"], levels[0] + contact + rules["M1.c1"], here,
                            strip=index)
             else:
-                if item.track not in t.signal_tracks and item.track != 4:
+                if item.track not in template.signal_tracks and item.track != 4:
                     raise CompactionError(f"{self.stick.path}:{item.line}: track {item.track} "
                                           f"is no signal track")
-                strap = half + r["M1.c1"]
-                self.shape("Metal1", item.net, col(-strap), col(strap), levels[0],
-                           self.track_y(item.track) + r["M1.a"] // 2, here, role=f"up{item.track}",
-                           strip=index)
+                strap = half + rules["M1.c1"]
+                self.shape("Metal1", item.net, at(-strap), at(strap), levels[0],
+                           self.track_y(item.track) + rules["M1.a"] // 2, here,
+                           role=f"up{item.track}", strip=index)
 
             if item.pad:
-                pad = half + r["Cnt.d"]
-                self.shape("GatPoly", item.pad, col(-pad), col(pad), bar_bottom, pad_top, here,
+                pad = half + rules["Cnt.d"]
+                self.shape("GatPoly", item.pad, at(-pad), at(pad), bar_bottom, pad_top, here,
                            strip=index)
-                self.shape("Cont", item.pad, col(-half), col(half), *pad_contact, here,
+                self.shape("Cont", item.pad, at(-half), at(half), *pad_contact, here,
                            role="poly", strip=index)
-                landing = self.landing(t.signal_tracks[0])
-                metal = half + r["M1.c1"]
+                landing = self.landing(template.signal_tracks[0])
+                metal = half + rules["M1.c1"]
                 if item.pad == "VDD":
-                    self.shape("Metal1", item.pad, col(-metal), col(metal), pad_contact[0],
-                               nm(t.vdd_rail.bottom) + r["M1.a"], here, role="rail",
+                    self.shape("Metal1", item.pad, at(-metal), at(metal), pad_contact[0],
+                               nm(template.vdd_rail.bottom) + rules["M1.a"], here, role="rail",
                                strip=index)
                     continue
                 high = max(pad_contact[1], landing[1])
                 low = min(pad_contact[0], landing[0])
                 least = -(-self.area("M1.d") // (2 * metal) // 5) * 5
                 low = min(low, high - least)
-                self.shape("Metal1", item.pad, col(-metal), col(metal), low, high,
+                self.shape("Metal1", item.pad, at(-metal), at(metal), low, high,
                            here, role="pin", strip=index)
 
         # strip-wide shapes
         whole = self.element()
         first, last = strip.column, strip.column + len(items) - 1
-        edge = half + r["Cnt.c"]
+        edge = half + rules["Cnt.c"]
         self.shape("Activ", "", (first, -edge), (last, edge), bottom, top, whole, role="n",
                    strip=index)
 
@@ -277,21 +282,21 @@ class Compactor:
             if isinstance(item, stick_reader.Diffusion) and item.mode == "bus":
                 buses.setdefault(item.net, []).append(first + offset)
         for net, columns in buses.items():
-            y = bottom + r["Cnt.c"]
+            y = bottom + rules["Cnt.c"]
             self.shape("Metal1", net, (columns[0], -half), (columns[-1], half),
-                       y - r["M1.c1"], y + contact + r["M1.c1"], whole, strip=index)
+                       y - rules["M1.c1"], y + contact + rules["M1.c1"], whole, strip=index)
 
-    def gate_pad(self, item, col, length, span, contact_span, element, index):
+    def gate_pad(self, item, at, length, span, contact_span, element, index):
         """Poly pad, contact and Metal1 of one gate, the Metal1 reaching its track."""
-        r = self.rules
-        half = r["Cnt.a"] // 2
-        pad = max(length // 2, half + r["Cnt.d"])
-        self.shape("GatPoly", item.net, col(-pad), col(pad), *span, element, strip=index)
-        self.shape("Cont", item.net, col(-half), col(half), *contact_span, element, role="poly",
+        rules = self.rules
+        half = rules["Cnt.a"] // 2
+        pad = max(length // 2, half + rules["Cnt.d"])
+        self.shape("GatPoly", item.net, at(-pad), at(pad), *span, element, strip=index)
+        self.shape("Cont", item.net, at(-half), at(half), *contact_span, element, role="poly",
                    strip=index)
         window = self.via_window(item.pad)
-        metal = half + r["M1.c1"]
-        self.shape("Metal1", item.net, col(-metal), col(metal), min(contact_span[0], window[0]),
+        metal = half + rules["M1.c1"]
+        self.shape("Metal1", item.net, at(-metal), at(metal), min(contact_span[0], window[0]),
                    max(contact_span[1], window[1]), element, role=f"pad{item.pad}", strip=index)
 
     #=== Tall NMOS and PMOS strips =============================================
@@ -300,16 +305,16 @@ class Compactor:
     # contacts under a Metal1 strap wide enough for a Via1.
 
     def build_device_strip(self, index, strip):
-        r = self.rules
-        t = self.template
+        rules = self.rules
+        template = self.template
         where = f"{self.stick.path}:{strip.line}"
-        contact = r["Cnt.a"]
+        contact = rules["Cnt.a"]
         half = contact // 2
         width = nm(strip.width)
         if strip.kind == "tall":
-            limit, bottom, side = t.tall_finger_max, nm(t.nmos.bottom), 1
+            limit, bottom, side = template.tall_finger_max, nm(template.nmos.bottom), 1
         else:
-            limit, bottom, side = t.pmos_finger_max, nm(t.pmos.bottom), -1
+            limit, bottom, side = template.pmos_finger_max, nm(template.pmos.bottom), -1
         if width > nm(limit):
             raise CompactionError(f"{where}: finger width {strip.width} um is over the "
                                   f"template's {limit} um for {strip.kind} strips")
@@ -330,26 +335,26 @@ class Compactor:
         def out(near, distance):
             return tuple(sorted((edge + side * near, edge + side * distance)))
 
-        bar = out(r["Gat.d"], r["Gat.d"] + r["Gat.a"])
-        pad_contact = out(r["Cnt.e"], r["Cnt.e"] + contact)
-        pad_outer = r["Cnt.e"] + contact + r["Cnt.d"]
-        cap = far - side * r["Gat.c"]
+        bar = out(rules["Gat.d"], rules["Gat.d"] + rules["Gat.a"])
+        pad_contact = out(rules["Cnt.e"], rules["Cnt.e"] + contact)
+        pad_outer = rules["Cnt.e"] + contact + rules["Cnt.d"]
+        cap = far - side * rules["Gat.c"]
 
         # contacts stay clear of the VDD rail unless they are VDD
-        strap = r["V1.a"] // 2 + r["V1.c"]
+        strap = rules["V1.a"] // 2 + rules["V1.c"]
         levels = []
-        y = bottom + r["Cnt.c"]
-        while y + contact <= top - r["Cnt.c"]:
+        y = bottom + rules["Cnt.c"]
+        while y + contact <= top - rules["Cnt.c"]:
             levels.append(y)
-            y += contact + r["Cnt.b"]
-        clear = nm(t.vdd_rail.bottom) - r["M1.b"] - r["M1.c1"]
+            y += contact + rules["Cnt.b"]
+        clear = nm(template.vdd_rail.bottom) - rules["M1.b"] - rules["M1.c1"]
 
         gate_nets = [g.net for g in items if isinstance(g, stick_reader.Gate)]
         gates = {}
         for offset, item in enumerate(items):
             column = strip.column + offset
             here = self.element()
-            col = lambda dx, column=column: (column, dx)
+            at = lambda dx, column=column: (column, dx)
 
             if isinstance(item, stick_reader.Gate):
                 if item.bias:
@@ -360,14 +365,14 @@ class Compactor:
                 if item.pad:
                     reach = pad_outer
                 elif gate_nets.count(item.net) > 1:
-                    reach = r["Gat.d"] + r["Gat.a"]
+                    reach = rules["Gat.d"] + rules["Gat.a"]
                 else:
-                    reach = r["Gat.c"]
+                    reach = rules["Gat.c"]
                 low, high = sorted((cap, edge + side * reach))
-                self.shape("GatPoly", item.net, col(-length // 2), col(length // 2), low, high,
+                self.shape("GatPoly", item.net, at(-length // 2), at(length // 2), low, high,
                            here, strip=index)
                 if item.pad:
-                    self.gate_pad(item, col, length, out(r["Gat.d"], pad_outer), pad_contact,
+                    self.gate_pad(item, at, length, out(rules["Gat.d"], pad_outer), pad_contact,
                                   here, index)
                 continue
 
@@ -378,9 +383,9 @@ class Compactor:
             if not rows:
                 raise CompactionError(f"{self.stick.path}:{item.line}: no contact fits")
             for y in rows:
-                self.shape("Cont", item.net, col(-half), col(half), y, y + contact, here,
+                self.shape("Cont", item.net, at(-half), at(half), y, y + contact, here,
                            role="active", strip=index)
-            low, high = rows[0] - r["M1.c1"], rows[-1] + contact + r["M1.c1"]
+            low, high = rows[0] - rules["M1.c1"], rows[-1] + contact + rules["M1.c1"]
 
             if item.mode == "rail":
                 rail = {"tall": "VSS", "pmos": "VDD"}[strip.kind]
@@ -388,9 +393,9 @@ class Compactor:
                     raise CompactionError(f"{self.stick.path}:{item.line}: the rail of a "
                                           f"{strip.kind} strip is {rail}")
                 if rail == "VDD":
-                    high = nm(t.vdd_rail.top)
+                    high = nm(template.vdd_rail.top)
                 else:
-                    low = nm(t.vss_rail.bottom)
+                    low = nm(template.vss_rail.bottom)
             elif item.mode == "up":
                 window = self.via_window(item.track)
                 low, high = min(low, window[0]), max(high, window[1])
@@ -400,38 +405,38 @@ class Compactor:
                 if item.pad != item.net:
                     raise CompactionError(f"{self.stick.path}:{item.line}: a pad on a "
                                           f"{strip.kind} diffusion joins its own net only")
-                pad = half + r["Cnt.d"]
-                self.shape("GatPoly", item.pad, col(-pad), col(pad), *out(r["Gat.d"], pad_outer),
+                pad = half + rules["Cnt.d"]
+                self.shape("GatPoly", item.pad, at(-pad), at(pad), *out(rules["Gat.d"], pad_outer),
                            here, strip=index)
-                self.shape("Cont", item.pad, col(-half), col(half), *pad_contact, here,
+                self.shape("Cont", item.pad, at(-half), at(half), *pad_contact, here,
                            role="poly", strip=index)
-                low, high = min(low, pad_contact[0] - r["M1.c1"]), max(high, pad_contact[1])
+                low, high = min(low, pad_contact[0] - rules["M1.c1"]), max(high, pad_contact[1])
 
-            self.shape("Metal1", item.net, col(-strap), col(strap), low, high, here, role=role,
+            self.shape("Metal1", item.net, at(-strap), at(strap), low, high, here, role=role,
                        strip=index)
 
             if item.mode == "bias":
                 if item.net != "VBN":
                     raise CompactionError(f"{self.stick.path}:{item.line}: only VBN reaches "
                                           f"the bias line")
-                via = r["V1.a"] // 2
+                via = rules["V1.a"] // 2
                 if strip.kind == "tall":
-                    centre = nm(t.bias_y)
+                    centre = nm(template.bias_y)
                 else:
-                    centre = low + via + r["V1.c1"]
-                    line = r["M2.a"] // 2
-                    self.shape("Metal2", item.net, col(-line), col(line), nm(t.bias.bottom),
-                               centre + via + r["M2.c1"], here, strip=index)
-                if not low + via + r["V1.c1"] <= centre <= high - via - r["V1.c1"]:
+                    centre = low + via + rules["V1.c1"]
+                    line = rules["M2.a"] // 2
+                    self.shape("Metal2", item.net, at(-line), at(line), nm(template.bias.bottom),
+                               centre + via + rules["M2.c1"], here, strip=index)
+                if not low + via + rules["V1.c1"] <= centre <= high - via - rules["V1.c1"]:
                     raise CompactionError(f"{self.stick.path}:{item.line}: the strap misses "
                                           f"the bias line")
-                self.shape("Via1", item.net, col(-via), col(via), centre - via, centre + via,
+                self.shape("Via1", item.net, at(-via), at(via), centre - via, centre + via,
                            here, strip=index)
 
         # strip-wide shapes
         whole = self.element()
         first, last = strip.column, strip.column + len(items) - 1
-        end = half + r["Cnt.c"]
+        end = half + rules["Cnt.c"]
         kind = "p" if strip.kind == "pmos" else "n"
         self.shape("Activ", "", (first, -end), (last, end), bottom, top, whole, role=kind,
                    strip=index)
@@ -442,13 +447,13 @@ class Compactor:
             return
 
         # implant, well and the ntap under VDD
-        implant = end + r["pSD.c"]
-        self.shape("pSD", "", (first, -implant), (last, implant), nm(t.pmos_psd.bottom),
-                   nm(t.pmos_psd.top), whole, role="pmos", strip=index)
-        well = end + r["NW.c"]
-        self.shape("NWell", "VDD", (first, -well), (last, well), nm(t.nwell.bottom),
-                   nm(t.nwell.top), whole, strip=index)
-        tap = (nm(t.ntap_activ.bottom), nm(t.ntap_activ.top))
+        implant = end + rules["pSD.c"]
+        self.shape("pSD", "", (first, -implant), (last, implant), nm(template.pmos_psd.bottom),
+                   nm(template.pmos_psd.top), whole, role="pmos", strip=index)
+        well = end + rules["NW.c"]
+        self.shape("NWell", "VDD", (first, -well), (last, well), nm(template.nwell.bottom),
+                   nm(template.nwell.top), whole, strip=index)
+        tap = (nm(template.ntap_activ.bottom), nm(template.ntap_activ.top))
         self.shape("Activ", "VDD", (first, -end), (last, end), *tap, whole, role="ntap",
                    strip=index)
 
@@ -467,36 +472,37 @@ class Compactor:
                        (columns[-1], members[-1][1] // 2), *bar, element, strip=index)
 
     def build_resistor(self, resistor):
-        r = self.rules
-        t = self.template
+        rules = self.rules
+        template = self.template
         here = self.element()
         width = nm(resistor.width)
         length = nm(resistor.length)
-        if width < r["Rppd.a"] or length < r["Rppd.e"]:
+        if width < rules["Rppd.a"] or length < rules["Rppd.e"]:
             raise CompactionError(f"{self.stick.path}:{resistor.line}: rppd below its "
                                   f"least size")
+        lowest = nm(template.resistor.bottom) + rules["Sal.c"]
+        highest = nm(template.resistor.top) - rules["Sal.c"]
         if resistor.level == "lower":
-            body = (nm(t.resistor.bottom) + r["Sal.c"], nm(t.resistor.bottom) + r["Sal.c"] + width)
+            body = (lowest, lowest + width)
         else:
-            body = (nm(t.resistor.top) - r["Sal.c"] - width, nm(t.resistor.top) - r["Sal.c"])
-        if body[0] < nm(t.resistor.bottom) + r["Sal.c"] or \
-                body[1] > nm(t.resistor.top) - r["Sal.c"]:
+            body = (highest - width, highest)
+        if body[0] < lowest or body[1] > highest:
             raise CompactionError(f"{self.stick.path}:{resistor.line}: rppd leaves the band")
 
         a, b = resistor.left_column, resistor.right_column
         self.equalities.append((a, b, length))
         centre = (body[0] + body[1]) // 2
-        contact = r["Cnt.a"]
-        head = r["Rppd.c"] + contact + r["Cnt.d"]
-        outer = head + r["Rppd.b"]
+        contact = rules["Cnt.a"]
+        head = rules["Rppd.c"] + contact + rules["Cnt.d"]
+        outer = head + rules["Rppd.b"]
 
         self.shape("PolyRes", "", (a, 0), (b, 0), *body, here)
-        self.shape("SalBlock", "", (a, 0), (b, 0), body[0] - r["Sal.c"], body[1] + r["Sal.c"],
-                   here)
-        self.shape("pSD", "", (a, -outer), (b, outer), body[0] - r["Rppd.b"],
-                   body[1] + r["Rppd.b"], here)
-        self.shape("EXTBlock", "", (a, -outer), (b, outer), body[0] - r["Sal.c"],
-                   body[1] + r["Sal.c"], here)
+        self.shape("SalBlock", "", (a, 0), (b, 0), body[0] - rules["Sal.c"],
+                   body[1] + rules["Sal.c"], here)
+        self.shape("pSD", "", (a, -outer), (b, outer), body[0] - rules["Rppd.b"],
+                   body[1] + rules["Rppd.b"], here)
+        self.shape("EXTBlock", "", (a, -outer), (b, outer), body[0] - rules["Sal.c"],
+                   body[1] + rules["Sal.c"], here)
 
         ends = ((a, -1, resistor.left, resistor.left_track),
                 (b, 1, resistor.right, resistor.right_track))
@@ -505,18 +511,18 @@ class Compactor:
                 low, high = sorted((sign * near, sign * far))
                 return (column, low), (column, high)
             self.shape("GatPoly", net, *span(0, head), *body, here, role="head")
-            self.shape("Cont", net, *span(r["Rppd.c"], r["Rppd.c"] + contact),
+            self.shape("Cont", net, *span(rules["Rppd.c"], rules["Rppd.c"] + contact),
                        centre - contact // 2, centre + contact // 2, here, role="resistor")
             low, high = body[0] + 20, body[1] - 20
             if net == "VDD":
-                high = nm(t.vdd_rail.bottom) + r["M1.a"]
+                high = nm(template.vdd_rail.bottom) + rules["M1.a"]
             elif net == "VSS":
-                low = nm(t.vss_rail.top) - r["M1.a"]
+                low = nm(template.vss_rail.top) - rules["M1.a"]
             if track:
                 window = self.via_window(track)
                 low, high = min(low, window[0]), max(high, window[1])
-            metal = self.shape("Metal1", net, *span(r["Rppd.c"] - r["M1.c1"],
-                                                    r["Rppd.c"] + contact + r["M1.c1"]),
+            metal = self.shape("Metal1", net, *span(rules["Rppd.c"] - rules["M1.c1"],
+                                                    rules["Rppd.c"] + contact + rules["M1.c1"]),
                                low, high, here, role="head")
             self.heads.setdefault((column, sign, net), []).append(metal)
 
@@ -531,13 +537,13 @@ class Compactor:
                 m.bottom, m.top = low, high
 
     def build_wires(self):
-        r = self.rules
+        rules = self.rules
         for wire in self.stick.wires:
             if wire.metal == 2:
                 self.build_bridge(wire)
                 continue
             centre = self.track_y(wire.track)
-            band = (centre - r["M1.a"] // 2, centre + r["M1.a"] // 2)
+            band = (centre - rules["M1.a"] // 2, centre + rules["M1.a"] // 2)
             members = [s for s in self.shapes
                        if s.layer == "Metal1" and s.net == wire.net
                        and s.bottom <= band[1] and s.top >= band[0]]
@@ -553,9 +559,10 @@ class Compactor:
                       if s.layer == "Metal1" and s.net != wire.net
                       and s.right[0] >= first and s.left[0] <= last]
             shift = 0
-            for shift in sorted(range(-r["M1.a"] // 2 + 5, r["M1.a"] // 2, 5), key=abs):
+            for shift in sorted(range(-rules["M1.a"] // 2 + 5, rules["M1.a"] // 2, 5), key=abs):
                 low, high = band[0] + shift, band[1] + shift
-                if all(s.top + r["M1.b"] <= low or s.bottom - r["M1.b"] >= high for s in others):
+                space = rules["M1.b"]
+                if all(s.top + space <= low or s.bottom - space >= high for s in others):
                     break
             else:
                 raise CompactionError(f"{self.stick.path}:{wire.line}: no room for wire "
@@ -571,15 +578,15 @@ class Compactor:
     def build_bridge(self, wire):
         """Metal2 on a track with a Via1 on every single-column Metal1 shape of
         the net that reaches the track's via window."""
-        r = self.rules
+        rules = self.rules
         window = self.via_window(wire.track)
         members = [s for s in self.shapes
                    if s.layer == "Metal1" and s.net == wire.net and s.left[0] == s.right[0]
                    and s.bottom <= window[1] and s.top >= window[0]]
-        via = r["V1.a"] // 2
+        via = rules["V1.a"] // 2
         places = {}
         for s in members:
-            if s.right[1] - s.left[1] < r["V1.a"] + 2 * r["V1.c"]:
+            if s.right[1] - s.left[1] < rules["V1.a"] + 2 * rules["V1.c"]:
                 raise CompactionError(f"{self.stick.path}:{wire.line}: Metal1 of {wire.net} "
                                       f"in column {s.left[0]} is too narrow for a Via1")
             s.bottom, s.top = min(s.bottom, window[0]), max(s.top, window[1])
@@ -595,15 +602,16 @@ class Compactor:
                                    y - via, y + via, s.element, strip=s.strip))
         left = min(vias, key=lambda v: (v.left[0], v.left[1]))
         right = max(vias, key=lambda v: (v.right[0], v.right[1]))
-        line = self.shape("Metal2", wire.net, (left.left[0], left.left[1] - r["M2.c1"]),
-                          (right.right[0], right.right[1] + r["M2.c1"]),
-                          y - r["M2.a"] // 2, y + r["M2.a"] // 2, self.element(), role="wire")
-        self.covers.append((line, line, vias, r["M2.c1"]))
+        line = self.shape("Metal2", wire.net, (left.left[0], left.left[1] - rules["M2.c1"]),
+                          (right.right[0], right.right[1] + rules["M2.c1"]),
+                          y - rules["M2.a"] // 2, y + rules["M2.a"] // 2, self.element(),
+                          role="wire")
+        self.covers.append((line, line, vias, rules["M2.c1"]))
 
     #=== Horizontal constraint graph ===========================================
 
     def constraints(self):
-        r = self.rules
+        rules = self.rules
         edges = []
         shapes = [s for s in self.shapes]
 
@@ -633,7 +641,7 @@ class Compactor:
                     continue
                 if {s.layer, t.layer} == {"GatPoly", "Activ"} and s.strip == t.strip >= 0:
                     continue
-                edge = self.spacing(s, t, r[rule])
+                edge = self.spacing(s, t, rules[rule])
                 if edge is None:
                     continue
                 if edge:
@@ -654,19 +662,19 @@ class Compactor:
                 continue
             for t in shapes:
                 if t.layer == "GatPoly" and t.element != s.element:
-                    edges.extend(self.spacing(s, t, r["Cnt.f"]) or [])
+                    edges.extend(self.spacing(s, t, rules["Cnt.f"]) or [])
         return edges
 
     @staticmethod
-    def spacing(s, t, space):
+    def spacing(first, second, space):
         """Edge that keeps two shapes apart: None if their rows are clear, [] if
         their columns overlap."""
-        if s.top + space <= t.bottom or t.top + space <= s.bottom:
+        if first.top + space <= second.bottom or second.top + space <= first.bottom:
             return None
-        if s.right[0] < t.left[0]:
-            return [(s.right[0], t.left[0], s.right[1] + space - t.left[1])]
-        if t.right[0] < s.left[0]:
-            return [(t.right[0], s.left[0], t.right[1] + space - s.left[1])]
+        if first.right[0] < second.left[0]:
+            return [(first.right[0], second.left[0], first.right[1] + space - second.left[1])]
+        if second.right[0] < first.left[0]:
+            return [(second.right[0], first.left[0], second.right[1] + space - first.left[1])]
         return []
 
     def solve(self, edges):
@@ -745,40 +753,43 @@ class Compactor:
             cell.add("Cont", (x - half, middle - half, x + half, middle + half), shape.net)
 
     def frame(self, cell):
-        t = self.template
-        r = self.rules
+        template = self.template
+        rules = self.rules
         w = cell.width
-        for rail, net in ((t.vss_rail, "VSS"), (t.vdd_rail, "VDD")):
+        for rail, net in ((template.vss_rail, "VSS"), (template.vdd_rail, "VDD")):
             box = (0, nm(rail.bottom), w, nm(rail.top))
             cell.add("Metal1", box, net)
             cell.add("Metal1.pin", box, net)
-        overhang = nm(t.tie_psd_overhang)
-        cell.add("Activ", (0, nm(t.tie_activ.bottom), w, nm(t.tie_activ.top)), "VSS")
-        cell.add("pSD", (-overhang, nm(t.tie_psd.bottom), w + overhang, nm(t.tie_psd.top)), "VSS")
-        pitch = nm(t.site_width)
-        half = r["Cnt.a"] // 2
+        overhang = nm(template.tie_psd_overhang)
+        tie, implant = template.tie_activ, template.tie_psd
+        cell.add("Activ", (0, nm(tie.bottom), w, nm(tie.top)), "VSS")
+        cell.add("pSD", (-overhang, nm(implant.bottom), w + overhang, nm(implant.top)), "VSS")
+        pitch = nm(template.site_width)
+        half = rules["Cnt.a"] // 2
         for x in range(pitch // 2, w, pitch):
             cell.add("Cont", (x - half, -half, x + half, half), "VSS")
 
         # NWell band and ntap along VDD, the well past each side as the kit's
-        well = nm(t.kit_nwell_overhang)
-        cell.add("NWell", (-well, nm(t.nwell_band.bottom), w + well, nm(t.nwell_band.top)), "VDD")
-        middle = nm(t.track_y(t.track_count))
-        cell.add("Activ", (0, nm(t.ntap_activ.bottom), w, nm(t.ntap_activ.top)), "VDD")
+        well = nm(template.kit_nwell_overhang)
+        band = template.nwell_band
+        cell.add("NWell", (-well, nm(band.bottom), w + well, nm(band.top)), "VDD")
+        middle = nm(template.track_y(template.track_count))
+        ntap = template.ntap_activ
+        cell.add("Activ", (0, nm(ntap.bottom), w, nm(ntap.top)), "VDD")
         for x in range(pitch // 2, w, pitch):
             box = (x - half, middle - half, x + half, middle + half)
             if box + ("VDD",) not in cell.boxes.get("Cont", []):
                 cell.add("Cont", box, "VDD")
 
-        bias = (0, nm(t.bias.bottom), w, nm(t.bias.top))
+        bias = (0, nm(template.bias.bottom), w, nm(template.bias.top))
         cell.add("Metal2", bias, "VBN")
         cell.add("Metal2.pin", bias, "VBN")
         cell.add("prBoundary", (0, 0, w, cell.height))
 
     def label(self, cell):
-        t = self.template
-        rails = {"VSS": ("Metal1.text", 0), "VDD": ("Metal1.text", nm(t.row_height)),
-                 "VBN": ("Metal2.text", nm(t.bias_y))}
+        template = self.template
+        rails = {"VSS": ("Metal1.text", 0), "VDD": ("Metal1.text", nm(template.row_height)),
+                 "VBN": ("Metal2.text", nm(template.bias_y))}
         for net, (layer, y) in rails.items():
             cell.labels.append((layer, net, cell.width // 2, y))
         # a pin joined only on Metal2 is labelled there

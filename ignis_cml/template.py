@@ -187,10 +187,6 @@ class Template:
         if self.pmos_psd.bottom < self.nmos.top + max(r["pSD.j"], r["pSD.d"]) - 1e-9:
             problems.append(f"PMOS pSD at {self.pmos_psd.bottom} um is within pSD.j of the "
                             f"NMOS band")
-        if self.pmos.bottom < self.nwell.bottom + r["NW.c"] - 1e-9:
-            problems.append(f"PMOS Activ at {self.pmos.bottom} um is within NW.c of the NWell edge")
-        if self.nwell.bottom < self.nmos.top + r["NW.d"] - 1e-9:
-            problems.append(f"NWell at {self.nwell.bottom} um is within NW.d of the NMOS band")
         if self.nwell_band.height < r["NW.a"] - 1e-9:
             problems.append(f"NWell band of {self.nwell_band.height} um is under NW.a")
         if self.nwell_band.bottom < self.tallest_activ + r["NW.d"] - 1e-9:

@@ -133,14 +133,15 @@ def test_longer_load_compacts():
 
 #=== Finger width ==============================================================
 # The template's limit is 0.77 um. In cml_buf_x1 the Z wire on track 4 binds
-# first: 0.71 um compacts and 0.72 um leaves it no room.
+# first: fingers step by the 0.005 um grid, 0.715 um compacts and 0.72 um
+# leaves it no room.
 
 
 def with_finger(path, old, width):
     return stick.parse(path.read_text().replace(f"w={old}", f"w={width}"), path)
 
 
-@pytest.mark.parametrize("width, refused", [("0.71", False), ("0.72", True)])
+@pytest.mark.parametrize("width, refused", [("0.715", False), ("0.72", True)])
 def test_buffer_finger_limit(root, rows, width, refused):
     source = with_finger(root / "cells" / "cml_buf_x1" / "cml_buf_x1.stick", "0.70", width)
     if refused:
@@ -255,6 +256,7 @@ def planted_fault(cell, layer, change):
 #  rule    layer    change of every box of the layer
 BIAS_FAULTS = [
     ("NW.c",  "NWell", lambda b: (b[0] + 5, *b[1:])),
+    ("NW.d",  "NWell", lambda b: (*b[:2], b[2] + 5, *b[3:])),
     ("NW.e",  "NWell", lambda b: (*b[:3], b[3] - 5, b[4])),
     ("pSD.i", "pSD",   lambda b: (b[0], b[1] + 5, *b[2:]) if not b[4] else b),
 ]

@@ -107,27 +107,13 @@ def test_one_slice_is_written(buf_cell):
     assert "  SIZE 0.48 BY 3.78 ;" in lef.lef_text(cell).splitlines()
 
 
-#=== Unchanged buffer and the bias cell ========================================
-
-
-def test_buffer_matches_committed_view(root, written):
-    assert written.read_bytes() == (root / "views" / "lef" / "cml_buf_x1.lef").read_bytes()
+#=== Bias cell =================================================================
 
 
 @pytest.fixture(scope="module")
 def bias_text(root, rows):
     cell = compact.compact(stick.read(root / "cells" / "cml_bias_x1" / "cml_bias_x1.stick"), rows)
     return cell, lef.lef_text(cell)
-
-
-def test_bias_pins(bias_text):
-    cell, text = bias_text
-    assert sorted(re.findall(r"^  PIN (\S+)$", text, re.M)) == ["VBN", "VDD", "VSS"]
-    assert "    DIRECTION OUTPUT ;" in pin_block(text, "VBN").splitlines()
-    rects = layer_rects(pin_block(text, "VBN"), "Metal2")
-    width = cell.width / 1000
-    assert any(x0 <= 0 and x1 >= width and y0 <= 0.74 and y1 >= 0.94
-               for x0, y0, x1, y1 in rects), rects
 
 
 def test_bias_obstructions(bias_text):

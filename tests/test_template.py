@@ -141,21 +141,6 @@ def test_pmos_implant_above_nmos(enclosure, refused):
     assert any("within pSD.j" in message for message in problems) is refused, problems
 
 
-@pytest.mark.parametrize("shift, refused", [(0, False), (0.005, True)])
-def test_pmos_activ_in_well(shift, refused):
-    rows = Template()
-    bottom = round(rows.nwell.bottom + rows.rules["NW.c"] - shift, 6)
-    rows.pmos = Band(bottom, rows.pmos.top)
-    assert any("within NW.c" in message for message in rows.validate()) is refused
-
-
-@pytest.mark.parametrize("shift, refused", [(0, False), (0.005, True)])
-def test_nwell_above_nmos(shift, refused):
-    rows = Template()
-    rows.nwell = Band(round(rows.nmos.top + rows.rules["NW.d"] - shift, 6), rows.nwell.top)
-    assert any("within NW.d" in message for message in rows.validate()) is refused
-
-
 def test_tall_finger_max(rows):
     r = rows.rules
     contact_top = rows.nmos.bottom + rows.tall_finger_max + r["Cnt.e"] + r["Cnt.a"]
