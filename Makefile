@@ -9,6 +9,8 @@ SHELL       := bash
 CELLS ?= cml_buf_x1 cml_and2_x1 cml_bias_x1
 VENV  := .venv
 
+.DEFAULT_GOAL := all
+
 #=== Kit =======================================================================
 
 ifneq ($(filter-out clean distclean,$(or $(MAKECMDGOALS),all)),)
@@ -142,12 +144,22 @@ kpex: build/kpex/$(KPEX_CELL).spice
 
 #=== Goals =====================================================================
 
-# Each goal's prerequisites run in the order listed.
-.NOTPARALLEL: all test
+# Each stage is a make of its own, run in order and timed
+stage = start=$$SECONDS; $(MAKE) --no-print-directory $(2); \
+        echo "stage $(1): $$((SECONDS - start)) s"
 
-all: venvs spice layout extract kpex verilog characterise signoff
+all:
+	@$(call stage,venvs,venvs)
+	@$(call stage,build,spice layout extract kpex verilog)
+	@$(call stage,characterisation,characterise)
+	@$(call stage,signoff,signoff)
 
-test: venvs spice layout extract kpex verilog characterise check signoff
+test:
+	@$(call stage,venvs,venvs)
+	@$(call stage,build,spice layout extract kpex verilog)
+	@$(call stage,characterisation,characterise)
+	@$(call stage,tests,check)
+	@$(call stage,signoff,signoff)
 
 venvs: $(STAMPS)
 
