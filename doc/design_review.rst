@@ -2,23 +2,24 @@
 ignis-cml design review
 =======================
 
-This document holds the faults found in the architecture before design work
-started (R1 to R10), the cases of the second review (S1 to S4) and of the
-link-rate review (L1 to L4), the faults
-found in the first cell's departures from the plan (B1 to B4) and the faults
-found when the first cell's checks were probed (C1 to C9), in the bias
-cell's design (D1 to D9), in characterisation (E1 and E2), in the sizing
-study (F1 and F2), in the review of the sizing study (G1 to G5) and in the
-drawing and review of cml_and2_x1 (H1 to H8). Each row gives the failing case,
-its severity, the fix or the reason there is none, and the check that covers
-it.
+Every ignis-cml logic cell steers a tail current, set on VBN by the replica
+bias cell cml_bias_x1, through NMOS pairs into rppd loads, and each figure of
+the specification rests on that loop, on the closed signal levels and on the
+row template. Each change to these was reviewed by working concrete cases
+against the specification, and each fault that a case showed is kept here with
+its fix and the check that covers it now.
 
 1 Findings
 ==========
 
 Severity is high where a case breaks a shipped cell, medium where it breaks a
 limit of the specification, and low where it affects only a report. The
-findings are listed in the table below.
+findings are listed in the table below. The letter names the occasion: the
+architecture before design work (R), the second review (S), the link-rate
+review (L), the first cell's departures from the plan (B), the probes of the
+first cell's checks (C), the bias cell (D), characterisation (E), the sizing
+study (F) and its review (G), cml_and2_x1 (H) and the repairs after the
+review of the landed work (K).
 
 .. list-table::
    :header-rows: 1
@@ -364,8 +365,9 @@ findings are listed in the table below.
        They differ from the old figures by 0.1 to 0.3 mV, and the 4.2 µm
        tail halves the drop at ss only. Every other figure names its
        command.
-     - tests/test_first_cell_review.py (both loads carry the tail within
-       5 %, a missing figure and a missing kit fail).
+     - tests/test_first_cell_review.py (the drops of both levels against
+       the tail current times the kit's rppd resistance at tt and ss, K1; a
+       missing figure and a missing kit fail).
    * - C8 (probe)
      - tests/test_lef.py compared the committed LEF with a fresh write,
        which sign-off's rebuilt check does in every run.
@@ -645,6 +647,142 @@ findings are listed in the table below.
        included.
      - ``pytest tests/test_template.py -k nwell_band`` and
        ``pytest tests/test_compact.py -k nwell_band``; signoff abutment.
+   * - K1 (review of the landed work)
+     - tests/test_first_cell_review.py asserted VBN + headroom = VDD, the
+       drop as (high − low) / high and the and2 swing as V_OL − V_OH, the
+       formulas that tail_drive.sp and and2_split.sp print, and
+       tests/test_review.py did the same for stack_levels.sp. With the
+       buffer's pair wired so that Z_N cannot fall (V_OL of 0 mV) and with
+       the and2 loads cut to 1.2 µm (58.8 to 63.1 mV at ss) every test
+       passed.
+     - medium
+     - Each row's two drops must add up to the tail current times the
+       kit's rppd resistance at the same corner (2998.4 Ω at tt, 3336.5 Ω
+       at ss) within 3 %, V_OL must be at least 0.8 and the swing 0.6 of
+       that product, and the buffer's tail must lie within 5 % of
+       0.28·VDD over the replica load. The plants named fail at both
+       corners: the buffer's drops are 12.1 mV against 334.6 mV at tt.
+     - ``pytest tests/test_first_cell_review.py tests/test_review.py``
+       (the real decks, and copies with each plant).
+   * - K2 (review of the landed work)
+     - tests/test_levels_bench.py compared the deck's own minimum and
+       maximum arithmetic, and an and2 inequality that holds for any
+       numbers. With buffer loads of 1.0 µm (56.8 mV at ss) and and2
+       halves of 0.5 µm it passed at both corners.
+     - medium
+     - The worst V_OH plus the worst V_OL of each cell must lie within 3 %
+       of its supply current times its load, the rppd bodies being read
+       from the view netlist in series from each output to VDD. On the
+       views the sums agree within 0.2 %. Both plants fail by a factor of
+       four or more.
+     - ``pytest tests/test_levels_bench.py`` (the views, and copies with
+       each plant).
+   * - K3 (review of the landed work)
+     - The characteriser's runner and the tests' bench runner read NAN,
+       -NAN, INF and -INF, which ngspice prints, as figures. A stand-in
+       ngspice printing ``supply = -NAN`` passed the bias cell's static run,
+       and the Liberty came out with ``cell_leakage_power : nan;``.
+     - medium
+     - Both runners refuse a figure that is not finite.
+     - ``pytest tests/test_characterise.py tests/test_bench.py -k finite``
+       (eight spellings each) and the bias cell's static run with -NAN, INF
+       and -INF.
+   * - K4 (review of the landed work)
+     - The second extraction's bench took the middle of the slew list,
+       which moved from 60 ps to 120 ps when the 480 ps slew was added,
+       while its spec rows and the specification still named 60 ps. At
+       120 ps it printed 49.1 ps and 47.6 ps for A to Z rising at tt and a
+       largest difference of −3.2 % at ss.
+     - low
+     - The bench takes the table point that the characteriser names as
+       the one near a fan-out of one (60 ps, 12 fF). It prints 46.2 ps and
+       44.9 ps and −2.9 % at tt, and 51.2 ps, 49.8 ps and −2.7 % at ss,
+       the figures of the specification's section 6.3.
+     - ``pytest tests/test_models.py -k condition`` (the condition against
+       the limits file and the specification); signoff second.
+   * - K5 (review of the landed work)
+     - The Verilog writer wrote cml_buf_x1 with an empty specify block
+       from a Liberty whose timing groups were cut, and dropped
+       cml_and2_x1 as if it were the bias cell when its input directions
+       were cut, exiting 0 both times.
+     - medium
+     - An output with a function and no timing group is refused, and so is
+       a cell without inputs that the characteriser does not declare as
+       having no logic. Nothing is written when any cell is refused.
+     - ``pytest tests/test_models.py -k "timing or inputs or logic"``.
+   * - K6 (review of the landed work)
+     - The template's NW.c check of the PMOS Activ and NW.d check of the
+       NWell against the NMOS band compared values that were built from
+       those rules, so they could never fire.
+     - low
+     - Both clauses and their tests are removed. The compactor's own check
+       measures NW.c and NW.d on the drawn shapes, and a planted NWell
+       grown 5 nm towards the bias cell's tall strip fails NW.d.
+     - ``pytest tests/test_compact.py -k planted``.
+   * - K7 (review of the landed work)
+     - The specification and the finger limit test put the buffer's limit
+       at 0.71 µm, but fingers step by 0.005 µm and 0.715 µm compacts
+       clean.
+     - low
+     - The limit is tested at 0.715 µm and at 0.72 µm, and the
+       specification's section 2 says 0.715 µm.
+     - ``pytest tests/test_compact.py -k buffer_finger_limit``.
+   * - K8 (review of the landed work)
+     - Tests repeated the rebuilt check (the committed LEF of cml_buf_x1
+       and the committed Verilog against a fresh write) and part of the
+       lef check (the bias cell's pins), and the review and bench tests
+       stopped ngspice after 60 s to 600 s, so a loaded machine could fail
+       a correct run.
+     - low
+     - The three tests are removed. No run has a time limit. The decks
+       are bounded by their stop time and step, and the review decks state
+       ngspice's iteration limits.
+     - signoff rebuilt and lef; ``pytest tests/test_review.py
+       tests/test_first_cell_review.py``.
+   * - K9 (review of the landed work)
+     - ``make`` built one venv and three netlists and exited 0, because the
+       Makefile's first target was ``spice``, while the README says it
+       builds every view and runs sign-off.
+     - medium
+     - ``all`` is the default goal, and it runs each stage as a timed make
+       of its own.
+     - ``pytest tests/test_makefile.py`` (the default goal and the stages
+       of ``all`` and ``test`` read from ``make -pn``; a missing and a wrong
+       kit fail).
+   * - K10 (review of the landed work)
+     - .ci/run called the prerequisites of ``make test`` one by one, so a
+       change to ``test`` would not reach CI.
+     - low
+     - .ci/run calls ``make test``, and the Makefile prints each stage's
+       time.
+     - ``pytest tests/test_makefile.py -k ci``; the stage lines of every CI
+       run.
+   * - K11 (review of the landed work)
+     - The rail rise of the second-review script was tested by the
+       script's own formula, j·r·S²/8, so a wrong factor would pass.
+     - low
+     - The rise is compared with a second simulation, a ladder of 72
+       rail segments between two straps, within 1 %.
+     - ``pytest tests/test_review.py -k ladder`` (the four rows, and a rail
+       fed from one end, which rises four times as far).
+   * - K12 (review of the landed work)
+     - The datasheet gave no legal levels, max_capacitance, restriction on
+       use or bias cell, left the bias cell's power out of each logic
+       cell's, compared the cells only at their own fan-out of one (11.6 fF
+       for cml_buf_x1 against 2.26 fF for sg13g2_buf_1) and printed the
+       kit's leakage as 0.00011 µW.
+     - low
+     - The datasheet gives each cell's pins, levels, max_capacitance at
+       each corner with its rate and the and2's restriction to half-rate
+       data, the bias cell's supply current (276.9 µA at tt, 215.2 µA at
+       ss) and its share of 1/40 a tail unit in each logic cell's power,
+       the delays at 60 ps and 12 fF beside the kit's, and leakage in nW.
+       With the share the buffer's crossover moves from 9.28 GHz to
+       9.85 GHz at tt.
+     - ``pytest tests/test_datasheet.py`` (the 12 fF delay and the bias
+       share against hand calculations, limits in both orders, a Liberty
+       without max_capacitance or its rate and a report without the bias
+       current fail).
 
 2 Second-review simulations
 ===========================

@@ -113,9 +113,10 @@ The band starts at 0.48 µm, where the architecture's first figure was 0.40 µm,
 because the kit's deck flags pSD.j for a gate 0.22 µm from the tie implant.
 Gate contacts sit on a poly pad above the Activ, and the pad must stay below
 the gate poly limit, which sets the widest finger of the template. A cell's own
-wiring can bind first. In cml_buf_x1 the Z wire on track 4 has room for
-fingers up to 0.71 µm and none at 0.72 µm. Both limits are tested at and just
-past their values by
+wiring can bind first. Fingers step by the 0.005 µm manufacturing grid, and
+in cml_buf_x1 the Z wire on track 4 has room for fingers up to 0.715 µm and
+none at 0.72 µm. Both limits are tested at and one grid step past their values
+by
 ``.venv/main/bin/python -m pytest tests/test_compact.py -k finger``.
 
 3 Cells
