@@ -197,7 +197,8 @@ def test_buffer_tail_drive(output, load_ohm, corner):
 # Each fault is applied to a copy of the decks, and the loads and the loop
 # target to judge by stay those of the product decks.
 
-def planted(tmp_path, deck, old, new, count, block=None):
+def planted(tmp_path, deck, old, new, count, block=None, script=run):
+    """Output of a review script run on a copy whose deck has old replaced by new."""
     copy = tmp_path / "review"
     shutil.copytree(REVIEW, copy)
     path = copy / deck
@@ -209,7 +210,7 @@ def planted(tmp_path, deck, old, new, count, block=None):
     part = text[start:end]
     assert part.count(old) == count, f"{old!r} in {deck}"
     path.write_text(text[:start] + part.replace(old, new) + text[end:])
-    result = run(copy)
+    result = script(copy)
     assert result.returncode == 0, result.stderr
     return result.stdout
 

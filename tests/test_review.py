@@ -12,6 +12,7 @@ import pytest
 
 import bench
 from bench import CORNERS, rppd_ohm
+import test_first_cell_review as first_cell
 from test_first_cell_review import judge_levels, judge_swing, load_area, number
 
 REVIEW = Path(__file__).resolve().parents[1] / "benches" / "review"
@@ -84,18 +85,7 @@ def test_levels_against_tail_times_load(output, load_ohm, corner):
 # the product deck's.
 
 def planted(tmp_path, old, new, count, block):
-    copy = tmp_path / "review"
-    shutil.copytree(REVIEW, copy)
-    path = copy / STACK_LEVELS.name
-    text = path.read_text()
-    start = text.index(block)
-    end = text.index(".ends", start)
-    part = text[start:end]
-    assert part.count(old) == count, f"{old!r} in {block}"
-    path.write_text(text[:start] + part.replace(old, new) + text[end:])
-    result = run(copy)
-    assert result.returncode == 0, result.stderr
-    return result.stdout
+    return first_cell.planted(tmp_path, STACK_LEVELS.name, old, new, count, block, script=run)
 
 
 def test_buffer_pair_on_vdd_fails(tmp_path, load_ohm):
