@@ -5,9 +5,9 @@ ignis-cml design review
 Every ignis-cml logic cell steers a tail current, set on VBN by the replica
 bias cell cml_bias_x1, through NMOS pairs into rppd loads, and each figure of
 the specification rests on that loop, on the closed signal levels and on the
-row template. Each change to these was reviewed by working concrete cases
-against the specification, and each fault that a case showed is kept here with
-its fix and the check that covers it now.
+row template. Each fault below was shown by a concrete case worked against
+the specification, and it is kept here with its fix and the check that covers
+it now.
 
 1 Findings
 ==========

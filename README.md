@@ -11,25 +11,45 @@ Two commands are run from the top of the repository.
 | Command     | Action                                                            |
 |-------------|-------------------------------------------------------------------|
 | `make`      | builds the venvs and every view of every cell, then runs sign-off |
-| `make test` | builds as `make` does, runs the tests, then runs sign-off         |
+| `make test`         | builds as `make` does, runs the tests, then runs sign-off                                |
+
+Each stage prints its time as a line `stage NAME: N s`, and characterisation
+prints a line as each cell finishes at a corner, with its runs and those of
+the whole run. The results are found in the places below.
+
+| Place                           | Contents                                                        |
+|---------------------------------|-----------------------------------------------------------------|
+| build/gds, build/lef            | layout and abstract of each cell                                |
+| build/extracted                 | RC netlists of `signoff extract`, which are characterised       |
+| build/lib/ignis_cml_CORNER.lib  | Liberty of each corner                                          |
+| build/lib/ignis_cml_CORNER.json | figures of each cell (swing, tail current, delays, toggle rate) |
+| build/signoff/cml/report.json   | sign-off verdict, every check with its items, and the figures   |
+| signoff/pending                 | every item not met yet, with its reason                         |
+| doc/datasheet.rst               | the cells beside the kit's, rewritten only by `make datasheet`  |
+
+RUNTIME_TEXT
+
+Sign-off ends today with SIGNOFF OPEN: every failing item stands on
+signoff/pending, and the run exits 0. Only a last line of SIGNOFF PASS signs
+the library off. `make datasheet` is a separate step. It runs the chain bench
+at tt and ss and rewrites doc/datasheet.rst from the Liberty files and the
+reports, so it is run after a deliberate change and its result committed.
 
 PDK_ROOT must be set in the environment, and the build stops if it is not. PDK is set to ihp-sg13g2 by the Makefile, because the kit's ngspice start-up file reads it and the environment may name another kit.
 
 Views are written under build/. The build runs the steps below in this order, and `make test` runs all of them before the tests and sign-off.
 
-| Command            | Writes                                                                                  |
-|--------------------|-----------------------------------------------------------------------------------------|
-| `make spice`       | build/spice/NAME.spice from each cell's Hdl21 schematic                                 |
-| `make layout`      | build/gds/NAME.gds and build/lef/NAME.lef from each cell's stick source                 |
-| `make extract`     | build/extracted/NAME.spice, the RC netlists of `signoff extract` that are characterised |
-| `make kpex`        | build/kpex/cml_buf_x1.spice, a second extraction by the 2.5D engine of klayout-pex      |
-| `make verilog`     | build/verilog/NAME.v with specify blocks, from the committed Liberty at tt              |
-| `make characterise`| build/lib/ignis_cml_CORNER.lib and a figure report ignis_cml_CORNER.json at tt and ss   |
-| `make datasheet`   | doc/datasheet.rst from the reports and Liberty at tt and ss and the kit's own Liberty   |
+| Command             | Writes                                                                                   |
+|---------------------|------------------------------------------------------------------------------------------|
+| `make spice`        | build/spice/NAME.spice from each cell's Hdl21 schematic                                  |
+| `make layout`       | build/gds/NAME.gds and build/lef/NAME.lef from each cell's stick source                  |
+| `make extract`      | build/extracted/NAME.spice, the RC netlists of `signoff extract` that are characterised  |
+| `make kpex`         | build/kpex/cml_buf_x1.spice, a second extraction by the 2.5D engine of klayout-pex       |
+| `make verilog`      | build/verilog/NAME.v with specify blocks, from the committed Liberty at tt               |
+| `make characterise` | build/lib/ignis_cml_CORNER.lib and a figure report ignis_cml_CORNER.json at tt and ss    |
+| `make datasheet`    | doc/datasheet.rst from the reports, Liberty and views at tt and ss and the kit's Liberty |
 
 `make views` copies the SPICE, LEF and Liberty views into views/ and writes the Verilog from them, where they are committed after a deliberate change. The characteriser runs one ngspice process a worker, in a folder of its own under build/characterise/, with as many workers as the machine has cores, and stops past 2,000 runs a corner.
-
-The library is signed off only when the last line printed by `signoff` is SIGNOFF PASS. Items that are not met yet are listed in signoff/pending.
 
 `make check` runs the tests and the scan of every written GDS for forbidden layers (`make layerscan`). The design review's studies and the sizing study are run apart from the build, as listed below. Their results are kept in doc/design_review.rst and doc/sizing_study.rst.
 
