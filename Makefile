@@ -144,7 +144,10 @@ kpex: build/kpex/$(KPEX_CELL).spice
 
 #=== Goals =====================================================================
 
-# Each stage is a make of its own, run in order and timed
+# Each stage is a make of its own, run in order and timed. The steps of a
+# stage read what the earlier steps wrote, so none runs in parallel.
+.NOTPARALLEL:
+
 stage = start=$$SECONDS; $(MAKE) --no-print-directory $(2); \
         echo "stage $(1): $$((SECONDS - start)) s"
 
