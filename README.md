@@ -28,7 +28,7 @@ the whole run. The results are found in the places below.
 | doc/datasheet.rst               | the cells beside the kit's, rewritten only by `make datasheet`  |
 
 On eight cores a fresh `make test` (venvs, views, characterisation, tests and
-sign-off) took 16.6 min in the CI run of 21 December 2026, of which
+sign-off) took 16.6 min in a run of .ci/run on 21 December 2026, of which
 characterisation took 7.5 min and sign-off 5.1 min. The venvs take 739 MB and
 build/ 48 MB.
 
