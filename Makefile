@@ -92,7 +92,8 @@ verilog: $(VENV)/main/.installed
 # signoff sim exits 1 when a row is missed (chain_first_stage at ss), so its
 # status is not taken; the datasheet refuses a file without the chain line.
 datasheet: $(VENV)/main/.installed
-	for corner in $(CORNERS); do \
+	@for corner in $(CORNERS); do \
+	  echo "datasheet: chain bench at $$corner"; \
 	  signoff sim signoff/cml.toml chain --corner $$corner > build/lib/chain_$$corner.txt || true; \
 	done
 	$(VENV)/main/bin/python -m ignis_cml.datasheet --corners $(CORNERS)

@@ -106,7 +106,7 @@ class Progress:
                     f"and corners, {self.done_runs} of {self.runs} runs)")
 
 
-def timed_cell(runner, cell, corner, paths, progress):
+def counted_cell(runner, cell, corner, paths, progress):
     tally = Tally(runner)
     found = one_cell(tally, cell, corner, paths)
     print(progress.line(corner.name, cell, tally), flush=True)
@@ -118,7 +118,7 @@ def one_corner(runner, names, corner, config, folder, out, progress):
     paths = netlists(folder, names)
     described = [library.cell(name, config) for name in names]
     with ThreadPoolExecutor(max_workers=len(described)) as threads:
-        jobs = {cell.name: threads.submit(timed_cell, runner, cell, corner, paths, progress)
+        jobs = {cell.name: threads.submit(counted_cell, runner, cell, corner, paths, progress)
                 for cell in described}
         results = {name: job.result() for name, job in jobs.items()}
     source = ", ".join(str(path.relative_to(Path.cwd())) if path.is_relative_to(Path.cwd())
