@@ -3,11 +3,10 @@
 #-------------------------------------------------------------------------------
 
 import math
-import re
-from pathlib import Path
 
 import pytest
 
+import spice_reader
 from bench import ROOT, BenchError, deck_body, rppd_ohm, run
 
 DECK = ROOT / "benches" / "levels.sp"
@@ -81,20 +80,15 @@ SUPPLIES = {"cml_buf_x1":  ["vone", "vzero"],
 
 def rppd_bodies(netlist, cell):
     """Terminals and width and length in um of every rppd of a subcircuit."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    bodies, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words[:2] == [".SUBCKT", cell]:
-            inside = True
-        elif inside and words[:1] == [".ENDS"]:
-            break
-        elif inside and len(words) > 4 and words[4] == "rppd":
-            values = dict(re.findall(r"(\w+)='([^']*)'", line))
-            assert values.get("m") == "1", f"{words[0]} of {cell}: m={values.get('m')}"
-            bodies.append((words[1], words[2], float(values["w"].rstrip("u")),
-                           float(values["l"].rstrip("u"))))
-    assert inside, f"no subcircuit {cell} in {netlist}"
+    subckts = spice_reader.read(netlist)
+    assert cell in subckts, f"no subcircuit {cell} in {netlist}"
+    bodies = []
+    for name, instance in subckts[cell].instances.items():
+        if instance.model != "rppd":
+            continue
+        assert instance.params.get("m", 1) == 1, f"{name} of {cell}: m={instance.params['m']}"
+        bodies.append((*instance.nodes[:2], round(instance.params["w"] * 1e6, 6),
+                       round(instance.params["l"] * 1e6, 6)))
     return bodies
 
 
@@ -270,3 +264,10 @@ def test_load_without_single_path_fails(tmp_path, new, output):
     path.write_text(text.replace("+ VDD Z VSS", new))
     with pytest.raises(AssertionError, match=f"no single rppd on {output} of"):
         load_bodies(path, "cml_buf_x1", output)
+
+
+def test_garbled_view_fails(tmp_path):
+    path = tmp_path / "cml_buf_x1.spice"
+    path.write_text((VIEWS / "cml_buf_x1.spice").read_text().replace("w='0.5u'", "w='half'", 1))
+    with pytest.raises(spice_reader.SpiceError, match="not a number"):
+        load_bodies(path, "cml_buf_x1", "Z")
