@@ -13,6 +13,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+from . import netlist
 from .characterise import CharacteriseError
 from .characterise.cells import LOADS, MIDDLE, SLEWS
 from .characterise.library import CLOCK_RATE, LEVEL, LOGIC, RATE
@@ -328,56 +329,22 @@ def x1_inputs(limit, load):
 
 #=== Netlists and benches ======================================================
 
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def number(text):
-    match = re.fullmatch(r"'?([0-9.]+(?:[eE][+-]?[0-9]+)?)([fpnum]?)'?", text)
-    if not match:
-        raise CharacteriseError(f"value {text} is not read")
-    return float(match[1]) * SCALE[match[2]]
-
-
-def devices(path, name):
-    """(nodes, model, parameters) of every instance of a subcircuit."""
-    try:
-        text = Path(path).read_text()
-    except OSError as problem:
-        raise CharacteriseError(f"cannot read {path}: {problem}") from None
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    found, inside = [], False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == name
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0].lower() in "xm":
-            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            plain = [word for word in words[1:] if "=" not in word]
-            found.append((plain[:-1], plain[-1], parameters))
-    if not found:
-        raise CharacteriseError(f"{path} has no subcircuit {name} with devices")
-    return found
-
-
 def tail(path, name):
     """Total width (m) and the one length of the NMOS devices gated by VBN."""
+    try:
+        subckts = netlist.read(path)
+    except netlist.SpiceError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    if name not in subckts:
+        raise CharacteriseError(f"{path} has no subcircuit {name}")
     widths, lengths = 0.0, set()
-    for nodes, model, parameters in devices(path, name):
-        if "nmos" not in model or len(nodes) < 4 or nodes[1] != "VBN":
+    for instance in subckts[name].instances.values():
+        nodes, parameters = instance.nodes, instance.params
+        if "nmos" not in instance.model or len(nodes) < 4 or nodes[1] != "VBN":
             continue
         try:
-            widths += number(parameters["w"]) * number(parameters.get("m", "1"))
-            lengths.add(number(parameters["l"]))
+            widths += parameters["w"] * parameters.get("m", 1.0)
+            lengths.add(parameters["l"])
         except KeyError as missing:
             raise CharacteriseError(f"a tail device of {name} has no {missing}") from None
     if not lengths:

@@ -6,7 +6,8 @@ import math
 
 import pytest
 
-import spice_reader
+from ignis_cml import netlist
+
 from bench import ROOT, BenchError, deck_body, rppd_ohm, run
 
 DECK = ROOT / "benches" / "levels.sp"
@@ -78,10 +79,10 @@ SUPPLIES = {"cml_buf_x1":  ["vone", "vzero"],
             "cml_and2_x1": ["vand0", "vand1", "vand2", "vand3"]}
 
 
-def rppd_bodies(netlist, cell):
+def rppd_bodies(path, cell):
     """Terminals and width and length in um of every rppd of a subcircuit."""
-    subckts = spice_reader.read(netlist)
-    assert cell in subckts, f"no subcircuit {cell} in {netlist}"
+    subckts = netlist.read(path)
+    assert cell in subckts, f"no subcircuit {cell} in {path}"
     bodies = []
     for name, instance in subckts[cell].instances.items():
         if instance.model != "rppd":
@@ -92,9 +93,9 @@ def rppd_bodies(netlist, cell):
     return bodies
 
 
-def load_bodies(netlist, cell, output):
+def load_bodies(path, cell, output):
     """Width and length of the rppd bodies in series from an output to VDD."""
-    bodies = rppd_bodies(netlist, cell)
+    bodies = rppd_bodies(path, cell)
     chain, node = [], output
     while node != "VDD":
         touching = [body for body in bodies if node in body[:2]]
@@ -114,9 +115,9 @@ def load_ohm(tmp_path_factory):
 
     def ohm(cell, corner):
         if (cell, corner) not in known:
-            netlist = VIEWS / f"{cell}.spice"
-            chain = load_bodies(netlist, cell, "Z")
-            assert sorted(chain) == sorted(load_bodies(netlist, cell, "Z_N")), cell
+            view = VIEWS / f"{cell}.spice"
+            chain = load_bodies(view, cell, "Z")
+            assert sorted(chain) == sorted(load_bodies(view, cell, "Z_N")), cell
             known[cell, corner] = sum(rppd_ohm(tmp_path_factory.mktemp(corner), corner, *area)
                                       for area in chain)
         return known[cell, corner]
@@ -269,5 +270,5 @@ def test_load_without_single_path_fails(tmp_path, new, output):
 def test_garbled_view_fails(tmp_path):
     path = tmp_path / "cml_buf_x1.spice"
     path.write_text((VIEWS / "cml_buf_x1.spice").read_text().replace("w='0.5u'", "w='half'", 1))
-    with pytest.raises(spice_reader.SpiceError, match="not a number"):
+    with pytest.raises(netlist.SpiceError, match="not a number"):
         load_bodies(path, "cml_buf_x1", "Z")

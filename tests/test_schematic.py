@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from spice_reader import SpiceError, parse_value, read
+from ignis_cml.netlist import SpiceError, parse_value, read
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"

@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# spice_reader.py     strict reader for exported cell netlists
+# netlist.py          strict reader for exported cell netlists
 #-------------------------------------------------------------------------------
 
 import re
