@@ -234,11 +234,16 @@ class Compactor:
                                           f"have rails")
                 self.shape("Metal1", item.net, at(-half), at(half), nm(rail.bottom),
                            levels[-1] + contact + rules["M1.c1"], here, strip=index)
-            elif item.mode == "bus":
+            elif item.mode == "bus" and not item.track:
                 self.shape("Metal1", item.net, at(-half), at(half),
                            levels[0] - rules["M1.c1"], levels[0] + contact + rules["M1.c1"], here,
                            strip=index)
             else:
+                # a bus diffusion with a strap also joins its strip's bus below
+                if item.mode == "bus":
+                    self.shape("Metal1", item.net, at(-half), at(half),
+                               levels[0] - rules["M1.c1"], levels[0] + contact + rules["M1.c1"],
+                               here, strip=index)
                 if item.track not in template.signal_tracks and item.track != 4:
                     raise CompactionError(f"{self.stick.path}:{item.line}: track {item.track} "
                                           f"is no signal track")

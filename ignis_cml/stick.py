@@ -177,7 +177,9 @@ def parse(text, path="<stick>"):
                 mode = "up"
             if mode not in DIFFUSION_MODES:
                 raise StickError(f"{where}: unknown sd mode {mode!r}")
-            options.update(_options(rest[2:], {"pad"}, where))
+            options.update(_options(rest[2:], {"pad", "up"} if mode == "bus" else {"pad"}, where))
+            if "up" in options:
+                options["track"] = _integer(options.pop("up"), where, "track")
             pad = _net(options["pad"], where) if "pad" in options else ""
             strip.items.append(Diffusion(net, mode, options.get("track", 0), pad, number))
 

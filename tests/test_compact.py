@@ -141,11 +141,11 @@ def with_finger(path, old, width):
     return stick.parse(path.read_text().replace(f"w={old}", f"w={width}"), path)
 
 
-@pytest.mark.parametrize("width, refused", [("0.715", False), ("0.72", True)])
+@pytest.mark.parametrize("width, refused", [("0.77", False), ("0.775", True)])
 def test_buffer_finger_limit(root, rows, width, refused):
     source = with_finger(root / "cells" / "cml_buf_x1" / "cml_buf_x1.stick", "0.70", width)
     if refused:
-        with pytest.raises(compact.CompactionError, match="no room for wire Z on track 4"):
+        with pytest.raises(compact.CompactionError, match="over the template's 0.77 um"):
             compact.compact(source, rows)
     else:
         assert check.check(compact.compact(source, rows), rows.rules) == []
@@ -157,17 +157,32 @@ def test_split_gates_refused():
         compact.compact(stick.read(path))
 
 
-# The loads of cml_buf_x1 cut to 3.00 um must not fit across the Z_N drains.
-def test_short_real_load_refused(root):
-    path = root / "cells" / "cml_buf_x1" / "cml_buf_x1.stick"
-    source = stick.parse(path.read_text().replace("l=5.63", "l=3.00"), path)
-    try:
-        cell = compact.compact(source)
-    except compact.CompactionError:
-        return
-    drains = db.Region([db.Box(*box[:4]) for box in cell.boxes["Metal1"] if box[4] == "Z_N"])
-    raise AssertionError(f"compacted without error, Z_N in {drains.merged().count()} "
-                         f"Metal1 islands")
+# Z and Z_N run from their heads, stacked between the A_N and A drains, to
+# their own drains in runs of like length.
+def test_outputs_wired_alike(root, rows):
+    cell = compact.compact(stick.read(root / "cells" / "cml_buf_x1" / "cml_buf_x1.stick"), rows)
+    wire = rows.rules["M1.a"] * 1000
+    runs = {}
+    for net in ("Z", "Z_N"):
+        found = [box for box in cell.boxes["Metal1"] if box[4] == net and box[3] - box[1] == wire]
+        assert len(found) == 1, found
+        runs[net] = found[0]
+    assert abs((runs["Z"][2] - runs["Z"][0]) - (runs["Z_N"][2] - runs["Z_N"][0])) <= SLICE
+    assert runs["Z"][0] < runs["Z_N"][0] < runs["Z"][2] < runs["Z_N"][2]
+
+
+# A bus diffusion with a strap joins the strip's bus and its track's bridge.
+def test_bus_with_strap(root, rows):
+    cell = compact.compact(stick.read(root / "cells" / "cml_bias_x1" / "cml_bias_x1.stick"), rows)
+    track = int(round(rows.track_y(4) * 1000))
+    metal1 = [box for box in cell.boxes["Metal1"] if box[4] == "RT"]
+    bus = [box for box in metal1 if box[2] - box[0] > SLICE]
+    assert len(bus) == 1
+    straps = [box for box in metal1 if box[1] <= bus[0][3] and box[3] >= track
+              and box[0] <= bus[0][2] and box[2] >= bus[0][0]]
+    assert len(straps) == 2
+    vias = [box for box in cell.boxes["Via1"] if box[4] == "RT"]
+    assert len(vias) == 4 and all(box[1] < track < box[3] for box in vias)
 
 
 #=== Bias cell =================================================================
@@ -189,9 +204,9 @@ def boxes(cell, layer, net=None):
 def test_bias_size(bias_cell):
     assert bias_cell.width % SLICE == 0
     assert bias_cell.height == 3780
-    # the drawn width, so that growth is seen; the whole replica load and
-    # the divider's matched pieces take 118 slices
-    assert bias_cell.width // SLICE <= 118, f"{bias_cell.width // SLICE} slices"
+    # the drawn width, so that growth is seen; the whole replica load, the
+    # divider's matched pieces and the four-finger replica tail take 127 slices
+    assert bias_cell.width // SLICE <= 127, f"{bias_cell.width // SLICE} slices"
 
 
 def test_bias_on_grid(bias_cell):
@@ -241,10 +256,18 @@ def test_pmos_in_well(bias_cell, rows):
     assert (activ & well).count() == 2
 
 
+# The mirror's outer output drain drops to the bias line, and the inner one
+# joins the OTA's output on a Metal2 bridge on track 4, clear of D1.
 def test_output_drains_reach_bias_line(bias_cell, rows):
     stubs = [box for box in boxes(bias_cell, "Metal2", "VBN") if box[2] - box[0] == 200]
-    assert len(stubs) == 3
-    assert all(box[1] == nm_of(rows.bias.bottom) for box in stubs)
+    assert len(stubs) == 1
+    assert stubs[0][1] == nm_of(rows.bias.bottom)
+    track = nm_of(rows.track_y(4))
+    bridges = [box for box in boxes(bias_cell, "Metal2", "VBN") if box[1] < track < box[3]
+               and box[2] - box[0] > SLICE]
+    assert len(bridges) == 1
+    above = [box for box in boxes(bias_cell, "Metal2", "D1") if box[1] > bridges[0][3]]
+    assert above
 
 
 def planted_fault(cell, layer, change):
