@@ -8,7 +8,7 @@
 
 *=== Inputs at the weakest legal levels, A = 1 =================================
 vah    ah     0      {vdd-0.04}
-val    al     0      {vdd-0.25}
+val    al     0      {vdd-0.35}
 
 *=== Set point and start-up ====================================================
 * Each bias cell drives forty buffers, the slowest load, whose own supply
@@ -39,7 +39,7 @@ set num_threads=1
 
 op
 let swing_mv   = (v(vdd0)-v(xb0.rep))*1000
-let swing_from_target_mv = swing_mv-0.28*v(vdd0)*1000
+let swing_from_target_mv = swing_mv-0.40*v(vdd0)*1000
 let tail_ua    = -i(vbuf0)/40*1e6
 let vbn_mv     = v(vbn0)*1000
 let offset_mv  = (v(xb0.rep)-v(xb0.ref))*1000

@@ -14,8 +14,8 @@ xbias  vbn    vbias  0      cml_bias_x1
 vdd    vdd    0      {vdd}
 vone   vone   0      {vdd}
 
-va     a0     0      pulse({vdd-0.25} {vdd-0.04} 0 {edge} {edge} {0.5/freq-edge} {1/freq})
-van    an0    0      pulse({vdd-0.04} {vdd-0.25} 0 {edge} {edge} {0.5/freq-edge} {1/freq})
+va     a0     0      pulse({vdd-0.35} {vdd-0.04} 0 {edge} {edge} {0.5/freq-edge} {1/freq})
+van    an0    0      pulse({vdd-0.04} {vdd-0.35} 0 {edge} {edge} {0.5/freq-edge} {1/freq})
 
 x1     a0  an0 a1  an1 vbn  vone 0  cml_buf_x1
 x2     a1  an1 a2  an2 vbn  vdd  0  cml_buf_x1

@@ -11,10 +11,22 @@ xbias  vbn    vbias  0      cml_bias_x1
 vone   vone   0      {vdd}
 vzero  vzero  0      {vdd}
 vhigh  high   0      {vdd-0.04}
-vlow   low    0      {vdd-0.25}
+vlow   low    0      {vdd-0.35}
 
 xone   high   low    z1     zn1    vbn    vone   0      cml_buf_x1
 xzero  low    high   z0     zn0    vbn    vzero  0      cml_buf_x1
+
+*=== Buffers on a ground offset by the largest allowed difference ==============
+* A served cell's VSS may sit 3.5 mV above or below the bias cell's, which
+* moves an x1 tail by 2 % at most.
+.param ground=3.5m
+vraise raise  0      {ground}
+vlower lower  0      {-ground}
+vup    vup    0      {vdd}
+vdown  vdown  0      {vdd}
+
+xup    high   low    zu     znu    vbn    vup    raise  cml_buf_x1
+xdown  high   low    zd     znd    vbn    vdown  lower  cml_buf_x1
 
 *=== And2 in every input vector, each on its own supply ========================
 * vector n holds A = n mod 2 and B = n div 2
@@ -45,6 +57,8 @@ let cml_buf_x1_voh_drop_mv = (z_high+zn_high+abs(z_high-zn_high))/2*1000
 let cml_buf_x1_vol_drop_mv = (z_low+zn_low-abs(z_low-zn_low))/2*1000
 let cml_buf_x1_swing_mv    = (z_swing+zn_swing-abs(z_swing-zn_swing))/2*1000
 let tail_ua                = -i(vone)*1e6
+let tail_raised_ua         = -i(vup)*1e6
+let tail_lowered_ua        = -i(vdown)*1e6
 let replica_swing_mv       = (v(vbias)-v(xbias.rep))*1000
 * and2: Z is high in vector 3 only, Z_N in vectors 0 to 2
 let and_z_high     = v(vand3)-v(and_z3)
@@ -72,6 +86,8 @@ echo "cml_buf_x1_voh_drop_mv = $&cml_buf_x1_voh_drop_mv"
 echo "cml_buf_x1_vol_drop_mv = $&cml_buf_x1_vol_drop_mv"
 echo "cml_buf_x1_swing_mv = $&cml_buf_x1_swing_mv"
 echo "tail_ua = $&tail_ua"
+echo "tail_raised_ua = $&tail_raised_ua"
+echo "tail_lowered_ua = $&tail_lowered_ua"
 echo "replica_swing_mv = $&replica_swing_mv"
 echo "cml_and2_x1_voh_drop_mv = $&cml_and2_x1_voh_drop_mv"
 echo "cml_and2_x1_vol_drop_mv = $&cml_and2_x1_vol_drop_mv"

@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases" / "bias"
 VIEWS = ROOT / "views" / "spice"
 
 TAU = 1e3 * 10e-12
-LOAD_AREA = (0.5, 5.63)
+LOAD_AREA = (0.5, 8.04)
 
 
 def figures(tmp_path, *cells, corner="tt"):
@@ -30,7 +30,7 @@ def rc(tmp_path_factory):
 
 def test_operating_point(rc):
     vdd = CORNERS["tt"][3]
-    assert rc["swing_mv"] == pytest.approx(0.28 * vdd * 1000, rel=1e-6)
+    assert rc["swing_mv"] == pytest.approx(0.40 * vdd * 1000, rel=1e-6)
     assert rc["offset_mv"] == pytest.approx(0.01 * vdd * 1000, rel=1e-6)
     assert rc["tail_ua"] == pytest.approx(vdd / 10e3 * 1e6, rel=1e-6)
     assert rc["vbn_mv"] == pytest.approx(0.8 * vdd * 1000, rel=1e-6)
@@ -109,15 +109,15 @@ def load_resistance(tmp_path, corner):
     return run(body, [], corner, tmp_path)["ohm"]
 
 
-# The tail of an x1 buffer carries 0.28 VDD over its load at the corner's
+# The tail of an x1 buffer carries 0.40 VDD over its load at the corner's
 # rppd. 8 % holds the replica's offset and the tail's drain difference and
-# still tells tt from ss (112 uA against 89 uA).
+# still tells tt from ss (113 uA against 88 uA).
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_tail_current_by_hand(tmp_path, corner):
     vdd = CORNERS[corner][3]
     ohm = load_resistance(tmp_path / "load", corner)
-    expected = 0.28 * vdd / ohm * 1e6
+    expected = 0.40 * vdd / ohm * 1e6
     found = figures(tmp_path / "bench", VIEWS / "cml_bias_x1.spice",
                     VIEWS / "cml_buf_x1.spice", corner=corner)
     assert found["tail_ua"] == pytest.approx(expected, rel=0.08)
-    assert found["swing_mv"] == pytest.approx(0.28 * vdd * 1000, rel=0.05)
+    assert found["swing_mv"] == pytest.approx(0.40 * vdd * 1000, rel=0.05)

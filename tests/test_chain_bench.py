@@ -130,7 +130,7 @@ def test_first_stage_against_tail_times_load(tmp_path, corner):
     body = re.sub(r"^foreach rate.*?^end$", "", deck_body(DECK), flags=re.M | re.S)
     assert "foreach" not in body
     found = run(body, cells, corner, tmp_path / "chain")
-    ohm = rppd_ohm(tmp_path / "load", corner, 0.5, 5.63)
+    ohm = rppd_ohm(tmp_path / "load", corner, 0.5, 8.04)
     drops = (found["stage1_voh_drop_mv"] + found["stage1_vol_drop_mv"]) * 1e-3
     assert drops == pytest.approx(found["stage1_tail_ua"] * 1e-6 * ohm, rel=0.03)
     assert found["stage1_swing_mv"] * 1e-3 < found["stage1_tail_ua"] * 1e-6 * ohm

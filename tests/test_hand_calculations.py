@@ -4,13 +4,14 @@
 
 import json
 import math
+import re
 
 import pytest
 
 from bench import ROOT, CORNERS, rppd_ohm, run
 from ignis_cml.characterise.liberty import read
 
-LOAD_AREA = (0.5, 5.63)
+LOAD_AREA = (0.5, 8.04)
 EXTRACTED = ROOT / "build" / "extracted" / "cml_buf_x1.spice"
 SLEW_0    = 0
 LOADS     = (3, 4)
@@ -73,14 +74,14 @@ def test_delay_against_rc(ohm, corner):
     assert rc < delays[last] < 1.15 * rc
 
 
-# With the tail at 0.28 VDD over the load, the static power is VDD times
+# With the tail at 0.40 VDD over the load, the static power is VDD times
 # that current (8 % holds the replica's offset, as in the bias cell).
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_leakage_against_vdd_times_tail(ohm, corner):
     cell, _, _ = rise_table(corner)
     vdd = CORNERS[corner][3]
     watts = float(cell.attributes["cell_leakage_power"]) * 1e-9
-    assert watts == pytest.approx(vdd * 0.28 * vdd / ohm[corner], rel=0.08)
+    assert watts == pytest.approx(vdd * 0.40 * vdd / ohm[corner], rel=0.08)
 
 
 # A first-order output sampled a quarter period after its crossing opens
@@ -100,19 +101,19 @@ def test_toggle_rate_against_rc(ohm, corner):
 
 
 #=== cml_and2_x1 ===============================================================
-# Each load is two rppd halves of 2.83 um in series. In every input vector
+# Each load is two rppd halves of 3.88 um in series. In every input vector
 # the whole tail flows through the two loads, so the drops of Z and Z_N add
 # up to the supply current times one folded load.
 
 AND2_EXTRACTED = ROOT / "build" / "extracted" / "cml_and2_x1.spice"
 BIAS_EXTRACTED = ROOT / "build" / "extracted" / "cml_bias_x1.spice"
-HALF_AREA = (0.5, 2.83)
+HALF_AREA = (0.5, 3.88)
 
 AND2_DECK = """
 vbias  vbias  0      {vdd}
 xbias  vbn    vbias  0      cml_bias_x1
 vhigh  high   0      {vdd-0.04}
-vlow   low    0      {vdd-0.25}
+vlow   low    0      {vdd-0.35}
 """ + "\n".join(
     f"vs{n} s{n} 0 {{vdd}}\n"
     f"x{n} {'high low' if n & 1 else 'low high'} {'high low' if n >> 1 else 'low high'} "
@@ -138,3 +139,41 @@ def test_and2_drops_against_supply_times_load(tmp_path, corner):
     characterised = json.loads(path.read_text())["cells"]["cml_and2_x1"]
     least = min(found[f"supply{n}"] for n in range(4)) * 2 * half
     assert 0.8 * least < characterised["swing_mv"] * 1e-3 < least
+
+
+#=== VSS strap spacing =========================================================
+# The rail between two straps as a ladder of 72 segments, each inner node
+# sinking its share of the buffers' current: the middle node must stay within
+# the specification's 3.5 mV at the stated span and rise past it 5 % further.
+
+GROUND       = 3.5                 # mV
+RAIL_WIDTH   = 0.44                # um
+SEGMENTS     = 72
+SS_SHEET     = 0.135 * (1 + 3400e-6 * (125 - 27))
+SS_TAIL_UA   = 88.5
+
+
+def buffer_width():
+    text = (ROOT / "views" / "lef" / "cml_buf_x1.lef").read_text()
+    match = re.search(r"SIZE ([0-9.]+) BY", text)
+    assert match, "no SIZE in the buffer's LEF"
+    return float(match[1])
+
+
+def ladder_rise(span, rows, folder):
+    step = span / SEGMENTS
+    ohm = SS_SHEET / RAIL_WIDTH * step
+    amps = rows * SS_TAIL_UA * 1e-6 / buffer_width() * step
+    lines = ["vleft n0 0 0", f"vright n{SEGMENTS} 0 0"]
+    lines += [f"r{k} n{k} n{k + 1} {ohm:.6g}" for k in range(SEGMENTS)]
+    lines += [f"i{k} 0 n{k} {amps:.6g}" for k in range(1, SEGMENTS)]
+    lines += [".control", "op", f"let rise = v(n{SEGMENTS // 2})*1000",
+              'echo "rise = $&rise"', ".endc"]
+    return run("\n".join(lines), [], "ss", folder)["rise"]
+
+
+@pytest.mark.parametrize("span, rows", [(98.0, 1), (69.0, 2)])
+def test_strap_spacing_holds_the_ground(tmp_path, span, rows):
+    assert buffer_width() == pytest.approx(12.48)
+    assert ladder_rise(span, rows, tmp_path / "span") <= GROUND
+    assert ladder_rise(span * 1.05, rows, tmp_path / "longer") > GROUND

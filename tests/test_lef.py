@@ -86,7 +86,7 @@ def test_pin_without_metal(buf_cell, tmp_path, net):
 
 
 def test_pin_on_metal2_only(buf_cell):
-    cell = without(buf_cell, "A", ["Metal1"])
+    cell = without(buf_cell, "A", ["Metal1", "Metal2"])
     cell.add("Metal2", (1000, 2000, 1400, 2400), "A")
     block = pin_block(lef.lef_text(cell), "A")
     assert layer_rects(block, "Metal2") == [(1.0, 2.0, 1.4, 2.4)]

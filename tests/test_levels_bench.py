@@ -15,28 +15,28 @@ CASES = ROOT / "tests" / "cases" / "bias"
 VIEWS = ROOT / "views" / "spice"
 
 # The better net follows its input with gain 1.2 and sits 10 mV down, the
-# worse with gain 1.1 and 20 mV down. Inputs are 40 mV and 250 mV below VDD:
-#   better: high 58 mV, low 310 mV, swing 252 mV
-#   worse:  high 64 mV, low 295 mV, swing 231 mV
+# worse with gain 1.1 and 20 mV down. Inputs are 40 mV and 350 mV below VDD:
+#   better: high 58 mV, low 430 mV, swing 372 mV
+#   worse:  high 64 mV, low 405 mV, swing 341 mV
 WORST = {"cml_buf_x1_voh_drop_mv": 64.0,
-         "cml_buf_x1_vol_drop_mv": 295.0,
-         "cml_buf_x1_swing_mv": 231.0}
+         "cml_buf_x1_vol_drop_mv": 405.0,
+         "cml_buf_x1_swing_mv": 341.0}
 
 
 # The and2 stand-ins lean on the lower input, so the three low states of Z
 # and the three high states of Z_N differ, and the worst one is vector 1 in
 # one case and vector 2 in the other. Below VDD, in mV:
-#   levels_z_first:  Z lows 310, 301.6, 318.4, high 58; Z_N highs 64, 70.3,
-#                    57.7, low 295; the worst net is Z_N
-#   levels_zn_first: Z lows 295, 301.3, 288.7, high 64; Z_N highs 58, 53.8,
-#                    62.2, low 310; the worst net is Z
-# The greatest swing is 318.4 - 58 mV on Z in the first case and 310 - 53.8 mV
+#   levels_z_first:  Z lows 430, 417.6, 442.4, high 58; Z_N highs 64, 73.3,
+#                    54.7, low 405; the worst net is Z_N
+#   levels_zn_first: Z lows 405, 395.7, 414.3, high 64; Z_N highs 58, 64.2,
+#                    51.8, low 430; the worst net is Z
+# The greatest swing is 442.4 - 58 mV on Z in the first case and 430 - 51.8 mV
 # on Z_N in the second.
 AND2_WORST = {
-    "levels_z_first":  {"cml_and2_x1_voh_drop_mv": 70.3, "cml_and2_x1_vol_drop_mv": 295.0,
-                        "cml_and2_x1_swing_mv": 224.7, "cml_and2_x1_swing_greatest_mv": 260.4},
-    "levels_zn_first": {"cml_and2_x1_voh_drop_mv": 64.0, "cml_and2_x1_vol_drop_mv": 288.7,
-                        "cml_and2_x1_swing_mv": 224.7, "cml_and2_x1_swing_greatest_mv": 256.2},
+    "levels_z_first":  {"cml_and2_x1_voh_drop_mv": 73.3, "cml_and2_x1_vol_drop_mv": 405.0,
+                        "cml_and2_x1_swing_mv": 331.7, "cml_and2_x1_swing_greatest_mv": 384.4},
+    "levels_zn_first": {"cml_and2_x1_voh_drop_mv": 64.2, "cml_and2_x1_vol_drop_mv": 395.7,
+                        "cml_and2_x1_swing_mv": 331.7, "cml_and2_x1_swing_greatest_mv": 378.2},
 }
 
 
@@ -48,7 +48,7 @@ def test_worst_net_in_either_order(tmp_path, case):
     for name, value in AND2_WORST[case].items():
         assert found[name] == pytest.approx(value, abs=0.01), name
     assert found["tail_ua"] == pytest.approx(1.2 / 10e3 * 1e6, rel=1e-6)
-    assert found["replica_swing_mv"] == pytest.approx(0.28 * 1.2 * 1000, rel=1e-6)
+    assert found["replica_swing_mv"] == pytest.approx(0.40 * 1.2 * 1000, rel=1e-6)
 
 
 def test_missing_buffer_fails(tmp_path):
@@ -190,7 +190,7 @@ def planted_view(tmp_path, cell, old, new, count):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_short_buffer_loads_fail(tmp_path, load_ohm, corner):
-    views = planted_view(tmp_path, "cml_buf_x1", "l='5.63u'", "l='1.0u'", 2)
+    views = planted_view(tmp_path, "cml_buf_x1", "l='8.04u'", "l='1.0u'", 2)
     found = schematic_levels(tmp_path / "run", corner, views)
     failures = judge_cell(found, "cml_buf_x1", load_ohm("cml_buf_x1", corner))
     assert any(failure.startswith("V_OH + V_OL") for failure in failures), failures
@@ -199,7 +199,7 @@ def test_short_buffer_loads_fail(tmp_path, load_ohm, corner):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_short_and2_halves_fail(tmp_path, load_ohm, corner):
-    views = planted_view(tmp_path, "cml_and2_x1", "l='2.83u'", "l='0.5u'", 4)
+    views = planted_view(tmp_path, "cml_and2_x1", "l='3.88u'", "l='0.5u'", 4)
     found = schematic_levels(tmp_path / "run", corner, views)
     failures = judge_cell(found, "cml_and2_x1", load_ohm("cml_and2_x1", corner), greatest=True)
     assert any(failure.startswith("V_OH + V_OL") for failure in failures), failures
@@ -253,8 +253,8 @@ def test_judge_cell_missing_figure_fails():
 
 def test_load_bodies_of_the_views():
     buf, and2 = VIEWS / "cml_buf_x1.spice", VIEWS / "cml_and2_x1.spice"
-    assert load_bodies(buf, "cml_buf_x1", "Z") == [(0.5, 5.63)]
-    assert load_bodies(and2, "cml_and2_x1", "Z_N") == [(0.5, 2.83), (0.5, 2.83)]
+    assert load_bodies(buf, "cml_buf_x1", "Z") == [(0.5, 8.04)]
+    assert load_bodies(and2, "cml_and2_x1", "Z_N") == [(0.5, 3.88), (0.5, 3.88)]
 
 
 @pytest.mark.parametrize("new, output", [("+ VDD ZX VSS", "Z"), ("+ VDD Z_N VSS", "Z_N")])

@@ -12,17 +12,15 @@ from ihp_hdl21.primitives import LV_NMOS, RPPD
 from ignis_cml.schematic import PTAP1, main
 
 #=== Sizes =====================================================================
-# Fingers of 2.15 um: A and A_N 15.05 um in seven, B 17.2 um in eight and
-# B_N 8.6 um in four. B_N conducts only while its drain (Z) sits low, and
-# half its width halves its leakage into Z when B is high. Each load is
-# folded into two halves of 2.83 um, 1.05 times the resistance of one x1
+# Fingers of 2.15 um: A and A_N 6.45 um in three, B and B_N 8.6 um in four.
+# Each load is folded into two halves of 3.88 um, the resistance of one x1
 # load with its four heads counted.
 
-TAIL_SIZE = IhpMosParams(w=1.4 * µ, l=0.5 * µ, ng=2)
-LOWER_SIZE = IhpMosParams(w=17.2 * µ, l=0.13 * µ, ng=8)
-LOWER_N_SIZE = IhpMosParams(w=8.6 * µ, l=0.13 * µ, ng=4)
-UPPER_SIZE = IhpMosParams(w=15.05 * µ, l=0.13 * µ, ng=7)
-HALF_SIZE = IhpResParams(w=0.5 * µ, l=2.83 * µ)
+TAIL_SIZE = IhpMosParams(w=2.8 * µ, l=0.5 * µ, ng=4)
+LOWER_SIZE = IhpMosParams(w=8.6 * µ, l=0.13 * µ, ng=4)
+LOWER_N_SIZE = LOWER_SIZE
+UPPER_SIZE = IhpMosParams(w=6.45 * µ, l=0.13 * µ, ng=3)
+HALF_SIZE = IhpResParams(w=0.5 * µ, l=3.88 * µ)
 
 #=== Cell ======================================================================
 

@@ -13,29 +13,26 @@ from ignis_cml.schematic import NTAP1, PTAP1, main
 
 #=== Sizes =====================================================================
 # The replica matches one x1 half-gate, its load drawn whole like an x1 load.
-# The divider sets the replica's load node to 0.72 VDD: 6.05 um over 6.05 um
-# and 9.65 um of rppd in series gives 0.280 of VDD at tt and ss, heads
+# The divider sets the replica's load node to 0.60 VDD: 10.0 um over 10.0 um
+# and 4.86 um of rppd in series gives 0.400 of VDD at every corner, heads
 # included, and the lower leg is drawn in the two pieces that it simulates.
 
-TAIL_SIZE = IhpMosParams(w=1.4 * µ, l=0.5 * µ, ng=2)
-PAIR_SIZE = IhpMosParams(w=5.6 * µ, l=0.13 * µ, ng=8)
-LOAD_SIZE = IhpResParams(w=0.5 * µ, l=5.63 * µ)
+TAIL_SIZE = IhpMosParams(w=2.8 * µ, l=0.5 * µ, ng=4)
+PAIR_SIZE = IhpMosParams(w=2.8 * µ, l=0.13 * µ, ng=4)
+LOAD_SIZE = IhpResParams(w=0.5 * µ, l=8.04 * µ)
 
-UPPER_SIZE = IhpResParams(w=0.5 * µ, l=6.05 * µ)
-LOWER_NEAR_SIZE = IhpResParams(w=0.5 * µ, l=6.05 * µ)
-LOWER_FAR_SIZE = IhpResParams(w=0.5 * µ, l=9.65 * µ)
+UPPER_SIZE = IhpResParams(w=0.5 * µ, l=10.0 * µ)
+LOWER_NEAR_SIZE = IhpResParams(w=0.5 * µ, l=10.0 * µ)
+LOWER_FAR_SIZE = IhpResParams(w=0.5 * µ, l=4.86 * µ)
 
-REFERENCE_SIZE = IhpResParams(w=0.5 * µ, l=20.91 * µ)
+REFERENCE_SIZE = IhpResParams(w=0.5 * µ, l=20.90 * µ)
 DIODE_SIZE = IhpMosParams(w=2.8 * µ, l=1.0 * µ, ng=4)
 SOURCE_SIZE = IhpMosParams(w=0.7 * µ, l=4.0 * µ, ng=1)
 
-INPUT_SIZE = IhpMosParams(w=4.2 * µ, l=2.0 * µ, ng=6)
+INPUT_SIZE = IhpMosParams(w=4.2 * µ, l=2.0 * µ, ng=2)
 
-# VBN sits only 166 mV below VDD at ss, where the output device leaves
-# saturation. It is 5/4 the width of the diode, which moves the OTA's
-# balanced output up towards that level and keeps the ss swing on target.
 MIRROR_SIZE = IhpMosParams(w=4.0 * µ, l=1.0 * µ, ng=4)
-OUTPUT_SIZE = IhpMosParams(w=5.0 * µ, l=1.0 * µ, ng=5)
+OUTPUT_SIZE = MIRROR_SIZE
 
 HOLD_SIZE = IhpMosParams(w=2.8 * µ, l=5.0 * µ, ng=4)
 

@@ -12,10 +12,10 @@ from ihp_hdl21.primitives import LV_NMOS, RPPD
 from ignis_cml.schematic import PTAP1, main
 
 # ihp-hdl21 passes w and l through unscaled, while the kit's subcircuits take
-# metres. Sizes are therefore given with the micro prefix ("5.6u").
-TAIL_SIZE = IhpMosParams(w=1.4 * µ, l=0.5 * µ, ng=2)
-PAIR_SIZE = IhpMosParams(w=5.6 * µ, l=0.13 * µ, ng=8)
-LOAD_SIZE = IhpResParams(w=0.5 * µ, l=5.63 * µ)
+# metres. Sizes are therefore given with the micro prefix ("2.8u").
+TAIL_SIZE = IhpMosParams(w=2.8 * µ, l=0.5 * µ, ng=4)
+PAIR_SIZE = IhpMosParams(w=2.8 * µ, l=0.13 * µ, ng=4)
+LOAD_SIZE = IhpResParams(w=0.5 * µ, l=8.04 * µ)
 
 #=== Cell ======================================================================
 

@@ -10,8 +10,8 @@ module cml_buf_x1 (Z, Z_N, A, A_N, VBN);
   assign Z_N = ~A;
 
   specify
-    (A => Z) = (0.046208, 0.044729);
-    (A => Z_N) = (0.044729, 0.043427);
+    (A => Z) = (0.051830, 0.049422);
+    (A => Z_N) = (0.050282, 0.048547);
   endspecify
 
 endmodule

@@ -3,8 +3,8 @@
 etarget target vss vdd vss 0.8
 rout    target vbn 1k
 chold   vbn    vss 10p
-erep    rep    vss vdd vss 0.72
-eref    ref    vss vdd vss 0.71
+erep    rep    vss vdd vss 0.60
+eref    ref    vss vdd vss 0.59
 .ends
 
 .subckt cml_buf_x1 a an z zn vbn vdd vss
