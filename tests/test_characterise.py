@@ -434,7 +434,7 @@ def test_summary_refuses_an_output_stuck_in_every_state():
 #=== Rates of max_capacitance ==================================================
 
 
-@pytest.mark.parametrize("name, rate", [("cml_buf_x1", 1.28), ("cml_and2_x1", 0.64)])
+@pytest.mark.parametrize("name, rate", [("cml_buf_x1", 1.28), ("cml_and2_x1", 1.28)])
 def test_rate_of_max_capacitance(name, rate):
     assert library.cell(name, "signoff/cml.toml", ROOT).rate == rate
 
@@ -445,7 +445,10 @@ def test_cell_without_a_rate_is_refused(monkeypatch):
         library.cell("cml_and2_x1", "signoff/cml.toml", ROOT)
 
 
+# Both cells take the clock rate, so the and2 is given a rate of its own here
+# to tell the cell's rate from a constant.
 def test_max_load_searches_at_the_cells_rate(monkeypatch):
+    monkeypatch.setitem(library.RATE, "cml_and2_x1", 0.64)
     seen = []
     monkeypatch.setattr(cells, "toggle_passes",
                         lambda runner, cell, corner, paths, pin, rate, load: seen.append(rate) or load < 0.01)

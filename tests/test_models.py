@@ -2,6 +2,7 @@
 # test_models.py      Liberty, Verilog, second extraction and datasheet
 #-------------------------------------------------------------------------------
 
+import copy
 import re
 from pathlib import Path
 
@@ -68,6 +69,30 @@ def test_liberty_round_trip(written):
     assert "function" not in cell.one("pin", "VBN").attributes
     whens = sorted(group.attributes["when"] for group in cell.find("leakage_power"))
     assert whens == ["!A&A_N", "A&!A_N"]
+
+
+# The input_voltage group takes the cells' configured levels, 1.2 V less
+# 0.25 V and 0.04 V here.
+def test_liberty_levels_from_the_cells(written):
+    group = liberty.read(written).one("input_voltage", "cml")
+    assert float(group.attributes["vil"]) == pytest.approx(0.95)
+    assert float(group.attributes["vih"]) == pytest.approx(1.16)
+
+
+@pytest.mark.parametrize("pin, levels", [("A_N", ["vdd - 0.35", "vdd - 0.04"]),
+                                         ("A", ["vdd - 0.25", "vdd - 0.05"])])
+def test_liberty_levels_must_agree(tmp_path, pin, levels):
+    cell = copy.deepcopy(BUF)
+    cell.levels[pin] = levels
+    with pytest.raises(CharacteriseError, match="must share one pair of levels at tt, and 2"):
+        liberty.write(tmp_path / "x.lib", TT, [cell], results(), "cases")
+    assert not (tmp_path / "x.lib").exists()
+
+
+def test_liberty_without_logic_cells_fails(tmp_path):
+    bias = library.Cell("cml_bias_x1", ["VBN", "VDD", "VSS"], {}, {}, {}, [], "")
+    with pytest.raises(CharacteriseError, match="and 0 are configured"):
+        liberty.write(tmp_path / "x.lib", TT, [bias], results(), "cases")
 
 
 def test_incomplete_table_is_not_written(tmp_path):

@@ -184,13 +184,12 @@ ARCS = {
 }
 
 
-# Rate (GHz) at which max_capacitance is taken: a buffer may carry the clock,
-# a gate carries the half-rate data ahead of the last multiplexer
+# Rate (GHz) at which max_capacitance is taken. Every cell so far opens
+# 250 mV at the link's clock, so each may carry it.
 CLOCK_RATE = 1.28
-DATA_RATE  = 0.64
 RATE = {
     "cml_buf_x1":  CLOCK_RATE,
-    "cml_and2_x1": DATA_RATE,
+    "cml_and2_x1": CLOCK_RATE,
 }
 
 BIAS = {"cml_bias_x1"}
