@@ -43,12 +43,8 @@ LEVEL_TOLERANCE = 0.0005    # V, Liberty levels are written to 1 mV
 RATE_TOLERANCE  = 1e-6      # GHz
 UNIT_TOLERANCE  = 1e-3      # share of one tail unit
 
-# evidence for cells taken below the clock rate
-HALF_RATE = {
-    "cml_and2_x1": ("Driven at {clock:g} GHz from B at the weakest legal levels, it opens only "
-                    "197.5 mV at ss into one x1 input and 5 fF (ignis-cml sizing study, "
-                    "section 5)."),
-}
+# evidence for cells taken below the clock rate; none is, since the second cut
+HALF_RATE = {}
 
 
 #=== Liberty tables ============================================================
@@ -656,9 +652,9 @@ def limit_section(sections, number):
         rows.append(row + [f"{slew * 1e3:.0f}"])
     lines += list_table(header, rows)
     lines += paragraph(
-        "A buffer's max_capacitance is taken at the clock rate, because a buffer may",
-        "carry the clock. A gate's is taken at half that rate, the fastest pattern of",
-        "the half-rate data ahead of the last multiplexer. Each rate is read from the",
+        "A cell's max_capacitance is taken at the clock rate when the cell opens",
+        "250 mV there and may carry the clock, and at half that rate, the fastest",
+        "pattern of the half-rate data, when it does not. Each rate is read from the",
         "comment beside max_capacitance in the Liberty file.")
 
     restricted = []

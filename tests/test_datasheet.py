@@ -171,7 +171,7 @@ def config(tmp_path, levels):
 def test_levels_from_the_configuration():
     found = datasheet.levels(ROOT / "signoff" / "cml.toml", "cml_and2_x1")
     assert sorted(found) == ["A", "A_N", "B", "B_N", "Z", "Z_N"]
-    assert found["B_N"] == pytest.approx((0.25, 0.04))
+    assert found["B_N"] == pytest.approx((0.35, 0.04))
 
 
 @pytest.mark.parametrize("levels, message", [
@@ -191,18 +191,18 @@ def test_cell_missing_from_the_configuration_fails(tmp_path):
         datasheet.levels(config(tmp_path, "{}"), "cml_and2_x1")
 
 
-@pytest.mark.parametrize("vil, fails", [("0.9505", False), ("0.9495", False),
-                                        ("0.9506", True), ("0.9494", True)])
+@pytest.mark.parametrize("vil, fails", [("0.8505", False), ("0.8495", False),
+                                        ("0.8506", True), ("0.8494", True)])
 def test_levels_must_match_the_liberty(tmp_path, vil, fails):
-    path = edited(tmp_path, TT, "vil : 0.950;", f"vil : {vil};")
+    path = edited(tmp_path, TT, "vil : 0.850;", f"vil : {vil};")
     top = liberty.read(path)
     declared = {"input": datasheet.liberty_levels(top, 1.2, "input_voltage"),
                 "output": datasheet.liberty_levels(top, 1.2, "output_voltage")}
     cell = top.one("cell", "cml_buf_x1")
-    depths = {pin: (0.25, 0.04) for pin in ("A", "A_N", "Z", "Z_N")}
+    depths = {pin: (0.35, 0.04) for pin in ("A", "A_N", "Z", "Z_N")}
     found = datasheet.pins(cell, "cml_buf_x1", depths)
     if fails:
-        with pytest.raises(CharacteriseError, match="A is at VDD - 250.0 mV"):
+        with pytest.raises(CharacteriseError, match="A is at VDD - 350.0 mV"):
             datasheet.check_levels("cml_buf_x1", found, declared)
     else:
         datasheet.check_levels("cml_buf_x1", found, declared)
@@ -248,7 +248,7 @@ def test_output_without_function_fails(tmp_path):
 def test_rates_from_the_comments():
     noted = datasheet.rates(TT)
     assert noted[("cml_buf_x1", "Z")] == 1.28
-    assert noted[("cml_and2_x1", "Z_N")] == 0.64
+    assert noted[("cml_and2_x1", "Z_N")] == 1.28
 
 
 @pytest.mark.parametrize("first, second", [("0.020000", "0.030000"), ("0.030000", "0.020000")])
@@ -267,29 +267,30 @@ def test_liberty_without_max_capacitance_fails(tmp_path):
         datasheet.load_limit(cell, "cml_buf_x1", datasheet.rates(path))
 
 
+# The first two rate comments in the file are those of Z and Z_N of cml_buf_x1.
 def test_max_capacitance_without_a_rate_fails(tmp_path):
-    path = edited(tmp_path, TT, "/* 250 mV opening at 0.64 GHz, weakest legal drive */", "")
-    cell = liberty.read(path).one("cell", "cml_and2_x1")
-    with pytest.raises(CharacteriseError, match="cml_and2_x1 Z names no rate"):
-        datasheet.load_limit(cell, "cml_and2_x1", datasheet.rates(path))
+    path = edited(tmp_path, TT, "/* 250 mV opening at 1.28 GHz, weakest legal drive */", "")
+    cell = liberty.read(path).one("cell", "cml_buf_x1")
+    with pytest.raises(CharacteriseError, match="cml_buf_x1 Z names no rate"):
+        datasheet.load_limit(cell, "cml_buf_x1", datasheet.rates(path))
 
 
-@pytest.mark.parametrize("rate, fails", [("0.640001", False), ("0.640002", True), ("1.28", True)])
+@pytest.mark.parametrize("rate, fails", [("1.280001", False), ("1.280002", True), ("0.64", True)])
 def test_rate_other_than_the_characterisers_fails(tmp_path, rate, fails):
-    path = edited(tmp_path, TT, "opening at 0.64 GHz", f"opening at {rate} GHz", 2)
-    cell = liberty.read(path).one("cell", "cml_and2_x1")
+    path = edited(tmp_path, TT, "opening at 1.28 GHz", f"opening at {rate} GHz", 2)
+    cell = liberty.read(path).one("cell", "cml_buf_x1")
     if fails:
-        with pytest.raises(CharacteriseError, match="the characteriser at 0.64 GHz"):
-            datasheet.load_limit(cell, "cml_and2_x1", datasheet.rates(path))
+        with pytest.raises(CharacteriseError, match="the characteriser at 1.28 GHz"):
+            datasheet.load_limit(cell, "cml_buf_x1", datasheet.rates(path))
     else:
-        datasheet.load_limit(cell, "cml_and2_x1", datasheet.rates(path))
+        datasheet.load_limit(cell, "cml_buf_x1", datasheet.rates(path))
 
 
 def test_outputs_at_two_rates_fail(tmp_path):
-    path = edited(tmp_path, TT, "opening at 0.64 GHz", "opening at 0.32 GHz")
-    cell = liberty.read(path).one("cell", "cml_and2_x1")
+    path = edited(tmp_path, TT, "opening at 1.28 GHz", "opening at 0.32 GHz")
+    cell = liberty.read(path).one("cell", "cml_buf_x1")
     with pytest.raises(CharacteriseError, match="name 2 rates"):
-        datasheet.load_limit(cell, "cml_and2_x1", datasheet.rates(path))
+        datasheet.load_limit(cell, "cml_buf_x1", datasheet.rates(path))
 
 
 @pytest.mark.parametrize("limit, count", [(0.010701, 1), (0.0107009, 0), (0.032103, 3)])
@@ -327,12 +328,22 @@ def test_least_toggle_rate_either_order(order):
     assert datasheet.least_toggle(sections, "x") == (0.76, "B", "ss")
 
 
-def test_gate_below_the_clock_rate_is_restricted():
-    found = " ".join(datasheet.restriction("cml_and2_x1", 0.64, (0.76, "B", "ss")))
+# No cell is taken below the clock rate since the second cut, so a stand-in
+# gate with its evidence is restricted here.
+def test_gate_below_the_clock_rate_is_restricted(monkeypatch):
+    monkeypatch.setattr(datasheet, "HALF_RATE",
+                        {"cml_gate_x1": "At {clock:g} GHz it opens 197.5 mV at ss."})
+    found = " ".join(datasheet.restriction("cml_gate_x1", 0.64, (0.76, "B", "ss")))
     assert "gate for half-rate data" in found
     assert "kept off every net that carries the 1.28 GHz clock" in found
-    assert "197.5 mV" in found
+    assert "At 1.28 GHz it opens 197.5 mV" in found
     assert "0.76 GHz, from B at ss" in found
+
+
+def test_gate_below_the_clock_rate_without_evidence_fails():
+    with pytest.raises(CharacteriseError, match="cml_and2_x1 is taken at 0.64 GHz and no "
+                                                "restriction is written"):
+        datasheet.restriction("cml_and2_x1", 0.64, (0.76, "B", "ss"))
 
 
 @pytest.mark.parametrize("rate, restricted", [(1.28, False), (1.279999, False), (1.279998, True)])
@@ -512,9 +523,9 @@ def test_datasheet_end_to_end(tmp_path, capsys):
     assert "0.110 nW" in text
     assert "Delay from A at 12 fF and 60 ps (ps)" in text
     assert "     - 98.0" in text
-    assert "VDD − 250 mV" in text and "VDD − 40 mV" in text
-    assert "0.950 V and 1.160 V at tt" in text
-    assert "2.1 Restrictions on use" in text
+    assert "VDD − 350 mV" in text and "VDD − 40 mV" in text
+    assert "0.850 V and 1.160 V at tt" in text
+    assert "Restrictions on use" not in text
     assert str(ROOT) not in text and str(CASES) not in text and str(tmp_path) not in text
     for number, line in enumerate(lines):
         if line == ".. list-table::":
