@@ -312,10 +312,10 @@ def test_bias_review_loop_gain(tmp_path):
     assert result.returncode == 0, result.stderr
     vdd, swing, miss, tail, buffer, gain, mirror = bias_row(result.stdout, "tt")
     assert (vdd, swing, tail, buffer) == (1.2, 300.0, 100.0, 280.0)
-    assert miss == pytest.approx(300.0 - 336.0)
+    assert miss == pytest.approx(300.0 - 480.0)
     assert gain == pytest.approx(9.0)
-    assert mirror == pytest.approx(330.0 - 336.0)
-    assert bias_row(result.stdout, "ff")[2] == pytest.approx(300.0 - 369.6)
+    assert mirror == pytest.approx(330.0 - 480.0)
+    assert bias_row(result.stdout, "ff")[2] == pytest.approx(300.0 - 528.0)
 
 
 @pytest.mark.parametrize("moved", [300.0, 299.5, 301.0])
@@ -332,3 +332,14 @@ def test_bias_review_missing_figure_fails(tmp_path):
     result = run(env=env, script="run_bias_review.sh")
     assert result.returncode != 0
     assert "figure cml_buf_x1_swing_mv missing" in result.stderr
+
+
+# The bias review runs the levels bench's body, so it must include a view of
+# every cell that the body instantiates.
+def test_bias_review_includes_every_cell_of_the_body():
+    body = (bench.ROOT / "benches" / "levels.sp").read_text().splitlines()
+    cells = {line.split()[-1] for line in body if line[:1].lower() == "x"}
+    script = (bench.ROOT / "benches" / "review" / "run_bias_review.sh").read_text()
+    included = next(line for line in script.splitlines() if line.strip().startswith('cat "$views'))
+    assert cells == {"cml_bias_x1", "cml_buf_x1", "cml_and2_x1"}
+    assert all(f"$views/{cell}.spice" in included or cell == "cml_bias_x1" for cell in cells)

@@ -12,7 +12,8 @@ script=run_bias_review
 
 body=../levels.sp
 views=../../views/spice
-for file in "$body" "$views/cml_bias_x1.spice" "$views/cml_buf_x1.spice"; do
+for file in "$body" "$views/cml_bias_x1.spice" "$views/cml_buf_x1.spice" \
+            "$views/cml_and2_x1.spice"; do
   [ -f "$file" ] || fail "missing $file"
 done
 
@@ -28,7 +29,7 @@ variant() {
            { print }' "$views/cml_bias_x1.spice" ;;
     mirror)
       awk '/^xM4$/ { m4 = 1 }
-           m4 && /^\+ w=/ { sub(/w=.5u. l=.1u. ng=.5./, "w='"'"'8u'"'"' l='"'"'1u'"'"' ng='"'"'8'"'"'"); m4 = 0 }
+           m4 && /^\+ w=/ { sub(/w=.4u. l=.1u. ng=.4./, "w='"'"'8u'"'"' l='"'"'1u'"'"' ng='"'"'8'"'"'"); m4 = 0 }
            { print }' "$views/cml_bias_x1.spice" ;;
   esac
 }
@@ -43,7 +44,7 @@ run_case() {
     echo ".temp $4"
     echo ".param vdd=$5"
     variant "$6"
-    cat "$views/cml_buf_x1.spice"
+    cat "$views/cml_buf_x1.spice" "$views/cml_and2_x1.spice"
     sed -e '1d' -e '/^\.end$/d' "$body"
     echo ".end"
   } > "$work/$deck"
@@ -66,9 +67,9 @@ done
 
 #=== Summary ===================================================================
 echo "cml_bias_x1 and cml_buf_x1 schematics, inputs at the weakest legal levels"
-echo "swing_mV: replica swing; miss_mV: less 0.28 VDD; buf_mV: buffer swing"
+echo "swing_mV: replica swing; miss_mV: less 0.40 VDD; buf_mV: buffer swing"
 echo "loop_gain: from the set point's move for 1 mV at M1's gate"
-echo "mirror_miss_mV: replica swing less 0.28 VDD with M4 twice M3"
+echo "mirror_miss_mV: replica swing less 0.40 VDD with M4 twice M3"
 printf "%-6s %6s %9s %9s %9s %9s %10s %15s\n" \
        corner vdd swing_mV miss_mV tail_uA buf_mV loop_gain mirror_miss_mV
 for corner in "tt 1.2" "ss 1.08" "ff 1.32"; do
@@ -83,7 +84,7 @@ for corner in "tt 1.2" "ss 1.08" "ff 1.32"; do
   summary=$(awk -v vdd="$2" -v s="$swing" -v m="$moved" -v d="$doubled" 'BEGIN {
     shift = m - s
     if (shift <= 0 || shift >= 1) exit 1
-    printf "%.1f %.1f %.1f", s - 280 * vdd, shift / (1 - shift), d - 280 * vdd
+    printf "%.1f %.1f %.1f", s - 400 * vdd, shift / (1 - shift), d - 400 * vdd
   }') || fail "$1: the offset moved the set point by $moved - $swing mV"
   set -- "$1" "$2" $summary
   printf "%-6s %6.2f %9.1f %9.1f %9.1f %9.1f %10.1f %15.1f\n" \
