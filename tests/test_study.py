@@ -114,12 +114,14 @@ def test_garbled_waveform_fails(tmp_path):
 
 from ignis_cml import stick  # noqa: E402
 
-CHOSEN = (7, 8, 4, 1.05)
+CHOSEN = (3, 4, 4, 1.0)
 
 
-# The committed cell is the study's chosen case, so the study's figures hold
-# for it: the same strip, finger width and load halves.
-def test_committed_and2_is_the_chosen_case():
+# The committed cell is the second cut's chosen case, so the study's figures
+# hold for it: the same strips, finger width and load halves.
+def test_committed_and2_is_the_chosen_case(monkeypatch):
+    monkeypatch.setattr(and2_tall, "CUT", and2_tall.CUTS["second"])
+    monkeypatch.setattr(and2_tall, "HALF", and2_tall.CUTS["second"]["half"])
     committed = stick.read(ROOT / "cells" / "cml_and2_x1" / "cml_and2_x1.stick")
     studied = stick.parse(and2_tall.stick_text("cml_and2_x1", *CHOSEN), "chosen")
     assert len(committed.strips) == len(studied.strips) == 2
@@ -129,6 +131,16 @@ def test_committed_and2_is_the_chosen_case():
                [(type(item).__name__, item.net) for item in theirs.items]
     assert sorted((r.name, r.length, r.left, r.right) for r in committed.resistors) == \
            sorted((r.name, r.length, r.left, r.right) for r in studied.resistors)
+
+
+# The first cut's tail strip has two fingers and the second cut's four.
+@pytest.mark.parametrize("cut, fingers", [("first", 2), ("second", 4)])
+def test_tail_fingers_of_each_cut(monkeypatch, cut, fingers):
+    monkeypatch.setattr(and2_tall, "CUT", and2_tall.CUTS[cut])
+    monkeypatch.setattr(and2_tall, "HALF", and2_tall.CUTS[cut]["half"])
+    tail = stick.parse(and2_tall.stick_text("c", *CHOSEN), "cut").strips[0]
+    assert [item.net for item in tail.items[1::2]] == ["VBN"] * fingers
+    assert f"ng={fingers}" in and2_tall.schematic_text("c", *CHOSEN).splitlines()[1]
 
 
 @pytest.mark.parametrize("upper, lower, lower_n", [(8, 8, 8), (9, 7, 8), (10, 5, 4), (9, 8, 3)])
@@ -157,3 +169,12 @@ LEVELS = {"voh_drop_mv": 30.0, "vol_drop_mv": 280.0, "swing_mv": 270.0}
 ])
 def test_and2_levels_closed_at_their_limits(change, closed):
     assert and2_tall.closed({**LEVELS, **change}) is closed
+
+
+# A wire on track 7 joins at least two pads, so three fingers take theirs on
+# the outer gates.
+@pytest.mark.parametrize("upper, pads", [(3, [0, 2]), (5, [1, 3])])
+def test_upper_pads_of_a_narrow_pair(upper, pads):
+    lines = and2_tall.strip_lines(upper, 4, 4)
+    gates = [line for line in lines if line.split()[0] == "gate" and line.split()[1] == "A"]
+    assert [index for index, line in enumerate(gates) if "pad=7" in line] == pads

@@ -15,9 +15,19 @@ from ignis_cml.characterise.runner import Runner
 ROOT = Path(__file__).resolve().parents[2]
 
 FINGER   = 2.15                     # um, tall strip
-HALF     = {1.0: 2.68, 1.05: 2.83, 1.1: 2.98}   # um, one half of a folded load
 RATES    = (1.28, 0.64)             # GHz, the link's clock and its half-rate data
 LIMITS   = "signoff/cml.limits.toml"
+
+# The first cut set 0.28 VDD with the low drive 250 mV below VDD, the second
+# cut sets 0.40 VDD with 350 mV. One half of a folded load, by load factor (um).
+CUTS = {
+    "first":  {"half": {1.0: 2.68, 1.05: 2.83, 1.1: 2.98}, "low": 0.25,
+               "swing": (0.250, 0.400), "tail": 2},
+    "second": {"half": {1.0: 3.88, 1.05: 4.09, 1.1: 4.30}, "low": 0.35,
+               "swing": (0.350, 0.643), "tail": 4},
+}
+CUT = CUTS["first"]
+HALF = CUT["half"]
 
 # Upper fingers must be odd and lower fingers even for the strip to run from
 # Z to Z_N without a break. The B_N side of the lower pair may be narrower
@@ -29,6 +39,10 @@ CASES = [(15, 8, 8, 1.0), (11, 8, 8, 1.0), (9, 8, 8, 1.0), (7, 8, 8, 1.0), (11, 
          (15, 8, 8, 1.1), (11, 8, 8, 1.1), (9, 8, 8, 1.1),
          (9, 8, 4, 1.0), (7, 8, 4, 1.0), (11, 8, 4, 1.0), (9, 8, 4, 1.05), (7, 8, 4, 1.05),
          (7, 6, 4, 1.0)]
+
+# At 0.40 VDD the pairs narrow, and B_N takes the width of B to even the edges.
+SECOND_CASES = [(3, 6, 6, 1.0), (3, 4, 4, 1.0), (5, 6, 6, 1.0), (5, 4, 4, 1.0), (3, 8, 8, 1.0),
+                (5, 8, 8, 1.0), (3, 6, 4, 1.0), (3, 6, 6, 1.05), (5, 6, 6, 1.05), (3, 4, 4, 1.05)]
 
 FIXTURE = "vbias vbias 0 {vdd}\nxbias VBN vbias 0 cml_bias_x1"
 PORTS = "A A_N B B_N Z Z_N VBN VDD VSS"
@@ -52,7 +66,7 @@ def strip_lines(upper, lower, lower_n=None):
                                      ("B", ("MID", "TAIL"), lower, "MID"),
                                      ("A", ("MID", "Z_N"), upper, "MID")):
         net = start
-        pads = (1, count - 2) if count > 3 else (count // 2,)
+        pads = (1, count - 2) if count > 3 else (0, count - 1)
         for index in range(count):
             options = (" l=0.13" if index == 0 else "") + (" pad=7" if index in pads else "")
             lines.append(f"  gate {gate:<4}{options}".rstrip())
@@ -65,11 +79,13 @@ def stick_text(cell, upper, lower, lower_n, load):
     return "\n".join([f"cell {cell}",
                       "strip col=2 w=0.70",
                       "  sd   VSS  rail",
-                      "  gate VBN  l=0.50 bias",
-                      "  sd   TAIL up=3",
-                      "  gate VBN  bias",
-                      "  sd   VSS  rail",
-                      "end",
+                      "  gate VBN  l=0.50 bias"]
+                     + ["  sd   TAIL up=3", "  gate VBN  bias", "  sd   VSS  rail", "  gate VBN  bias"]
+                     * (CUT["tail"] // 2 - 1)
+                     + ["  sd   TAIL up=3",
+                        "  gate VBN  bias",
+                        "  sd   VSS  rail",
+                        "end",
                       f"strip col=20 w={FINGER:.2f} band=tall"]
                      + strip_lines(upper, lower, lower_n)
                      + ["end",
@@ -95,7 +111,7 @@ def schematic_text(cell, upper, lower, lower_n, load):
     nmos = "sg13_lv_nmos"
     return "\n".join([
         f".SUBCKT {cell} {PORTS}",
-        f"xMT TAIL VBN VSS VSS {nmos} w=1.4u l=0.5u ng=2",
+        f"xMT TAIL VBN VSS VSS {nmos} w={0.7 * CUT['tail']:.4g}u l=0.5u ng={CUT['tail']}",
         f"xMB MID B TAIL VSS {nmos} w={lower * FINGER:.4g}u l=0.13u ng={lower}",
         f"xMBN Z B_N TAIL VSS {nmos} w={lower_n * FINGER:.4g}u l=0.13u ng={lower_n}",
         f"xMA Z_N A MID VSS {nmos} w={upper * FINGER:.4g}u l=0.13u ng={upper}",
@@ -137,7 +153,7 @@ def config_text(work, names):
 
 def described(cell):
     pairs, outputs, functions = library.LOGIC["cml_and2_x1"]
-    levels = {pin: ["vdd - 0.25", "vdd - 0.04"] for pin in ("A", "A_N", "B", "B_N")}
+    levels = {pin: [f"vdd - {CUT['low']:g}", "vdd - 0.04"] for pin in ("A", "A_N", "B", "B_N")}
     return library.Cell(cell, PORTS.split(), pairs, outputs, functions,
                         library.ARCS["cml_and2_x1"], FIXTURE, levels)
 
@@ -217,8 +233,9 @@ def one_case(runner, corner, upper, lower, lower_n, load, extracted):
 
 
 def closed(found):
-    return (found["voh_drop_mv"] <= 40 and found["vol_drop_mv"] >= 250
-            and 250 <= found["swing_mv"] <= 400)
+    least, greatest = (1e3 * limit for limit in CUT["swing"])
+    return (found["voh_drop_mv"] <= 40 and found["vol_drop_mv"] >= 1e3 * CUT["low"]
+            and least <= found["swing_mv"] <= greatest)
 
 
 def table(rows):
@@ -242,11 +259,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python benches/study/and2_tall.py")
     parser.add_argument("--work", default="build/study/and2_tall")
     parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--cut", choices=sorted(CUTS), default="first")
     args = parser.parse_args(argv)
+    global CUT, HALF
+    CUT = CUTS[args.cut]
+    HALF = CUT["half"]
+    cases = CASES if args.cut == "first" else SECOND_CASES
     work = Path(args.work)
     try:
-        widths = {case: build(work, *case) for case in CASES}
-        names = [name(*case) for case in CASES]
+        widths = {case: build(work, *case) for case in cases}
+        names = [name(*case) for case in cases]
         (work / "study.toml").write_text(config_text(args.work, names))
         done = subprocess.run(["signoff", "extract", str(work / "study.toml")] + names,
                               capture_output=True, text=True)
@@ -259,7 +281,7 @@ def main(argv=None):
                 jobs = {(upper, lower, lower_n, load, widths[(upper, lower, lower_n, load)], corner.name):
                         threads.submit(one_case, runner, corner, upper, lower, lower_n, load,
                                        "build/extracted")
-                        for (upper, lower, lower_n, load) in CASES for corner in corners}
+                        for (upper, lower, lower_n, load) in cases for corner in corners}
                 rows = [(key, job.result()) for key, job in jobs.items()]
             runs = sum(runner.count(corner.name) for corner in corners)
         finally:
