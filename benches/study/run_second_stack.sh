@@ -11,7 +11,8 @@ script=run_second_stack
 . ../review/common.sh
 
 python=../../.venv/main/bin/python
-for file in second_divider.sp second_mux.sp second_xor2.sp second_unit.inc second_stack.py; do
+for file in second_divider.sp second_mux.sp second_xor2.sp second_unit.inc second_stack.py \
+            stack_study.py; do
   [ -f "$file" ]                       || fail "missing $file"
 done
 [ -x "$python" ]                       || fail "missing $python (run: make)"

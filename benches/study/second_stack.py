@@ -8,6 +8,7 @@ import re
 import shutil
 import sys
 
+import stack_study
 from ignis_cml.characterise import CharacteriseError
 from ignis_cml.characterise.cells import NoBits, opening
 from ignis_cml.characterise.waveform import Waves
@@ -324,16 +325,7 @@ def levels(vdd, pairs, expected):
     """Worst levels over the vectors; pairs hold (true, complement), expected the true side."""
     if not pairs or len(pairs) != len(expected):
         raise StudyError("levels need one expected value a vector")
-    highs, lows, swings, wrong = [], [], [], 0
-    for (true, false), value in zip(pairs, expected):
-        high, low = max(true, false), min(true, false)
-        highs.append(vdd - high)
-        lows.append(vdd - low)
-        swings.append(high - low)
-        if (true > false) != bool(value):
-            wrong += 1
-    return {"voh": max(highs), "vol": min(lows), "swing": min(swings),
-            "swing_max": max(swings), "wrong": wrong}
+    return stack_study.levels(vdd, pairs, expected)
 
 
 def closed(found):
