@@ -18,8 +18,10 @@ findings are listed in the table below. The letter names the occasion: the
 architecture before design work (R), the second review (S), the link-rate
 review (L), the first cell's departures from the plan (B), the probes of the
 first cell's checks (C), the bias cell (D), characterisation (E), the sizing
-study (F) and its review (G), cml_and2_x1 (H) and the repairs after the
-review of the landed work (K).
+study (F) and its review (G), cml_and2_x1 (H), the repairs after the
+review of the landed work (K), the review of the second cut's plan (V), the
+review of the second cut's drawn cells (W) and the build of the second cut
+(M).
 
 .. list-table::
    :header-rows: 1
@@ -783,6 +785,116 @@ review of the landed work (K).
        share against hand calculations, limits in both orders, a Liberty
        without max_capacitance or its rate and a report without the bias
        current fail).
+   * - V1 (review of the second cut's plan)
+     - An x1 buffer through the resized bias cell, 500 samples: at ff the
+       mean plus three sigma of its tail was 155.9 µA, and at ss with the
+       cell's VSS 10 mV above the bias cell's the mean less three sigma was
+       81.8 µA, against a window of 85 µA to 145 µA with no allowance for
+       mismatch or ground difference. A 5/4 mirror added 12.8 mV to
+       19.2 mV of set-point error once the wider tail lowered VBN.
+     - medium
+     - M4 equals M3, drawn interdigitated, and the OTA pair is drawn
+       common-centroid. The window is derived from the rppd and VDD corners
+       with 3 % for the spread of a unit against its replica and 2 % for
+       the ground difference, 87 µA to 146 µA, which sets the largest ground
+       difference at 3.5 mV and the VSS straps at 98 µm, or 69 µm with CML
+       in both rows (specification, sections 1.1 and 4.2). The tail's
+       spread is still 6.1 % at three sigma, so the rows
+       tail_current_mismatch (83.0 µA at ss) and tail_current_ground_raised
+       (81.7 µA at ss) stand on signoff/pending.
+     - spec rows tail_current_mismatch, tail_current_ground_raised and
+       tail_current_ground_lowered of ``signoff run`` (200 samples at tt and
+       ss); ``sh benches/review/run_ff_review.sh``; ``pytest
+       tests/test_hand_calculations.py -k strap``.
+   * - V2 (review of the second cut's plan)
+     - A latch with loads of 1.10 times the x1 load swung 629.7 mV at ff
+       at the mean plus three sigma, over the draft's 560 mV maximum.
+     - medium
+     - The maximum is the set point at ff times the largest load factor,
+       times one plus three sigma of a cell's swing at ff, plus the
+       set-point error, 643 mV (specification, section 1.1).
+     - spec rows and2_x1_swing_greatest, buf_x1_swing_mismatch and
+       and2_x1_swing_mismatch; ``sh benches/review/run_ff_review.sh``
+       (the and2's greatest swing at ff, 578.0 mV at the mean plus three
+       sigma).
+   * - V3 (review of the second cut's plan)
+     - cml_buf_x1 with three-finger pairs at ff, 1000 samples: VDD − V_OH
+       was 41.7 mV at the mean plus three sigma.
+     - medium
+     - The buffer takes four-finger pairs, and a buf_x1_voh_mismatch row
+       holds it.
+     - spec row buf_x1_voh_mismatch (21.5 mV at tt);
+       ``sh benches/review/run_ff_review.sh`` (26.0 mV at ff).
+   * - V4 (review of the second cut's plan)
+     - The set-point study's latch and mux ran on an eight-finger replica
+       pair, which the library does not build, and overstated their upper
+       pairs' headroom at ss and ff.
+     - low
+     - The latch, mux and xor2 are run again before layout with the x1
+       replica at tt, ss and ff (sizing study, section 8).
+     - ``sh benches/study/run_second_stack.sh``.
+   * - V5 (review of the second cut's plan)
+     - An ff Liberty for every cell would add half again to the
+       characterisation stage, which is already projected over its budget.
+     - low
+     - ff stays out of the limits until build step 10. A review bench covers
+       it, and ignis:corner:ff stands on signoff/pending with its figures.
+     - ``sh benches/review/run_ff_review.sh``; the stage times that
+       .ci/run prints, measured on two cores.
+   * - W1 (review of the second cut's drawn cells)
+     - cml_buf_x1 through the extracted bias cell, 200 samples: the tail's
+       three sigma is 6.6 % at ss, 8.1 % at tt and 8.8 % at ff, against the
+       allowance of 3 %. At ss the mean less three sigma is 82.4 µA, under
+       87 µA, and at ff the mean plus three sigma is 151.5 µA for the
+       buffer and 155.6 µA for the and2, over 146 µA. The unit alone
+       spreads by 1.21 µA and the bias cell alone by 1.61 µA at ss.
+     - high
+     - None yet. The window keeps the allowance of the ignis-cml
+       architecture, section 2.8, and the devices must be made to meet it
+       (a longer tail with W/L held, and larger OTA devices). The rows
+       stand on signoff/pending with their figures, and the set-point study
+       gives the longer tail's figures (sizing study, section 6).
+     - spec rows tail_current_mismatch and tail_current_ground_raised of
+       ``signoff run``; ``sh benches/review/run_ff_review.sh``.
+   * - W2 (review of the second cut's drawn cells)
+     - At ss the tails run in triode (Vds − Vdsat of −76 mV in the buffer,
+       −52 mV in the replica, −31 mV in the and2 with B = 1), so each
+       follows its own tail node. Against the replica's 90.6 µA the buffer
+       carries 88.5 µA (−2.3 %) and the and2 in vector 0 95.8 µA (+5.7 %).
+     - medium
+     - None yet. A tail of twice the width at 0.5 µm would be saturated at
+       ss without changing its spread, and doubles the load on VBN. Every
+       level row passes with the offset, and the row
+       ignis:bias:replica_tracking on signoff/pending holds it open.
+     - the tail headroom of the set-point study (sizing study, section 6)
+       and of ``sh benches/review/run_ff_review.sh``.
+   * - W3 (review of the second cut's drawn cells)
+     - At ff the replica swings 537.1 mV, 9.1 mV above 0.40·VDD, and
+       549.0 mV at the mean plus three sigma, over the 543 mV that the
+       15 mV set-point window allows. The offset grows with VDD, because
+       the OTA's gain is low (M2 has 177 mV across it at ss).
+     - low
+     - None yet. ff is a review corner, and the row ignis:corner:ff carries
+       the figure.
+     - ``sh benches/review/run_ff_review.sh`` (replica swing under
+       mismatch).
+   * - W4 (review of the second cut's drawn cells)
+     - The swing maximum was written as 610 mV, although its own derivation
+       gave 613 mV, and its factor of 1.03 was under the measured three
+       sigma of a cell's swing at ff (8.1 % for the and2's greatest swing).
+     - low
+     - The maximum takes the measured spread and is 643 mV (specification,
+       section 1.1).
+     - spec rows of the greatest swing; ``sh benches/review/run_ff_review.sh``.
+   * - M1 (build of the second cut)
+     - ``sh benches/review/run_bias_review.sh`` failed on every corner,
+       because it ran the levels bench's body, which instantiates
+       cml_and2_x1 since that cell landed, without the and2's view. Its tests
+       ran it with a stand-in ngspice only.
+     - low
+     - The script includes every cell of the body.
+     - ``pytest tests/test_review.py -k includes``; the script's run for
+       specification section 5.
 
 2 Second-review simulations
 ===========================

@@ -24,29 +24,73 @@ V_OL, which may come from different vectors.
      - Min
      - Max
      - Note
+   * - Set point (replica swing)
+     - 0.40·VDD − 15 mV
+     - 0.40·VDD + 15 mV
+     - 480 mV at tt, 432 mV at ss
    * - VDD − V_OH
      -
      - 40 mV
      - off side, leakage included
    * - VDD − V_OL
-     - 250 mV
+     - 350 mV
      -
      -
    * - Swing, V_OH − V_OL
-     - 250 mV
-     - 400 mV
-     - a swing taken as VDD − V_OL is never reported
+     - 350 mV
+     - 643 mV
+     - mismatch included; a swing taken as VDD − V_OL is never reported
    * - Tail current of one unit
-     - 85 µA
-     - 145 µA
-     - 0.28·VDD over an x1 load
+     - 87 µA
+     - 146 µA
+     - mismatch and ground difference included
    * - Drive in characterisation and sign-off
      -
      -
-     - VDD − 40 mV and VDD − 250 mV
+     - VDD − 40 mV and VDD − 350 mV
+   * - Opening at speed
+     - 250 mV
+     -
+     - section 4.3
 
-Note that the two level limits alone would admit a swing of 210 mV. The swing
+Note that the two level limits alone would admit a swing of 310 mV. The swing
 limit is the stronger one and binds every cell.
+
+1.1 Reasons for the limits
+--------------------------
+
+The set point is 0.40·VDD. At 0.28·VDD an output had to settle to more than
+90 % of its swing before the next cell saw a 250 mV opening, which kept the
+buffer chain at 1.28 GHz at ss. A larger set point lets the pairs narrow at
+the same current, and the ignis-cml sizing study, section 6, compares 0.37,
+0.40 and 0.43·VDD on extracted cells at tt, ss and ff. At ss the chain reaches
+2.25 GHz at 0.37 and 0.40·VDD and 2.56 GHz at 0.43·VDD, but at 0.43·VDD the
+on device of the pair keeps only 9 mV over saturation at ff, and none with
+four fingers, against 35 mV for the four-finger pair at 0.40·VDD. The
+stacked cells, whose upper pairs already run into triode at ff, would lose
+more. The set point is therefore 0.40·VDD.
+
+The V_OL limit, which is also the weakest legal low level, is 350 mV below
+VDD. A lower limit would leave the pairs less drive, and a higher one would
+eat the margin of the buffer's swing under mismatch at ss, which is 366.4 mV
+at the mean less three sigma (section 5.3). The opening at speed stays at
+250 mV, because it is the decision margin of the next pair and not a static
+level.
+
+The swing maximum is the set point at ff (528 mV) times the largest load
+factor that a cell may take (1.10 of the x1 load), times one plus three sigma
+of a cell's swing at ff, plus the 15 mV set-point error. The widest spread
+that the ff review bench (section 5.4) finds is that of the and2's greatest
+swing, 2.7 % at one sigma, so the maximum is 528 mV × 1.10 × 1.081 + 15 mV =
+643 mV.
+
+The tail-current window is 0.40·VDD over an x1 load at the rppd and VDD
+corners, widened by an allowance of 3 % for the three-sigma spread of a unit
+against its replica and 2 % for the ground difference between a bias cell and
+the cells it serves. The load (rppd 0.5 µm by 8.04 µm) measures 4.710 kΩ at
+ss and 3.788 kΩ at ff, so the window runs from 0.432 V / 4.710 kΩ × 0.95 =
+87.1 µA to 0.528 V / 3.788 kΩ × 1.05 = 146.4 µA, written as 87 µA and
+146 µA. The largest ground difference follows in section 4.2.
 
 2 Row template
 ==============
@@ -114,9 +158,9 @@ because the kit's deck flags pSD.j for a gate 0.22 µm from the tie implant.
 Gate contacts sit on a poly pad above the Activ, and the pad must stay below
 the gate poly limit, which sets the widest finger of the template. A cell's own
 wiring can bind first. Fingers step by the 0.005 µm manufacturing grid, and
-in cml_buf_x1 the Z wire on track 4 has room for fingers up to 0.715 µm and
-none at 0.72 µm. Both limits are tested at and one grid step past their values
-by
+in cml_buf_x1 the template's limit binds: its fingers compact at 0.77 µm and
+are refused at 0.775 µm. Both limits are tested at and one grid step past
+their values by
 ``.venv/main/bin/python -m pytest tests/test_compact.py -k finger``.
 
 3 Cells
@@ -137,24 +181,24 @@ size is the SIZE line of its macro in the kit's sg13g2_stdcell.lef.
      - Width
      - Area
    * - cml_buf_x1
-     - 1.4 µm / 0.5 µm, two fingers
-     - 5.6 µm / 0.13 µm, eight fingers
-     - rppd 0.5 µm by 5.63 µm (3.0 kΩ)
-     - 22 slices (10.56 µm)
-     - 39.9 µm²
+     - 2.8 µm / 0.5 µm, four fingers
+     - 2.8 µm / 0.13 µm, four fingers
+     - rppd 0.5 µm by 8.04 µm (4.2 kΩ)
+     - 26 slices (12.48 µm)
+     - 47.2 µm²
    * - cml_and2_x1
-     - 1.4 µm / 0.5 µm, two fingers
-     - B 17.2 µm in eight fingers, B_N 8.6 µm in four, A and A_N 15.05 µm
-       in seven, 0.13 µm long, in the tall strip
-     - two rppd halves 0.5 µm by 2.83 µm in series (1.05 times the x1 load)
-     - 50 slices (24.00 µm)
-     - 90.7 µm²
+     - 2.8 µm / 0.5 µm, four fingers
+     - B and B_N 8.6 µm in four fingers, A and A_N 6.45 µm in three, 0.13 µm
+       long, in the tall strip
+     - two rppd halves 0.5 µm by 3.88 µm in series (one x1 load)
+     - 42 slices (20.16 µm)
+     - 76.2 µm²
    * - cml_bias_x1
      - replica tail as cml_buf_x1
      - replica pair as cml_buf_x1
      - section 5
-     - 118 slices (56.64 µm)
-     - 214.1 µm²
+     - 127 slices (60.96 µm)
+     - 230.4 µm²
    * - sg13g2_buf_1 (kit, for comparison)
      -
      -
@@ -169,14 +213,20 @@ size is the SIZE line of its macro in the kit's sg13g2_stdcell.lef.
      - 9.07 µm²
 
 In cml_and2_x1 the lower pair takes B and the upper pair A, as the ignis-cml
-architecture asks in section 2.5. Its outputs are joined only on Metal2 (Z on track 5,
-Z_N on track 4), so their pins and labels are on Metal2, and its inputs are
-Metal1 wires on track 7. The widths come from the ignis-cml sizing study,
-section 5.
+architecture asks in section 2.5. Its outputs are joined only on Metal2 (Z on
+track 5, Z_N on track 4), so their pins and labels are on Metal2, and its
+inputs are Metal1 wires on track 7. B_N is as wide as B, so Z_N rises and
+falls through like devices. The widths come from the ignis-cml sizing study,
+section 7.
 
-The buffer's pair is sized for its swing at ss. With an ideal replica loop in
-place of the bias cell it swings 257.7 mV at ss and 295.7 mV at tt
-(``sh benches/review/run_review.sh``).
+In cml_buf_x1 the A_N half of the pair lies left of the load heads and the A
+half right of them, so Z and Z_N run from their heads to their drains in
+Metal1 runs of 2.16 µm and 2.44 µm. The extraction gives 1.47 fF of wiring on
+Z and 1.16 fF on Z_N (``signoff extract signoff/cml.toml cml_buf_x1``), where
+the first cut's Z ran 5.2 µm over its load. The four tail fingers sit in a
+strip of their own under the loads, joined to the pair on Metal2 track 3. The
+inputs are pinned on Metal2 (A on track 4, A_N on track 6), above which no
+Metal2 of the cell runs.
 
 4 Row and block rules
 =====================
@@ -196,13 +246,23 @@ block fails if any sg13g2_stdcell pin is on such a net.
 --------------------------------------------
 
 VBN is set against the bias cell's own VSS, so a cell whose VSS sits higher
-loses tail current. The figures below are printed by
-``sh benches/review/run_review.sh`` (design review, section 2). In cml_buf_x1 V_OL moves by 0.77 mV (ss) to 1.04 mV (tt)
-for each mV of ground rise, and at ss the swing falls below 250 mV between
-10 mV and 20 mV of rise. A 0.44 µm Metal1 rail under x1 buffers needs VSS
-straps tied to the bias cell's VSS at most 68 µm apart for a 2 mV rise, or
-48 µm where the flipped row across the rail also holds CML cells. The largest
-allowed difference is not yet set by the specification.
+loses tail current, and one whose VSS sits lower gains it. The ground
+difference between a bias cell and any cell it serves must stay within
+3.5 mV, the largest that keeps an x1 tail within the 2 % allowance of
+section 1.1. On the extracted cml_buf_x1 a rise of 5 mV takes 2.58 % of the
+tail at tt and 2.09 % at ss, so 3.5 mV costs 1.8 % and 1.5 %. The mismatch
+rows tail_current_ground_raised and tail_current_ground_lowered of
+benches/levels.sp hold the window with the cell's VSS 3.5 mV above and below
+the bias cell's.
+
+A 0.44 µm Metal1 rail (0.135 Ω per square, 3400 ppm/K) fed from straps at
+both ends rises by j·r·S²/8 in the middle of a span S, where j is the rail's
+current per µm and r its resistance per µm. The densest cell is cml_buf_x1,
+112.6 µA at tt and 88.5 µA at ss over 12.48 µm, so VSS straps tied to the
+bias cell's VSS must lie at most 98 µm apart, or 69 µm where the flipped row
+across the rail also holds CML cells. The span at ss binds, and
+``.venv/main/bin/python -m pytest tests/test_hand_calculations.py -k strap``
+holds both spans to a rail ladder of 72 segments.
 
 4.3 Link rate
 -------------
@@ -217,7 +277,7 @@ cml_bias_x1 on VBN. A swing at speed is the smallest opening over the pattern,
 taken as the level change between the centres of neighbouring bits, where the
 bits are bounded by the crossings of the two nets of the pair.
 
-The rows are listed below. Inputs are driven from ideal sources at VDD − 250 mV
+The rows are listed below. Inputs are driven from ideal sources at VDD − 350 mV
 and VDD − 40 mV with 30 ps edges.
 
 .. list-table::
@@ -251,7 +311,7 @@ chain_first_stage), because the levels are closed only if a cell driven at
 those levels meets them at speed. A rate at which
 stage 5 does not toggle once a bit opens 0 mV. The highest passing rate of
 the list is the chain's maximum toggle rate. The figures below were printed by
-``signoff sim signoff/cml.toml chain`` on the cells with the NWell band.
+``signoff sim signoff/cml.toml chain`` on the cells of the second cut.
 
 .. list-table::
    :header-rows: 1
@@ -260,25 +320,27 @@ the list is the chain's maximum toggle rate. The figures below were printed by
      - tt
      - ss
    * - Stage-5 opening at 1.28 GHz
-     - 320.7 mV
-     - 260.0 mV
+     - 453.5 mV
+     - 384.3 mV
    * - Stage-5 opening at 2.56 GHz (stretch)
-     - 234.8 mV
-     - 146.6 mV
+     - 344.1 mV
+     - 241.1 mV
    * - Stage-1 opening at 1.28 GHz
-     - 280.7 mV
-     - 235.9 mV
+     - 417.7 mV
+     - 356.3 mV
    * - Highest rate of the list opening 250 mV
+     - 3.0 GHz
      - 2.25 GHz
-     - 1.28 GHz
    * - Stage 1 swing at DC
-     - 301.0 mV
-     - 257.5 mV
+     - 452.9 mV
+     - 393.6 mV
 
-The sizing study (ignis-cml sizing study, section 4) keeps cml_buf_x1 at one
-unit with its present pairs and tail, the least current that meets the chain
-floor. No stacked topology of the study meets the divider and mux floors, so
-those rows are open until one does.
+At the first cut's set point of 0.28·VDD the same chain reached 2.25 GHz at
+tt and 1.28 GHz at ss, and its first stage opened only 235.9 mV at ss. The
+stretch rate of 2.56 GHz is met at tt and missed at ss by 8.9 mV. The
+divider and mux rows need cml_dlat_x1 and cml_mux2_x1. Before layout, at the
+second cut, the latch divides a 1.28 GHz clock with a 378.6 mV opening at ss
+and the mux opens 339.1 mV at 2.56 Gb/s (ignis-cml sizing study, section 8).
 
 5 Bias cell
 ===========
@@ -286,8 +348,8 @@ those rows are open until one does.
 cml_bias_x1 drives VBN for the cells of its row. A replica half-gate carries
 the current of one x1 tail. Its tail, pair device (gate at VDD) and rppd load
 equal those of cml_buf_x1. A five-transistor OTA with an NMOS input pair and a
-PMOS mirror compares the replica's load node with 0.72·VDD from an rppd divider
-and drives VBN, so the replica, and every x1 gate on VBN, swings 0.28·VDD. The
+PMOS mirror compares the replica's load node with 0.60·VDD from an rppd divider
+and drives VBN, so the replica, and every x1 gate on VBN, swings 0.40·VDD. The
 OTA's tail current is set by an rppd resistor into a diode-connected NMOS. A
 MOS capacitor holds VBN. The replica's load is drawn in one piece like an x1
 load, because every rppd head adds resistance. The divider's lower leg is
@@ -301,33 +363,42 @@ schematic has the same two pieces. The devices are listed below.
      - Size
      - Role
    * - RREP, MRP, MRT
-     - rppd 0.5 µm by 5.63 µm, 5.6 µm / 0.13 µm in eight fingers, 1.4 µm / 0.5 µm in two
+     - rppd 0.5 µm by 8.04 µm, 2.8 µm / 0.13 µm in four fingers,
+       2.8 µm / 0.5 µm in four
      - replica load, pair device held on, tail
    * - RTOP, RBOT_A, RBOT_B
-     - rppd 0.5 µm by 6.05 µm, 6.05 µm and 9.65 µm
-     - divider, 0.280 of VDD across RTOP at tt and ss, heads included
+     - rppd 0.5 µm by 10.0 µm, 10.0 µm and 4.86 µm
+     - divider, 0.400 of VDD across RTOP at every corner, heads included
    * - RNB, MNB, MNT
-     - rppd 0.5 µm by 20.91 µm, 2.8 µm / 1.0 µm, 0.7 µm / 4.0 µm
-     - OTA tail current, about 3 µA at ss and 4.5 µA at tt
+     - rppd 0.5 µm by 20.90 µm (drawn as 4.86 µm and two of 8.02 µm),
+       2.8 µm / 1.0 µm, 0.7 µm / 4.0 µm
+     - OTA tail current
    * - M1, M2
-     - 4.2 µm / 2.0 µm in six fingers
-     - OTA input pair, replica node on M1
+     - 4.2 µm / 2.0 µm in two fingers
+     - OTA input pair, replica node on M1, drawn common-centroid
+       (M1, M2, M2, M1)
    * - M3, M4
-     - 4.0 µm / 1.0 µm and 5.0 µm / 1.0 µm
-     - PMOS mirror, M4 drives VBN
+     - 4.0 µm / 1.0 µm in four fingers
+     - PMOS mirror, M4 drives VBN, drawn interdigitated (M4, M3, M3, M4)
    * - MC
      - 2.8 µm / 5.0 µm in four fingers
      - hold capacitor on VBN
 
-At ss VBN sits only about 165 mV below VDD, where M4 is at the edge of saturation and
-the loop gain falls to about 9 (``sh benches/review/run_bias_review.sh``,
-which also runs the later ff corner). With equal mirror
-devices the loop then settles about 10 mV short, and an x1 tail carries only
-85.5 µA against the 85 µA limit. M4 is therefore 5/4 the width of M3, which
-lifts the OTA's balanced output towards VBN at ss. The replica then swings
-within 2 mV of 0.28·VDD at ss and 10 mV above it at tt. The offset costs the
-later ff corner its margin, and the cell's mismatch the ss corner's (design
-review, rows D1 and D2).
+The pair of the OTA lies in two strips, each holding one finger of M1 and one
+of M2, so that a gradient across the cell moves both devices alike. In the
+mirror the outer drains are M4's. The left one drops to the bias line, and
+the right one, which lies inside the span of the D1 bridge, joins the OTA's
+output on a Metal2 bridge on track 4.
+
+M4 equals M3. With the wider tail of the second cut VBN sits 664 mV above
+VSS at tt and 719 mV at ss, far enough below VDD for M4 to stay saturated,
+and a 5/4 mirror, which the first cut needed at ss, would now only add an
+error of 13 mV to 19 mV to the set point (design review, row V1). The loop
+gain, taken from the set point's move for 1 mV at M1's gate, is 54.6 at tt,
+30.2 at ss and 70.4 at ff on the schematics
+(``sh benches/review/run_bias_review.sh``, which also runs the later ff
+corner), and the replica swings 4.0 mV above 0.40·VDD at tt, 1.7 mV below
+it at ss and 9.3 mV above it at ff.
 
 5.1 Limits
 ----------
@@ -342,15 +413,15 @@ every corner. Its rows are listed below. The level rows are those of section 1.
      - Limit
      - Reason
    * - Replica swing
-     - 250 mV to 400 mV
+     - 350 mV to 643 mV
      - the swing limits of section 1
-   * - Replica swing less 0.28·VDD
+   * - Replica swing less 0.40·VDD
      - −15 mV to 15 mV
-     - keeps the set point within 5 % of its target, so that the tail window
-       is spent on the rppd corners and not on the loop
+     - keeps the set point within 3.5 % of its target at ss, so that the tail
+       window is spent on the rppd corners and not on the loop
    * - Current of an x1 tail on VBN
-     - 85 µA to 145 µA
-     - 0.28·VDD over an x1 load across the rppd corners
+     - 87 µA to 146 µA
+     - section 1.1
    * - Settling from VBN = 0 and from VBN = VDD, within 1 %, forty x1
        buffers on VBN
      - 300 ns at most
@@ -361,12 +432,14 @@ every corner. Its rows are listed below. The level rows are those of section 1.
      - in this loop 25 % after a supply step marks a phase margin of about
        55° (design review, row D4)
 
-The tail current and the buffer swing must also hold under mismatch. The
-levels bench (benches/levels.sp) varies the bias cell and the cells together
-over 200 samples with fixed seeds at tt and ss, and the mean less and plus
-three sigma must lie within the windows above. At ss the rows of the tail and
-of cml_buf_x1 fail, at 81.8 µA and 235.0 mV (design review, row D1). The rows
-of cml_and2_x1 (its least swing and its VDD − V_OH) pass.
+The tail current and the levels must also hold under mismatch. The levels
+bench (benches/levels.sp) varies the bias cell and the cells together over 200
+samples with fixed seeds at tt and ss, and the mean less and plus three sigma
+must lie within the windows above. Two of its buffers sit on a VSS 3.5 mV
+above and below the bias cell's (section 4.2). The tail's sigma is 1.79 µA at
+ss, 2.0 % of the tail, so three sigma spends 6.1 % against the allowance of
+3 %, and the rows tail_current_mismatch and tail_current_ground_raised fail at
+ss (section 5.3). Every level row under mismatch passes.
 
 The settling time is the last instant at which VBN lies outside 1 % of its
 operating point. The overshoot is taken past the new settled level and given
@@ -388,8 +461,7 @@ than its strap span, takes a second bias cell.
 
 The figures below were printed by ``signoff sim signoff/cml.toml bias`` and
 ``signoff sim signoff/cml.toml levels`` at each corner, on the extracted
-netlists (wire resistance included) of the cells with the NWell band of
-section 2.
+netlists (wire resistance included) of the second cut.
 
 .. list-table::
    :header-rows: 1
@@ -398,44 +470,47 @@ section 2.
      - tt
      - ss
    * - Replica swing
-     - 346.1 mV
-     - 303.8 mV
-   * - Replica swing less 0.28·VDD
-     - 10.1 mV
-     - 1.4 mV
+     - 483.8 mV
+     - 430.2 mV
+   * - Replica swing less 0.40·VDD
+     - 3.8 mV
+     - −1.8 mV
    * - Current of an x1 tail on VBN
-     - 113.1 µA
-     - 88.1 µA
+     - 112.6 µA
+     - 88.5 µA
    * - VBN
-     - 823.5 mV
-     - 912.8 mV
+     - 664.4 mV
+     - 719.1 mV
    * - Replica node less divider node
-     - −9.6 mV
-     - −1.4 mV
+     - −4.0 mV
+     - 2.1 mV
    * - Settling from VBN = 0, forty buffers
-     - 43.7 ns
-     - 126.9 ns
+     - 69.7 ns
+     - 158.1 ns
    * - Settling from VBN = VDD, forty buffers
-     - 60.4 ns
-     - 92.0 ns
+     - 148.4 ns
+     - 189.6 ns
    * - VBN step after a 5 % supply step
-     - 11.6 mV
-     - 10.2 mV
+     - 7.4 mV
+     - 5.9 mV
    * - Overshoot, one buffer
-     - 1.4 %
-     - 0.0 %
+     - 3.8 %
+     - 0.3 %
    * - Overshoot, forty buffers
      - 0.0 %
      - 0.0 %
    * - cml_buf_x1 swing, V_OH − V_OL
-     - 301.0 mV
-     - 257.4 mV
+     - 452.9 mV
+     - 393.6 mV
    * - cml_buf_x1, VDD − V_OH
-     - 19.8 mV
-     - 18.9 mV
+     - 12.0 mV
+     - 12.3 mV
    * - cml_buf_x1, VDD − V_OL
-     - 320.8 mV
-     - 276.4 mV
+     - 464.9 mV
+     - 405.8 mV
+   * - x1 tail on a VSS 3.5 mV above, and below, the bias cell's
+     - 110.5 µA, 114.6 µA
+     - 87.2 µA, 89.8 µA
 
 The rows of cml_and2_x1 on the levels bench are listed below, from the same
 runs. Each is taken over the four input vectors.
@@ -448,29 +523,117 @@ runs. Each is taken over the four input vectors.
      - tt
      - ss
    * - Least swing (and2_x1_swing)
-     - 250 mV to 400 mV
-     - 331.2 mV
-     - 281.5 mV
+     - 350 mV to 643 mV
+     - 467.3 mV
+     - 409.5 mV
    * - Greatest swing (and2_x1_swing_greatest)
-     - 400 mV at most
-     - 342.3 mV
-     - 295.8 mV
+     - 643 mV at most
+     - 479.6 mV
+     - 430.1 mV
    * - VDD − V_OH, greatest (and2_x1_voh)
      - 40 mV at most
-     - 23.3 mV
-     - 26.5 mV
+     - 16.6 mV
+     - 21.4 mV
    * - VDD − V_OL, least (and2_x1_vol)
-     - 250 mV at least
-     - 341.7 mV
-     - 294.1 mV
-   * - Least swing, mean less three sigma (and2_x1_swing_mismatch)
-     - 250 mV to 400 mV
-     - 299.8 mV
-     - 258.9 mV
-   * - VDD − V_OH, mean plus three sigma (and2_x1_voh_mismatch)
+     - 350 mV at least
+     - 470.1 mV
+     - 414.0 mV
+
+The mismatch rows are listed below with the worse of the two corners, over
+200 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+   * - x1 tail, mean less three sigma (tail_current_mismatch)
+     - 87 µA to 146 µA
+     - 83.0 µA
+     - ss, fails
+   * - x1 tail on a raised VSS, mean less three sigma
+       (tail_current_ground_raised)
+     - 87 µA at least
+     - 81.7 µA
+     - ss, fails
+   * - x1 tail on a lowered VSS, mean plus three sigma
+       (tail_current_ground_lowered)
+     - 146 µA at most
+     - 123.4 µA
+     - tt
+   * - cml_buf_x1 swing, mean less three sigma (buf_x1_swing_mismatch)
+     - 350 mV to 643 mV
+     - 366.4 mV
+     - ss
+   * - cml_buf_x1 VDD − V_OH, mean plus three sigma (buf_x1_voh_mismatch)
      - 40 mV at most
-     - 31.0 mV
-     - 33.3 mV
+     - 21.5 mV
+     - tt
+   * - cml_and2_x1 least swing, mean less three sigma (and2_x1_swing_mismatch)
+     - 350 mV to 643 mV
+     - 381.3 mV
+     - ss
+   * - cml_and2_x1 VDD − V_OH, mean plus three sigma (and2_x1_voh_mismatch)
+     - 40 mV at most
+     - 28.6 mV
+     - ss
+
+5.4 The ff corner
+-----------------
+
+The ff corner (mos_ff, res_bcs, cap_bcs, 1.32 V, −40 °C) stays out of the
+sign-off limits until its Liberty fits the time budget, and a review bench
+covers it meanwhile: ``sh benches/review/run_ff_review.sh`` runs the extracted
+cells through the extracted bias cell at ff, nominal and over 200 mismatch
+samples, and prints every figure against the limits of section 1. Its
+figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ff
+     - Limit
+     - Figure
+   * - Replica swing less 0.40·VDD
+     - −15 mV to 15 mV
+     - 9.1 mV
+   * - x1 tail, nominal
+     - 87 µA to 146 µA
+     - 139.6 µA
+   * - x1 tail, mean plus three sigma
+     - 146 µA at most
+     - 151.3 µA, fails
+   * - cml_buf_x1 swing, nominal
+     - 350 mV to 643 mV
+     - 500.0 mV
+   * - cml_buf_x1 VDD − V_OH, mean plus three sigma
+     - 40 mV at most
+     - 26.0 mV
+   * - cml_and2_x1 greatest swing, mean plus three sigma
+     - 643 mV at most
+     - 578.0 mV
+   * - cml_and2_x1 VDD − V_OH, mean plus three sigma
+     - 40 mV at most
+     - 29.1 mV
+   * - Vds − Vdsat of the tail, least over the cells
+     - 0 mV at least
+     - 222.0 mV
+   * - Vds − Vdsat of the buffer's on pair device
+     - 0 mV at least
+     - 34.6 mV
+   * - Vds − Vdsat of the and2's lower on device
+     - 0 mV at least
+     - −182.3 mV
+   * - Vds − Vdsat of the and2's upper on device
+     - 0 mV at least
+     - −23.5 mV
+
+The and2's lower pair works in triode at every corner, as the ignis-cml
+architecture expects in section 2.5, because both of its levels take the same
+input levels. Its upper pair runs 9 mV to 24 mV into triode at ff. Neither
+moves a level past its limit.
 
 6 Characterisation and models
 =============================
@@ -493,7 +656,7 @@ The conditions of every table are listed below.
    * - Item
      - Value
    * - Input drive
-     - a straight ramp between VDD − 250 mV and VDD − 40 mV on the true pin,
+     - a straight ramp between VDD − 350 mV and VDD − 40 mV on the true pin,
        the opposite ramp on its complement
    * - Input slew (20 % to 80 % of the drive)
      - 10, 30, 60, 120, 240 and 480 ps
@@ -505,7 +668,7 @@ The conditions of every table are listed below.
    * - Output slew
      - 20 % to 80 % of the output's own settled levels
    * - Input capacitance
-     - charge drawn from the input source over one edge, divided by 210 mV
+     - charge drawn from the input source over one edge, divided by 310 mV
    * - Leakage
      - VDD times the static supply current, in each legal input state
    * - Transient
@@ -521,15 +684,14 @@ largest slew of the tables is each input's max_transition. An output's
 max_capacitance is the largest load on each net of the pair at which the
 output still opens 250 mV at every bit of a square wave on the input, driven
 at the levels above with 30 ps edges, with the other inputs at the levels in
-which the output follows. The square wave is at the 1.28 GHz clock for a
-buffer, which may carry the clock, and at 0.64 GHz for a gate, which carries
-the half-rate data ahead of the last multiplexer (1.28 Gb/s). The Liberty
-file names the rate in a comment at each output. The load is found by
-bisection in ten steps between 2 fF and 200 fF, after both ends have been
-run. A gate is not meant for the clock. Driven at 1.28 GHz, cml_and2_x1 opens
-220.8 mV from A and 197.5 mV from B at ss into one x1 input and 5 fF
-(ignis-cml sizing study, section 5), so a routed block must keep it off
-clock-rate nets.
+which the output follows. The square wave is at the 1.28 GHz clock for every
+cell that opens 250 mV there and so may carry the clock, and at 0.64 GHz, the
+half-rate data ahead of the last multiplexer, for a gate that does not. Both
+cells built so far take the clock rate. Driven at 1.28 GHz, cml_and2_x1 opens
+327.0 mV from A and 325.6 mV from B at ss into one x1 input and 5 fF
+(ignis-cml sizing study, section 7). The Liberty file names the rate in a
+comment at each output. The load is found by bisection in ten steps between
+2 fF and 200 fF, after both ends have been run.
 cml_bias_x1 is in each Liberty file with its area, its own supply current as
 leakage and VBN as an output, marked dont_use and dont_touch.
 
@@ -551,10 +713,11 @@ and 3 of 5), which is close to a fan-out of one.
 -----------
 
 The figures below were written by ``make characterise`` to
-build/lib/ignis_cml_CORNER.json. With cml_and2_x1 the run makes 167 ngspice
-runs a corner and took 405 s (tt) and 428 s (ss) on eight workers shared by
-both corners. Steps of 5 ps move no table entry of cml_buf_x1 by more than
-0.37 ps (1.2 %) from a run with steps of 2 ps, and take a third of its time.
+build/lib/ignis_cml_CORNER.json. The run makes 167 ngspice runs a corner and
+took 527 s (tt) and 553 s (ss) on eight workers shared by both corners, while
+other studies loaded the machine. Steps of 5 ps move no table entry of
+cml_buf_x1 by more than 0.37 ps (1.2 %) from a run with steps of 2 ps, and
+take a third of its time.
 
 .. list-table::
    :header-rows: 1
@@ -563,34 +726,35 @@ both corners. Steps of 5 ps move no table entry of cml_buf_x1 by more than
      - tt
      - ss
    * - Swing, V_OH − V_OL
-     - 301.0 mV
-     - 257.4 mV
+     - 452.9 mV
+     - 393.6 mV
    * - Tail current
-     - 113.1 µA
-     - 88.1 µA
+     - 112.6 µA
+     - 88.5 µA
    * - Delay, A to Z rising, at 60 ps and 12 fF
-     - 46.2 ps
-     - 51.2 ps
+     - 51.8 ps
+     - 56.9 ps
    * - Delay, A to Z falling, at 60 ps and 12 fF
-     - 44.7 ps
-     - 50.2 ps
-   * - Capacitance of A
-     - 11.61 fF
-     - 10.54 fF
+     - 49.4 ps
+     - 55.5 ps
+   * - Capacitance of A and A_N
+     - 7.33 fF, 7.90 fF
+     - 6.77 fF, 7.29 fF
    * - Leakage (static power)
-     - 135.7 µW
-     - 95.1 µW
+     - 135.1 µW
+     - 95.5 µW
    * - Maximum toggle rate
-     - 2.07 GHz
-     - 1.01 GHz
+     - 4.15 GHz
+     - 3.11 GHz
    * - max_capacitance of Z and Z_N (1.28 GHz)
-     - 31.8 fF
-     - 10.7 fF
+     - 55.0 fF
+     - 38.2 fF
 
-At ss the max_capacitance equals the input capacitance of one x1 input, so a
-cml_buf_x1 driven at the weakest legal levels can drive one x1 input and no
-wiring at the floor rate. Driven by a like buffer, whose levels are stronger,
-the chain of section 4.3 opens 260.0 mV at ss with 5 fF on every net.
+At ss the max_capacitance holds five x1 inputs, so a cml_buf_x1 driven at the
+weakest legal levels can drive the clock pins of a latch pair with wiring at
+the floor rate. The delay is a little longer than the first cut's (46.2 ps at
+tt), because each load is 1.41 times the resistance, and the input is 0.63
+times the capacitance.
 
 The figures of cml_and2_x1 are listed below. Its levels are taken over the
 four input vectors.
@@ -602,46 +766,47 @@ four input vectors.
      - tt
      - ss
    * - Swing, least over the vectors
-     - 331.2 mV
-     - 281.5 mV
+     - 467.3 mV
+     - 409.5 mV
    * - VDD − V_OH, greatest
-     - 23.3 mV
-     - 26.5 mV
+     - 16.6 mV
+     - 21.4 mV
    * - VDD − V_OL, least
-     - 341.7 mV
-     - 294.1 mV
+     - 470.1 mV
+     - 414.0 mV
    * - Supply current, greatest
-     - 114.7 µA
-     - 91.7 µA
+     - 116.6 µA
+     - 95.8 µA
    * - Delay, A to Z rising and falling, at 60 ps and 12 fF
-     - 75.8 ps, 66.8 ps
-     - 85.6 ps, 75.9 ps
+     - 72.5 ps, 62.8 ps
+     - 81.4 ps, 71.4 ps
    * - Delay, B to Z rising and falling, at 60 ps and 12 fF
-     - 70.8 ps, 62.6 ps
-     - 78.0 ps, 67.4 ps
+     - 79.4 ps, 58.7 ps
+     - 87.3 ps, 64.4 ps
    * - Delay, B to Z_N falling and rising, at 60 ps and 12 fF
-     - 135.1 ps, 121.8 ps
-     - 161.4 ps, 141.6 ps
+     - 117.6 ps, 90.6 ps
+     - 137.5 ps, 106.1 ps
    * - Capacitance of A and A_N
-     - 29.41 fF, 29.67 fF
-     - 26.61 fF, 26.85 fF
+     - 12.66 fF, 12.75 fF
+     - 11.59 fF, 11.68 fF
    * - Capacitance of B and B_N
-     - 29.37 fF, 16.87 fF
-     - 27.87 fF, 15.20 fF
+     - 16.21 fF, 15.84 fF
+     - 15.41 fF, 14.58 fF
    * - Leakage (static power), mean of the vectors
-     - 137.4 µW
-     - 98.7 µW
+     - 138.6 µW
+     - 101.5 µW
    * - Maximum toggle rate of A and of B
-     - 1.50 GHz, 1.31 GHz
-     - 0.93 GHz, 0.76 GHz
-   * - max_capacitance of Z and Z_N (0.64 GHz)
-     - 61.9 fF
-     - 23.3 fF
+     - 2.76 GHz, 2.60 GHz
+     - 2.09 GHz, 1.96 GHz
+   * - max_capacitance of Z and Z_N (1.28 GHz)
+     - 44.5 fF
+     - 28.7 fF
 
 Z_N follows B more slowly than Z does. When B rises, the current that Z_N
 needs must first pull down MID, which holds the sources of the upper pair and
-the drains of the B device. The B_N side is half the B side (section 3), so
-B_N loads its driver with 16.9 fF against 29.4 fF on B.
+the drains of the B device. With B_N as wide as B, B and B_N load their
+drivers alike (16.2 fF and 15.8 fF at tt), where the first cut's B_N was half
+of B (29.4 fF against 16.9 fF).
 
 The levels of cml_and2_x1 in each input vector, below VDD, are listed below.
 
@@ -654,25 +819,25 @@ The levels of cml_and2_x1 in each input vector, below VDD, are listed below.
      - Z at ss
      - Z_N at ss
    * - 0, 0
-     - 365.6 mV
-     - 0.1 mV
-     - 322.3 mV
-     - 0.2 mV
+     - 496.2 mV
+     - 0.0 mV
+     - 451.5 mV
+     - 0.0 mV
    * - 1, 0
-     - 355.3 mV
-     - 10.5 mV
-     - 310.1 mV
-     - 12.7 mV
+     - 495.4 mV
+     - 0.9 mV
+     - 450.0 mV
+     - 1.7 mV
    * - 0, 1
-     - 357.5 mV
-     - 7.3 mV
-     - 311.1 mV
-     - 9.0 mV
+     - 484.0 mV
+     - 2.5 mV
+     - 430.9 mV
+     - 3.7 mV
    * - 1, 1
-     - 23.3 mV
-     - 341.7 mV
-     - 26.5 mV
-     - 294.1 mV
+     - 16.6 mV
+     - 470.1 mV
+     - 21.4 mV
+     - 414.0 mV
 
 6.3 Second extraction
 ---------------------
@@ -705,9 +870,8 @@ limits below are spec rows.
 The arcs check holds the Liberty within 5 % of the Magic netlist, so an
 independent extraction within 10 % bounds the Liberty's error from extraction
 alone. The figures below were printed by
-``signoff sim signoff/cml.toml second``. The wiring capacitance that
-klayout-pex finds on Z is 1.39 fF against 2.04 fF from Magic, and its delays
-are shorter by that much.
+``signoff sim signoff/cml.toml second`` on the cells of the second cut. The
+klayout-pex netlist's delays are about 3 % shorter than the Magic netlist's.
 
 .. list-table::
    :header-rows: 1
@@ -716,14 +880,14 @@ are shorter by that much.
      - tt
      - ss
    * - Swing, Magic and klayout-pex
-     - 300.7 mV, 300.7 mV
-     - 257.2 mV, 257.3 mV
+     - 452.9 mV, 452.9 mV
+     - 393.6 mV, 393.6 mV
    * - Delay A to Z rising, Magic and klayout-pex
-     - 46.2 ps, 44.9 ps
-     - 51.2 ps, 49.8 ps
+     - 51.8 ps, 50.3 ps
+     - 56.9 ps, 55.1 ps
    * - Largest delay difference
-     - −2.9 %
-     - −2.7 %
+     - −3.0 %
+     - −3.3 %
    * - Level misses
      - 0
      - 0

@@ -67,6 +67,20 @@ Views are written under build/. The build runs the steps below in this order, an
 | `sh benches/study/run_buffer_study.sh` | `make venvs`                                  |
 | `sh benches/study/run_stack_study.sh`  | `make venvs extract`                          |
 | `PYTHONPATH=. .venv/main/bin/python benches/study/and2_tall.py` | `make venvs extract` |
+| `sh benches/review/run_ff_review.sh`   | `make venvs extract`                          |
+| `sh benches/study/run_set_point.sh`    | `make venvs extract`                          |
+| `PYTHONPATH=. .venv/main/bin/python benches/study/and2_tall.py --cut second` | `make venvs extract` |
+| `sh benches/study/run_second_stack.sh` | `make venvs`                                  |
+
+The ff review bench, the set-point study, the and2's second sizing and the
+second-cut stacked study run at the second cut's 0.40·VDD. The other scripts
+belong to the first cut at 0.28·VDD. run_review.sh, run_first_cell.sh and
+run_buffer_study.sh carry their own devices and print their recorded figures
+again. run_chain.sh, run_stack_study.sh and and2_tall.py without `--cut
+second` read the extracted cells of build/extracted, which are now the second
+cut's, so they no longer print the figures that doc/design_review.rst and
+doc/sizing_study.rst give for them, which were made on the first cut's cells.
+run_bias_review.sh reads the committed views and runs at 0.40·VDD.
 
 ## 3 Tools from the machine
 
