@@ -319,7 +319,7 @@ for cell in $cells; do
 done
 
 echo
-echo "Extracted netlists reviewed (fingers and width of each gate net)"
+echo "Gate nets of the extracted netlists (fingers and total width)"
 awk '{ n[$1 " " $3]++; w[$1 " " $3] += $4 }
      END { for (k in n) { split(k, f, " "); printf "%-6s %-4s %3d %8.2f um\n", f[1], f[2], n[k], w[k] } }' \
   "$work/fingers.txt" | sort
