@@ -48,6 +48,9 @@ def test_worst_net_in_either_order(tmp_path, case):
     for name, value in AND2_WORST[case].items():
         assert found[name] == pytest.approx(value, abs=0.01), name
     assert found["tail_ua"] == pytest.approx(1.2 / 10e3 * 1e6, rel=1e-6)
+    # the stand-in tail is 10 kOhm from VDD to the cell's own VSS
+    assert found["tail_raised_ua"] == pytest.approx((1.2 - 0.0035) / 10e3 * 1e6, rel=1e-6)
+    assert found["tail_lowered_ua"] == pytest.approx((1.2 + 0.0035) / 10e3 * 1e6, rel=1e-6)
     assert found["replica_swing_mv"] == pytest.approx(0.40 * 1.2 * 1000, rel=1e-6)
 
 
