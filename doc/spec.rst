@@ -121,8 +121,8 @@ computed in ignis_cml/template.py from the rule table where a rule sets them.
      - Metal2, y = 0.74 to 0.94 µm, full width
      - track 2, 0.595 µm from a 0.29 µm rail via pad
    * - Signal pins
-     - Metal1 on tracks 3 to 7; an output joined only on Metal2 is pinned
-       on its Metal2 track
+     - Metal1 on tracks 3 to 7; a pin joined only on Metal2 is pinned on
+       its Metal2 track
      -
    * - Widest finger
      - 0.77 µm
