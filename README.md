@@ -27,12 +27,12 @@ the whole run. The results are found in the places below.
 | signoff/pending                 | every item not met yet, with its reason                         |
 | doc/datasheet.rst               | the cells beside the kit's, rewritten only by `make datasheet`  |
 
-On eight cores a fresh `make test` (venvs, views, characterisation, tests and
-sign-off) took 16.6 min in a run of .ci/run on 21 December 2026, of which
-characterisation took 7.5 min and sign-off 5.1 min. On two cores
-(`taskset -c 0,1`) the same run took 26.4 min, with 9.9 min of
-characterisation and 12.4 min of sign-off. The venvs take 739 MB and build/
-48 MB.
+In runs of .ci/run on 21 December 2026 at commit 79b0bf4, a fresh `make test`
+(venvs, views, characterisation, tests and sign-off) took 14.8 min on six
+cores (`taskset -c 2-7`), of which characterisation took 4.7 min and
+sign-off 4.9 min. On two cores (`taskset -c 0,1`) the same run took 23.4 min,
+with 7.6 min of characterisation and 10.6 min of sign-off. The venvs take
+739 MB and build/ 45 MB.
 
 Sign-off ends today with SIGNOFF OPEN: every failing item stands on
 signoff/pending, and the run exits 0. Only a last line of SIGNOFF PASS signs
