@@ -333,3 +333,20 @@ def test_study_decks_take_their_corner_and_case(cell, rate):
 def test_divider_width_estimate():
     assert second_stack.slices("divider", second_stack.divider(16, 6, 8)) == 68
     assert second_stack.slices("xor", second_stack.xor(2, 1)) == 20
+
+
+#=== Corner decks ==============================================================
+
+
+def test_corner_deck_at_ff():
+    text = (ROOT / "benches" / "study" / "second_divider.sp").read_text()
+    lines = second_stack.corner_deck(text, "ff").splitlines()
+    for line in (".param vdd=1.32", ".lib cornerMOSlv.lib mos_ff", ".lib cornerRES.lib res_bcs",
+                 ".lib cornerCAP.lib cap_bcs", ".temp -40"):
+        assert line in lines
+
+
+def test_corner_deck_without_its_temperature_fails():
+    text = (ROOT / "benches" / "study" / "second_divider.sp").read_text().replace(".temp 25", "")
+    with pytest.raises(SystemExit, match="'.temp 25' found 0 times"):
+        second_stack.corner_deck(text, "ss")

@@ -104,44 +104,11 @@ def slices(cell, case):
 
 #=== PRBS7 select and data sources =============================================
 
-def prbs7():
-    state = [1] * 7
-    bits = []
-    for _ in range(PRBS_LENGTH):
-        bits.append(state[6])
-        state = [state[6] ^ state[5]] + state[:6]
-    return bits
-
-
-def pattern():
-    bits = prbs7()
-    return [bits[i % PRBS_LENGTH] for i in range(LEAD_BITS + PRBS_LENGTH + 2)]
-
-
-def pwl(levels, times):
-    points = [(0.0, levels[0])]
-    for time, before, after in zip(times, levels, levels[1:]):
-        if before != after:
-            points += [(time, before), (time + EDGE, after)]
-    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+pattern = stack_study.pattern
 
 
 def mux_sources(vdd, rate):
-    """S low for even bits and high for odd bits. Each data input changes in the
-    middle of the other input's bit, so it is steady while it is selected."""
-    bit = 1 / (rate * 1e9)
-    level = lambda value: vdd - HIGH_DROP if value else vdd - LOW_DROP
-    bits = pattern()
-    count = len(bits) // 2
-    select = [i % 2 for i in range(len(bits))]
-    lines = []
-    for name, values, times in (
-            ("s", select, [(i + 1) * bit for i in range(len(bits) - 1)]),
-            ("d0", bits[0::2], [(2 * j + 1.5) * bit for j in range(count)]),
-            ("d1", bits[1::2], [(2 * j + 2.5) * bit for j in range(count)])):
-        lines.append(f"v{name} {name} 0 {pwl([level(v) for v in values], times)}")
-        lines.append(f"v{name}n {name}n 0 {pwl([level(1 - v) for v in values], times)}")
-    return "\n".join(lines) + "\n", len(bits) * bit
+    return stack_study.mux_sources(vdd, rate, (HIGH_DROP, LOW_DROP))
 
 #=== Name clashes ==============================================================
 # A node's vector shares the namespace of the control section's vectors, and
@@ -206,26 +173,8 @@ def clashes(text):
 
 #=== Decks =====================================================================
 
-def replace_line(text, start, new):
-    lines = text.split("\n")
-    prefix = start if start.endswith("=") else start + " "
-    hits = [i for i, line in enumerate(lines) if line == start or line.startswith(prefix)]
-    if len(hits) != 1:
-        raise StudyError(f"deck line '{start}' found {len(hits)} times")
-    lines[hits[0]] = new
-    return "\n".join(lines)
-
-
 def corner_deck(text, corner):
-    values = CORNERS[corner]
-    swaps = [(".param vdd=1.2", f".param vdd={values['vdd']}"),
-             (".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib {values['mos']}"),
-             (".lib cornerRES.lib res_typ", f".lib cornerRES.lib {values['res']}"),
-             (".lib cornerCAP.lib cap_typ", f".lib cornerCAP.lib {values['cap']}"),
-             (".temp 25", f".temp {values['temp']}")]
-    for old, new in swaps:
-        text = replace_line(text, old, new)
-    return text
+    return stack_study.corner_deck(text, corner, CORNERS)
 
 
 def run_name(cell, corner, index, rate):
@@ -257,15 +206,15 @@ def deck_text(cell, corner, index, rate):
     with open(os.path.join(HERE, spec["deck"])) as handle:
         text = corner_deck(handle.read(), corner)
     values = " ".join(f"{field}={case[field]}" for field in spec["fields"])
-    text = replace_line(text, ".param tail=", f".param tail={TAIL} {values} load={case['load']}")
+    replace = stack_study.replace_line
+    text = replace(text, ".param tail=", f".param tail={TAIL} {values} load={case['load']}")
     measure = 1 if rate == spec["measured"] else 0
     stop = stop_time(cell, rate)
-    text = replace_line(text, ".param vih=", f".param vih={HIGH_DROP} vil={LOW_DROP} "
-                                             f"edge={EDGE * 1e12:g}p wire={WIRE * 1e15:g}f "
-                                             f"link={LINK * 1e15:g}f")
+    text = replace(text, ".param vih=", f".param vih={HIGH_DROP} vil={LOW_DROP} "
+                                        f"edge={EDGE * 1e12:g}p wire={WIRE * 1e15:g}f "
+                                        f"link={LINK * 1e15:g}f")
     frequency = {"divider": f" fclk={rate}g", "mux": "", "xor": f" ftoggle={rate}g"}[cell]
-    text = replace_line(text, ".param measure=",
-                        f".param measure={measure}{frequency} stop={stop:.6g}")
+    text = replace(text, ".param measure=", f".param measure={measure}{frequency} stop={stop:.6g}")
     sources = None
     if cell == "mux":
         sources, _ = mux_sources(CORNERS[corner]["vdd"], rate)

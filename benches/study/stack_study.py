@@ -115,11 +115,11 @@ def pwl(levels, times):
     return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
-def mux_sources(vdd, rate):
+def mux_sources(vdd, rate, drops=(0.04, 0.25)):
     """S low for even bits and high for odd bits; each data input changes mid-way
     through the other input's bit, so it is steady while it is selected."""
     bit = 1 / (rate * 1e9)
-    high, low = vdd - 0.04, vdd - 0.25
+    high, low = vdd - drops[0], vdd - drops[1]
     level = lambda value: high if value else low
     bits = pattern()
     even, odd = bits[0::2], bits[1::2]
@@ -139,8 +139,8 @@ def mux_sources(vdd, rate):
 
 #=== Decks =====================================================================
 
-def corner_deck(text, corner):
-    values = CORNERS[corner]
+def corner_deck(text, corner, corners=CORNERS):
+    values = corners[corner]
     swaps = [(".param vdd=1.2", f".param vdd={values['vdd']}"),
              (".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib {values['mos']}"),
              (".lib cornerRES.lib res_typ", f".lib cornerRES.lib {values['res']}"),
