@@ -6,7 +6,7 @@ SHELL       := bash
 .SHELLFLAGS := -euo pipefail -c
 .DELETE_ON_ERROR:
 
-CELLS ?= cml_buf_x1 cml_and2_x1 cml_bias_x1
+CELLS ?= cml_buf_x1 cml_and2_x1 cml_dlat_x1 cml_bias_x1
 VENV  := .venv
 
 .DEFAULT_GOAL := all
@@ -90,11 +90,13 @@ verilog: $(VENV)/main/.installed
 	  --out build/verilog
 
 # signoff sim exits 1 when a row is missed (chain_first_stage at ss), so its
-# status is not taken; the datasheet refuses a file without the chain line.
+# status is not taken; the datasheet refuses a file without the bench's line.
 datasheet: $(VENV)/main/.installed
 	@for corner in $(CORNERS); do \
 	  echo "datasheet: chain bench at $$corner"; \
 	  signoff sim signoff/cml.toml chain --corner $$corner > build/lib/chain_$$corner.txt || true; \
+	  echo "datasheet: divider bench at $$corner"; \
+	  signoff sim signoff/cml.toml divider --corner $$corner > build/lib/divider_$$corner.txt || true; \
 	done
 	$(VENV)/main/bin/python -m ignis_cml.datasheet --corners $(CORNERS)
 

@@ -450,7 +450,7 @@ def test_and2_folds_joined(and2_cell, net):
 
 #=== NWell band along VDD ======================================================
 
-CELLS_DRAWN = ["cml_buf_x1", "cml_and2_x1", "cml_bias_x1"]
+CELLS_DRAWN = ["cml_buf_x1", "cml_and2_x1", "cml_dlat_x1", "cml_bias_x1"]
 
 
 @pytest.fixture(scope="module", params=CELLS_DRAWN)
