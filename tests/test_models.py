@@ -164,7 +164,7 @@ def test_cell_without_inputs_fails(written, tmp_path):
 
 def test_bias_cell_gets_no_model(tmp_path):
     written = verilog.write(ROOT / "views" / "lib" / "ignis_cml_tt.lib", tmp_path / "v")
-    assert sorted(path.name for path in written) == ["cml_and2_x1.v", "cml_buf_x1.v"]
+    assert sorted(path.name for path in written) == ["cml_and2_x1.v", "cml_buf_x1.v", "cml_dlat_x1.v"]
 
 
 def test_cell_declared_without_logic_but_with_inputs_fails(written, tmp_path):

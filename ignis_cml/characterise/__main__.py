@@ -35,9 +35,11 @@ def one_cell(runner, cell, corner, paths):
     found["bias_capacitance"] = cells.bias_capacitance(runner, cell, corner, paths,
                                                        found["static"]["vbn"])
     found["toggle_ghz"] = {pin: cells.toggle_rate(runner, cell, corner, paths, pin)
-                           for pin in cell.pairs}
+                           for pin in cell.toggled}
     found["max_load_pf"] = {pin: cells.max_load(runner, cell, corner, paths, pin)
-                            for pin in cell.pairs}
+                            for pin in cell.toggled}
+    if cell.latch:
+        found["constraints"] = cells.constraints(runner, cell, corner, paths)
     return found
 
 
@@ -53,6 +55,8 @@ def summary(cell, corner, found):
     levels = cells.worst_levels(cell, corner.vdd, states)
     delays = {f"{related}-{out}/{kind}": rows[middle[0]][middle[1]] * 1e12
               for (related, out, kind), rows in tables["delay"].items()}
+    constraints = {f"{kind}/{edge}": rows[0][0] * 1e12
+                   for (kind, edge), rows in found.get("constraints", {}).items()}
     return {"swing_mv": levels["swing"] * 1e3,
             "voh_drop_mv": levels["voh_drop"] * 1e3,
             "vol_drop_mv": levels["vol_drop"] * 1e3,
@@ -65,6 +69,7 @@ def summary(cell, corner, found):
                                for (pin, edge), value in tables["capacitance"].items()},
             "toggle_ghz": found["toggle_ghz"],
             "max_load_pf": found["max_load_pf"],
+            "constraint_ps": constraints,
             "vbn_v": found["static"]["vbn"],
             "states": [{"state": state["state"], "supply_ua": state["current"] * 1e6,
                         "drop_mv": {pin: (corner.vdd - level) * 1e3
@@ -134,7 +139,7 @@ def one_corner(runner, names, corner, config, folder, out, progress):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ignis_cml.characterise")
-    parser.add_argument("--cells", nargs="+", default=["cml_buf_x1", "cml_and2_x1", "cml_bias_x1"])
+    parser.add_argument("--cells", nargs="+", default=["cml_buf_x1", "cml_and2_x1", "cml_dlat_x1", "cml_bias_x1"])
     parser.add_argument("--corners", nargs="+", default=None)
     parser.add_argument("--config", default="signoff/cml.toml")
     parser.add_argument("--limits", default="signoff/cml.limits.toml")

@@ -25,6 +25,11 @@ TOGGLE_BRACKET = (0.5, 8.0)                       # GHz, passing end first
 LOAD_BRACKET   = (LOADS[0], 0.2)                  # pF, passing end first
 MIN_SWING      = 0.25
 
+CONSTRAINT_SLEWS   = (0.06,)                      # ns, constrained and related pin
+CONSTRAINT_BRACKET = (0.6e-9, -0.3e-9)            # s, passing end first
+CONSTRAINT_EDGE    = 1.5e-9                       # enable edge, and the read after it
+STORED             = 0.5                          # share of the settled difference
+
 
 def middle():
     """Input slew (ns) and load (pF) of the table point near a fan-out of one."""
@@ -33,10 +38,14 @@ def middle():
 
 def planned(cell):
     """ngspice runs of one cell at one corner: the tables, two bisections of
-    STEPS from a checked bracket per input, and the static and VBN runs."""
+    STEPS from a checked bracket per toggled input, a latch's setup and hold
+    bisections, and the static and VBN runs."""
     if not cell.pairs:
         return 1
-    return len(cell.pairs) * (len(SLEWS) * len(LOADS) + 2 * (2 + STEPS)) + 2
+    runs = len(cell.pairs) * len(SLEWS) * len(LOADS) + len(cell.toggled) * 2 * (2 + STEPS) + 2
+    if cell.latch:
+        runs += 2 * 2 * len(CONSTRAINT_SLEWS) ** 2 * (2 + STEPS)
+    return runs
 
 
 def deck(cell, corner, netlists, body, title, fixture=True, dut=True):
@@ -130,18 +139,106 @@ def arc_measure(cell, corner, pin, text, ramp):
     return found
 
 
+#=== Enable arcs of a latch ====================================================
+# The latch closes on the old value, D turns, and the enable opens it again:
+# once with D rising, once with D falling, in one run.
+
+HOLDING = WINDOW
+
+
+def enable_times(ramp):
+    """Closing, data and opening edges of the two halves of an enable run."""
+    halves = []
+    for index in range(2):
+        close = START + index * (HOLDING + WINDOW)
+        halves.append((close, close + HOLDING / 2, close + HOLDING))
+    return halves
+
+
+def enable_body(cell, corner, slew_ns, load_pf):
+    enable, data = cell.latch
+    ramp = slew_ns * 1e-9 / RAMP
+    halves = enable_times(ramp)
+    stop = halves[-1][2] + WINDOW
+    clock, value = [(0, 1)], [(0, 0)]
+    for index, (close, turn, open_) in enumerate(halves):
+        old, new = index, 1 - index
+        clock += [(close, 1), (close + ramp, 0), (open_, 0), (open_ + ramp, 1)]
+        value += [(turn, old), (turn + ramp, new)]
+    clock.append((stop, 1))
+    value.append((stop, value[-1][1]))
+    lines = []
+    for pin, points in ((enable, clock), (data, value)):
+        low, high = cell.level(pin, corner)
+        true = [(time, low + share * (high - low)) for time, share in points]
+        false = [(time, high - share * (high - low)) for time, share in points]
+        lines.append(f"v{pin.lower()} {pin} 0 {pwl(true)}")
+        lines.append(f"v{cell.pairs[pin].lower()} {cell.pairs[pin]} 0 {pwl(false)}")
+    for out, out_n in cell.outputs.items():
+        lines.append(f"cload_{out.lower()} {out} 0 {load_pf * 1e-12:g}")
+        lines.append(f"cload_{out_n.lower()} {out_n} 0 {load_pf * 1e-12:g}")
+    vectors = [f"v({pin})" for pin in cell.ports if pin not in ("VDD", "VSS", "VBN")]
+    vectors += [f"i(v{pin.lower()})" for pin in (enable, cell.pairs[enable])]
+    lines.append(tran(stop, vectors))
+    return "\n".join(lines), ramp
+
+
+def enable_measure(cell, corner, text, ramp):
+    """Delays and slews from the opening edges, and the enable pins' charges."""
+    enable, _ = cell.latch
+    enable_n = cell.pairs[enable]
+    low, high = cell.level(enable, corner)
+    waves = Waves(text)
+    found = {"tables": {}, "charge": {}}
+    for index, (close, _, open_) in enumerate(enable_times(ramp)):
+        rising = index == 0
+        stop = open_ + WINDOW
+        middle = open_ + ramp / 2
+        for related, out, _ in cell.arcs:
+            if related != enable:
+                continue
+            got = edge(waves, f"v({out})", open_, stop)
+            expected = rising == (cell.functions[out] == "IQ")
+            if got["rises"] != expected:
+                raise CharacteriseError(f"{cell.name}: {out} {'rises' if got['rises'] else 'falls'} "
+                                        f"when {enable} opens on {'a rising' if rising else 'a falling'} "
+                                        f"data input")
+            kind = "rise" if got["rises"] else "fall"
+            found["tables"][(out, kind)] = (got["mid"] - middle, got["slew"], got["first"],
+                                            got["last"])
+        if index == 0:
+            swing = high - low
+            for name, start, end, edge_name in ((enable, open_, stop, "rise"),
+                                                (enable, close, close + HOLDING / 2, "fall")):
+                charge = waves.integral(f"i(v{enable.lower()})", start, end)
+                charge_n = waves.integral(f"i(v{enable_n.lower()})", start, end)
+                found["charge"][(enable, edge_name)] = abs(charge) / swing
+                found["charge"][(enable_n, "fall" if edge_name == "rise" else "rise")] = \
+                    abs(charge_n) / swing
+    return found
+
+
 def tables(runner, cell, corner, netlists):
     jobs = {}
     for pin in cell.pairs:
         for i, slew in enumerate(SLEWS):
             for j, load in enumerate(LOADS):
+                if cell.latch and pin == cell.latch[0]:
+                    body, ramp = enable_body(cell, corner, slew, load)
+                    text = deck(cell, corner, netlists, body, f"opening arcs of {pin}, slew "
+                                f"{slew} ns, load {load} pF")
+                    jobs[(pin, i, j)] = (runner.submit(text, corner.name, ["wave.txt"]), ramp)
+                    continue
                 body, ramp = arc_body(cell, corner, pin, slew, load)
                 text = deck(cell, corner, netlists, body, f"arcs of {pin}, slew {slew} ns, load {load} pF")
                 jobs[(pin, i, j)] = (runner.submit(text, corner.name, ["wave.txt"]), ramp)
     result = {"delay": {}, "slew": {}, "capacitance": {}}
     for (pin, i, j), (job, ramp) in jobs.items():
         _, outputs = job.result()
-        found = arc_measure(cell, corner, pin, outputs["wave.txt"], ramp)
+        if cell.latch and pin == cell.latch[0]:
+            found = enable_measure(cell, corner, outputs["wave.txt"], ramp)
+        else:
+            found = arc_measure(cell, corner, pin, outputs["wave.txt"], ramp)
         for (out, kind), (delay, slew, _, _) in found["tables"].items():
             result["delay"].setdefault((pin, out, kind), [[None] * len(LOADS) for _ in SLEWS])[i][j] = delay
             result["slew"].setdefault((pin, out, kind), [[None] * len(LOADS) for _ in SLEWS])[i][j] = slew
@@ -153,35 +250,77 @@ def tables(runner, cell, corner, netlists):
 #=== Supply current and levels =================================================
 
 def states(cell):
+    """Input states, and for a latch the stored value IQ: open with D stored, or
+    closed on either value with D either way."""
     pins = list(cell.pairs)
+    if cell.latch:
+        enable, data = cell.latch
+        found = [{data: value, enable: 1, "IQ": value, "IQN": 1 - value} for value in (0, 1)]
+        found += [{data: value, enable: 0, "IQ": stored, "IQN": 1 - stored}
+                  for stored in (0, 1) for value in (0, 1)]
+        return found
     return [{pin: (index >> bit) & 1 for bit, pin in enumerate(pins)}
             for index in range(2 ** len(pins))]
 
 
+LATCH_CLOSE = 1e-9
+LATCH_TURN  = 1.5e-9
+LATCH_READ  = 3e-9
+
+
+def latch_sources(cell, corner, index, state, nodes):
+    """A closed state is reached by opening on the stored value, closing at
+    LATCH_CLOSE and turning D to its state at LATCH_TURN."""
+    enable, data = cell.latch
+    lines = []
+    for pin, pin_n in cell.pairs.items():
+        low, high = cell.level(pin, corner)
+        if pin == enable:
+            points = [(0, 1)] if state[enable] else [(0, 1), (LATCH_CLOSE, 1),
+                                                     (LATCH_CLOSE + TOGGLE_EDGE, 0)]
+        else:
+            points = [(0, state["IQ"]), (LATCH_TURN, state["IQ"]),
+                      (LATCH_TURN + TOGGLE_EDGE, state[data])]
+        true = [(time, low + share * (high - low)) for time, share in points]
+        false = [(time, high - share * (high - low)) for time, share in points]
+        lines.append(f"vs{index}_{pin.lower()} {nodes[pin]} 0 {pwl(true)}")
+        lines.append(f"vs{index}_{pin_n.lower()} {nodes[pin_n]} 0 {pwl(false)}")
+    return lines
+
+
 def static(runner, cell, corner, netlists):
+    """Supply current and output levels in every state: operating points, or
+    for a latch the end of a transient that sets each state."""
     lines = []
     names = ["vbn"]
+    last = "[length(time) - 1]" if cell.latch else ""
     echoes = ['echo "vbn = $&vbn_op"']
-    lets = ["let vbn_op = v(VBN)"]
+    lets = [f"let vbn_op = v(VBN){last}"]
     for index, state in enumerate(states(cell)):
         nodes = {pin: f"s{index}_{pin}" for pin in cell.ports}
         nodes["VBN"], nodes["VSS"] = "VBN", "VSS"
-        for pin, pin_n in cell.pairs.items():
-            low, high = cell.level(pin, corner)
-            on, off = (high, low) if state[pin] else (low, high)
-            lines.append(f"vs{index}_{pin.lower()} {nodes[pin]} 0 {on:g}")
-            lines.append(f"vs{index}_{pin_n.lower()} {nodes[pin_n]} 0 {off:g}")
+        if cell.latch:
+            lines += latch_sources(cell, corner, index, state, nodes)
+        else:
+            for pin, pin_n in cell.pairs.items():
+                low, high = cell.level(pin, corner)
+                on, off = (high, low) if state[pin] else (low, high)
+                lines.append(f"vs{index}_{pin.lower()} {nodes[pin]} 0 {on:g}")
+                lines.append(f"vs{index}_{pin_n.lower()} {nodes[pin_n]} 0 {off:g}")
         lines.append(f"vs{index}_vdd {nodes['VDD']} 0 {{vdd}}")
         lines.append(f"xs{index} {' '.join(nodes[pin] for pin in cell.ports)} {cell.name}")
-        lets.append(f"let supply{index} = -i(vs{index}_vdd)")
+        lets.append(f"let supply{index} = -i(vs{index}_vdd){last}")
         echoes.append(f'echo "supply{index} = $&supply{index}"')
         names.append(f"supply{index}")
         for out, out_n in cell.outputs.items():
             for pin in (out, out_n):
-                lets.append(f"let level{index}_{pin.lower()} = v({nodes[pin]})")
+                lets.append(f"let level{index}_{pin.lower()} = v({nodes[pin]}){last}")
                 echoes.append(f'echo "level{index}_{pin.lower()} = $&level{index}_{pin.lower()}"')
                 names.append(f"level{index}_{pin.lower()}")
-    body = "\n".join(lines + [".control", "set num_threads=1", "op"] + lets + echoes + [".endc"])
+    analysis = [".option method=gear", ".control", "set num_threads=1",
+                f"tran {STEP} {LATCH_READ:g} 0 {STEP}"] if cell.latch else \
+        [".control", "set num_threads=1", "op"]
+    body = "\n".join(lines + analysis + lets + echoes + [".endc"])
     text = deck(cell, corner, netlists, body, "supply current and levels", dut=False)
     result, _ = runner.run(text, corner.name)
     figures = result.figures(names)
@@ -344,3 +483,100 @@ def toggle_rate(runner, cell, corner, netlists, pin):
     good, bad = TOGGLE_BRACKET
     return bisect(lambda frequency: toggle_passes(runner, cell, corner, netlists, pin, frequency),
                   good, bad)
+
+
+#=== Setup and hold of a latch =================================================
+# The latch is open on the old value. Setup moves D to the new value before
+# the enable falls and asks that the new value is stored; hold moves D after
+# the enable falls and asks that the old value is kept without the outputs
+# moving by more than half their difference on the way. Offsets are between
+# the 50 % points of the two edges, and positive on the constraint's side.
+
+CONSTRAINT_CLOSE = START + 1.8e-9
+
+
+def constraint_body(cell, corner, kind, rising, constrained_ns, related_ns, offset):
+    enable, data = cell.latch
+    new = 1 if rising else 0
+    old = 1 - new
+    close = CONSTRAINT_CLOSE
+    turn = close - offset if kind == "setup" else close + offset
+    enable_ramp = related_ns * 1e-9 / RAMP
+    data_ramp = constrained_ns * 1e-9 / RAMP
+    stop = close + CONSTRAINT_EDGE
+    edges = {enable: [(0, 1), (close - enable_ramp / 2, 1), (close + enable_ramp / 2, 0),
+                      (stop, 0)],
+             data: [(0, old), (turn - data_ramp / 2, old), (turn + data_ramp / 2, new),
+                    (stop, new)]}
+    lines = []
+    for pin, points in edges.items():
+        low, high = cell.level(pin, corner)
+        true = [(time, low + share * (high - low)) for time, share in points]
+        false = [(time, high - share * (high - low)) for time, share in points]
+        lines.append(f"v{pin.lower()} {pin} 0 {pwl(true)}")
+        lines.append(f"v{cell.pairs[pin].lower()} {cell.pairs[pin]} 0 {pwl(false)}")
+    load = LOADS[MIDDLE[1]]
+    out, out_n = next(iter(cell.outputs.items()))
+    lines.append(f"cload_{out.lower()} {out} 0 {load * 1e-12:g}")
+    lines.append(f"cload_{out_n.lower()} {out_n} 0 {load * 1e-12:g}")
+    lines.append(tran(stop, [f"v({out})", f"v({out_n})"]))
+    return "\n".join(lines), stop
+
+
+def stored(cell, text, stop, value, steady=False):
+    """The latch holds value at stop: Q - Q_N has its sign and at least
+    STORED of the difference it had while open at START. A steady output must
+    also stay within STORED of that difference from its level at START."""
+    waves = Waves(text)
+    out, out_n = next(iter(cell.outputs.items()))
+    before = waves.at(f"v({out})", START) - waves.at(f"v({out_n})", START)
+    after = waves.at(f"v({out})", stop) - waves.at(f"v({out_n})", stop)
+    if before == 0:
+        raise CharacteriseError(f"{cell.name}: {out} and {out_n} are equal while open")
+    wanted = 1 if value else -1
+    if steady:
+        moved = max(abs(waves[f"v({out})"][index] - waves[f"v({out_n})"][index] - before)
+                    for index, time in enumerate(waves.time) if START <= time <= stop)
+        if moved > STORED * abs(before):
+            return False
+    return after * wanted > 0 and abs(after) >= STORED * abs(before)
+
+
+def constraint_passes(runner, cell, corner, netlists, kind, rising, constrained_ns,
+                      related_ns, offset):
+    body, stop = constraint_body(cell, corner, kind, rising, constrained_ns, related_ns, offset)
+    title = (f"{kind} of {cell.latch[1]} {'rising' if rising else 'falling'} at "
+             f"{offset * 1e12:.2f} ps")
+    text = deck(cell, corner, netlists, body, title)
+    _, outputs = runner.run(text, corner.name, ["wave.txt"])
+    new = 1 if rising else 0
+    if kind == "setup":
+        return stored(cell, outputs["wave.txt"], stop, new)
+    return stored(cell, outputs["wave.txt"], stop, 1 - new, steady=True)
+
+
+def constraint(runner, cell, corner, netlists, kind, rising, constrained_ns, related_ns):
+    """Least offset (s) that passes, by bisection from the checked bracket."""
+    good, bad = CONSTRAINT_BRACKET
+    return bisect(lambda offset: constraint_passes(runner, cell, corner, netlists, kind, rising,
+                                                   constrained_ns, related_ns, offset),
+                  good, bad)
+
+
+def constraints(runner, cell, corner, netlists):
+    """Setup and hold tables, {(kind, rise or fall): rows over the constrained
+    slew of columns over the related slew}, in seconds."""
+    from concurrent.futures import ThreadPoolExecutor
+    points = [(kind, edge_name, i, j) for kind in ("setup", "hold") for edge_name in ("rise", "fall")
+              for i in range(len(CONSTRAINT_SLEWS)) for j in range(len(CONSTRAINT_SLEWS))]
+    with ThreadPoolExecutor(max_workers=len(points)) as threads:
+        jobs = {point: threads.submit(constraint, runner, cell, corner, netlists, point[0],
+                                      point[1] == "rise", CONSTRAINT_SLEWS[point[2]],
+                                      CONSTRAINT_SLEWS[point[3]])
+                for point in points}
+        found = {}
+        for (kind, edge_name, i, j), job in jobs.items():
+            rows = found.setdefault((kind, edge_name), [[None] * len(CONSTRAINT_SLEWS)
+                                                        for _ in CONSTRAINT_SLEWS])
+            rows[i][j] = job.result()
+    return found

@@ -6,20 +6,23 @@ import re
 from pathlib import Path
 
 from . import CharacteriseError
-from .cells import LOADS, SLEWS
+from .cells import CONSTRAINT_SLEWS, LOADS, SLEWS
 
 TEMPLATE = f"cml_delay_{len(SLEWS)}x{len(LOADS)}"
+CONSTRAINT = f"cml_constraint_{len(CONSTRAINT_SLEWS)}x{len(CONSTRAINT_SLEWS)}"
+TIMING_TYPES = {"positive_unate": "combinational", "negative_unate": "combinational",
+                "rising_edge": "rising_edge"}
 
 
 def numbers(values, digits=6):
     return ", ".join(f"{value:.{digits}f}" for value in values)
 
 
-def table(kind, rows, indent):
+def table(kind, rows, indent, template=TEMPLATE, first=SLEWS, second=LOADS):
     pad = " " * indent
-    lines = [f"{pad}{kind} ({TEMPLATE}) {{",
-             f'{pad}  index_1 ("{numbers(SLEWS)}");',
-             f'{pad}  index_2 ("{numbers(LOADS)}");',
+    lines = [f"{pad}{kind} ({template}) {{",
+             f'{pad}  index_1 ("{numbers(first)}");',
+             f'{pad}  index_2 ("{numbers(second)}");',
              f"{pad}  values ( \\"]
     for index, row in enumerate(rows):
         end = ", \\" if index < len(rows) - 1 else " \\"
@@ -43,10 +46,19 @@ def cell_group(cell, corner, found):
                   "  }"]
         return lines
     tables = found["tables"]
+    if cell.latch:
+        enable, data = cell.latch
+        lines += ["    latch (IQ, IQN) {",
+                  f'      enable : "{enable}";',
+                  f'      data_in : "{data}";',
+                  "    }"]
     for state, power in zip(static["states"], watts):
         terms = []
         for pin, pin_n in cell.pairs.items():
             terms += [pin, f"!{pin_n}"] if state["state"][pin] else [f"!{pin}", pin_n]
+        if cell.latch:
+            out, out_n = next(iter(cell.outputs.items()))
+            terms += [out, f"!{out_n}"] if state["state"]["IQ"] else [f"!{out}", out_n]
         lines += ["    leakage_power () {",
                   f'      when : "{"&".join(terms)}";',
                   f"      value : {power:.1f};",
@@ -62,8 +74,10 @@ def cell_group(cell, corner, found):
                       f"      capacitance : {(rise + fall) / 2:.6f};",
                       f"      rise_capacitance : {rise:.6f};",
                       f"      fall_capacitance : {fall:.6f};",
-                      f"      max_transition : {SLEWS[-1]:.6f};",
-                      "    }"]
+                      f"      max_transition : {SLEWS[-1]:.6f};"]
+            if cell.latch and name == cell.latch[1]:
+                lines += constraint_groups(cell, found)
+            lines.append("    }")
     lines += ["    pin (VBN) {",
               "      direction : input;",
               f"      capacitance : {found['bias_capacitance'] * 1e12:.6f};",
@@ -82,8 +96,8 @@ def cell_group(cell, corner, found):
                     continue
                 lines += ["      timing () {",
                           f'        related_pin : "{related}";',
-                          f"        timing_sense : {sense};",
-                          "        timing_type : combinational;"]
+                          f"        timing_sense : {'non_unate' if sense == 'rising_edge' else sense};",
+                          f"        timing_type : {TIMING_TYPES[sense]};"]
                 for kind, source in (("cell_rise", ("delay", "rise")),
                                      ("rise_transition", ("slew", "rise")),
                                      ("cell_fall", ("delay", "fall")),
@@ -96,6 +110,24 @@ def cell_group(cell, corner, found):
                 lines.append("      }")
             lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def constraint_groups(cell, found):
+    """Setup and hold of the data pin against the falling enable."""
+    enable, _ = cell.latch
+    lines = []
+    for kind in ("setup", "hold"):
+        lines += ["      timing () {",
+                  f'        related_pin : "{enable}";',
+                  f"        timing_type : {kind}_falling;"]
+        for edge in ("rise", "fall"):
+            rows = found["constraints"].get((kind, edge))
+            if rows is None or any(value is None for row in rows for value in row):
+                raise CharacteriseError(f"{cell.name}: the {kind} {edge} table is incomplete")
+            lines += table(f"{edge}_constraint", rows, 8, CONSTRAINT, CONSTRAINT_SLEWS,
+                           CONSTRAINT_SLEWS)
+        lines.append("      }")
     return lines
 
 
@@ -156,6 +188,13 @@ def write(path, corner, cells, results, source):
              f'    index_1 ("{numbers(SLEWS)}");',
              f'    index_2 ("{numbers(LOADS)}");',
              "  }"]
+    if any(cell.latch for cell in cells):
+        lines += [f"  lu_table_template ({CONSTRAINT}) {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f'    index_1 ("{numbers(CONSTRAINT_SLEWS)}");',
+                  f'    index_2 ("{numbers(CONSTRAINT_SLEWS)}");',
+                  "  }"]
     for cell in cells:
         lines += cell_group(cell, corner, results[cell.name])
     lines += ["}", ""]

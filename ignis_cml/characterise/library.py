@@ -44,9 +44,23 @@ class Cell:
     levels: dict = field(default_factory=dict)
     area: float = 0.0
     rate: float = 1.28
+    latch: tuple = ()          # (enable, data) of a latch
+
+    @property
+    def toggled(self):
+        """Inputs whose toggling moves the outputs: a latch's data, every gate input."""
+        if self.latch:
+            return [self.latch[1]]
+        return list(self.pairs)
 
     def side(self, pin):
         """The one state of the other true inputs in which pin moves the outputs."""
+        if self.latch:
+            enable, data = self.latch
+            if pin != data:
+                raise CharacteriseError(f"{self.name}: {pin} moves the outputs only at an "
+                                        f"edge, which has no side state")
+            return {enable: 1}
         others = [other for other in self.pairs if other != pin]
         out = next(iter(self.outputs))
         found = []
@@ -171,6 +185,12 @@ def area(lef_path, name):
 LOGIC = {
     "cml_buf_x1":  ({"A": "A_N"}, {"Z": "Z_N"}, {"Z": "A", "Z_N": "!A"}),
     "cml_and2_x1": ({"A": "A_N", "B": "B_N"}, {"Z": "Z_N"}, {"Z": "A&B", "Z_N": "!(A&B)"}),
+    "cml_dlat_x1": ({"D": "D_N", "G": "G_N"}, {"Q": "Q_N"}, {"Q": "IQ", "Q_N": "IQN"}),
+}
+
+#  latch       enable, data: Q follows D while the enable is high
+LATCH = {
+    "cml_dlat_x1": ("G", "D"),
 }
 
 #  cell        related pin, output, sense
@@ -181,6 +201,10 @@ ARCS = {
                     ("A", "Z_N", "negative_unate"),
                     ("B", "Z",   "positive_unate"),
                     ("B", "Z_N", "negative_unate")],
+    "cml_dlat_x1": [("D", "Q",   "positive_unate"),
+                    ("D", "Q_N", "negative_unate"),
+                    ("G", "Q",   "rising_edge"),
+                    ("G", "Q_N", "rising_edge")],
 }
 
 
@@ -190,6 +214,7 @@ CLOCK_RATE = 1.28
 RATE = {
     "cml_buf_x1":  CLOCK_RATE,
     "cml_and2_x1": CLOCK_RATE,
+    "cml_dlat_x1": CLOCK_RATE,
 }
 
 BIAS = {"cml_bias_x1"}
@@ -213,4 +238,5 @@ def cell(name, config, root="."):
     pairs, outputs, functions = LOGIC[name]
     lef = Path(root, "views", "lef", f"{name}.lef")
     return Cell(name, entry["ports"].split(), pairs, outputs, functions, ARCS[name],
-                entry["fixture"], entry["levels"], area(lef, name), RATE[name])
+                entry["fixture"], entry["levels"], area(lef, name), RATE[name],
+                LATCH.get(name, ()))

@@ -32,6 +32,28 @@ def entry(timing, kind):
         raise CharacteriseError(f"the {kind} table has no entry {ENTRY}") from None
 
 
+CHECKS = {"setup_falling": "$setup({pin}, negedge {related}, {value:.6f});",
+          "hold_falling":  "$hold(negedge {related}, {pin}, {value:.6f});"}
+
+
+def checks(cell, pin):
+    """Setup and hold of an input, each the greater of its rise and fall tables."""
+    found = []
+    for timing in pin.find("timing"):
+        kind = timing.attributes.get("timing_type")
+        if kind not in CHECKS:
+            raise CharacteriseError(f"input {pin.args[0]} of {cell.args[0]} has a {kind} arc, "
+                                    f"which the writer does not model")
+        values = [value for group in ("rise_constraint", "fall_constraint")
+                  for table in timing.find(group) for row in table.table() for value in row]
+        if len(timing.find("rise_constraint")) != 1 or len(timing.find("fall_constraint")) != 1:
+            raise CharacteriseError(f"the {kind} arc of {pin.args[0]} needs one rise and one "
+                                    f"fall table")
+        found.append("    " + CHECKS[kind].format(pin=pin.args[0], value=max(values),
+                                                  related=timing.attributes["related_pin"]))
+    return found
+
+
 def module(cell, source):
     pins = cell.find("pin")
     inputs = [pin.args[0] for pin in pins if pin.attributes.get("direction") == "input"]
@@ -47,7 +69,25 @@ def module(cell, source):
              f"  input  {', '.join(inputs)};",
              ""]
     paths = []
+    latches = cell.find("latch")
+    if len(latches) > 1:
+        raise CharacteriseError(f"cell {cell.args[0]} has {len(latches)} latch groups")
+    for latch in latches:
+        if len(latch.args) != 2 or not {"enable", "data_in"} <= set(latch.attributes):
+            raise CharacteriseError(f"the latch group of {cell.args[0]} needs two state names, "
+                                    f"an enable and a data_in")
+        state, state_n = latch.args
+        lines += [f"  reg {state};",
+                  f"  wire {state_n} = ~{state};",
+                  "",
+                  "  always @(*)",
+                  f"    if ({expression(latch.attributes['enable'])})",
+                  f"      {state} = {expression(latch.attributes['data_in'])};",
+                  ""]
     for pin in pins:
+        if pin.attributes.get("direction") == "input":
+            paths += checks(cell, pin)
+            continue
         if pin.attributes.get("direction") != "output":
             continue
         name = pin.args[0]
@@ -63,7 +103,16 @@ def module(cell, source):
             if related not in inputs:
                 raise CharacteriseError(f"arc of {name} from unknown pin {related}")
             rise, fall = entry(timing, "cell_rise"), entry(timing, "cell_fall")
-            paths.append(f"    ({related} => {name}) = ({rise:.6f}, {fall:.6f});")
+            kind = timing.attributes.get("timing_type", "combinational")
+            if kind == "combinational":
+                paths.append(f"    ({related} => {name}) = ({rise:.6f}, {fall:.6f});")
+            elif kind == "rising_edge" and latches:
+                data = latches[0].attributes["data_in"]
+                paths.append(f"    (posedge {related} => ({name} : {data})) = "
+                             f"({rise:.6f}, {fall:.6f});")
+            else:
+                raise CharacteriseError(f"arc of {name} from {related} is {kind}, which the "
+                                        f"writer does not model")
     lines += ["", "  specify"] + paths + ["  endspecify", "", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
