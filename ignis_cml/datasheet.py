@@ -15,7 +15,7 @@ from pathlib import Path
 
 from . import netlist
 from .characterise import CharacteriseError
-from .characterise.cells import LOADS, MIDDLE, SLEWS
+from .characterise.cells import LOADS, MIDDLE, MIN_SWING, SLEWS
 from .characterise.library import CLOCK_RATE, LEVEL, LOGIC, RATE
 from .characterise.liberty import read
 
@@ -25,21 +25,38 @@ KIT_LIBS = {
 }
 ROUNDS  = 200
 
-#  CML cell        kit cell          inputs compared
-PAIRS = [("cml_buf_x1",  "sg13g2_buf_1",  ("A",)),
-         ("cml_and2_x1", "sg13g2_and2_1", ("A", "B"))]
+#  CML cell        kit cell          inputs compared  kit pins by ours
+PAIRS = [("cml_buf_x1",  "sg13g2_buf_1",  ("A",),          {}),
+         ("cml_and2_x1", "sg13g2_and2_1", ("A", "B"),      {}),
+         ("cml_dlat_x1", "sg13g2_dlhq_1", ("D", "G"),      {"G": "GATE"})]
 
-# cells whose chain bench gives a maximum toggle rate
+# cells whose chain bench gives a maximum toggle rate, and whose divider bench
+# gives a highest clock
 CHAINED = {"cml_buf_x1"}
+DIVIDED = {"cml_dlat_x1"}
+
+# Highest clock (GHz) of the kit's flip-flop with Q_N fed back to D, extracted
+# and loaded by 5 fF on every net, as the architecture gives it in section 2.7.
+# It is cited and not run here.
+KIT_DIVIDER      = {"tt": 2.5, "ss": 1.5}
+KIT_DIVIDER_CELL = "sg13g2_dfrbp_1"
+KIT_DIVIDER_NOTE = "ignis-cml architecture, section 2.7"
+
+#  clock (GHz)  opening printed by the divider bench
+DIVIDER_OPENINGS = {1.28: "open_1g28_mv",
+                    2.56: "open_2g56_mv"}
 
 BIAS = "cml_bias_x1"
 UNIT = "cml_buf_x1"
 
-# common load, the table point of the Verilog delays
-COMMON_SLEW = SLEWS[MIDDLE[0]]
-COMMON_LOAD = LOADS[MIDDLE[1]]
+# common load, the table point of the Verilog delays, and the slew of D and of
+# the enable at which setup and hold are given
+COMMON_SLEW     = SLEWS[MIDDLE[0]]
+COMMON_LOAD     = LOADS[MIDDLE[1]]
+CONSTRAINT_SLEW = COMMON_SLEW
 
 LEVEL_TOLERANCE = 0.0005    # V, Liberty levels are written to 1 mV
+TIME_TOLERANCE  = 0.0005    # ps, Liberty times are written to 1 fs
 RATE_TOLERANCE  = 1e-6      # GHz
 UNIT_TOLERANCE  = 1e-3      # share of one tail unit
 
@@ -53,17 +70,31 @@ def index(group, name):
     return [float(value) for value in group.attributes[name][0].split(",")]
 
 
+def bracket(axis, value):
+    """Lower and upper point of an axis around a value, and the value's share
+    of the way between them. An axis of one point has only that point."""
+    if len(axis) == 1:
+        return 0, 0, 0.0
+    i = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+    return i, i + 1, (value - axis[i]) / (axis[i + 1] - axis[i])
+
+
 def interpolate(group, slew, load):
-    """Bilinear interpolation inside a table; a point outside it is refused."""
+    """Bilinear interpolation inside a table, rows by index_1 and columns by
+    index_2; a point outside it is refused. A constraint table takes the
+    constrained slew as slew and the related slew as load."""
     slews, loads, rows = index(group, "index_1"), index(group, "index_2"), group.table()
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise CharacteriseError(f"a {group.kind} table does not match its {len(slews)} by "
+                                f"{len(loads)} index")
+    if any(b <= a for axis in (slews, loads) for a, b in zip(axis, axis[1:])):
+        raise CharacteriseError(f"a {group.kind} table has an index that does not rise")
     if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
         raise CharacteriseError(f"slew {slew:g} and load {load:g} lie outside the table")
-    i = min(max(bisect.bisect_right(slews, slew) - 1, 0), len(slews) - 2)
-    j = min(max(bisect.bisect_right(loads, load) - 1, 0), len(loads) - 2)
-    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    v = (load - loads[j]) / (loads[j + 1] - loads[j])
-    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
-            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+    i, i_next, u = bracket(slews, slew)
+    j, j_next, v = bracket(loads, load)
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i_next][j]
+            + (1 - u) * v * rows[i][j_next] + u * v * rows[i_next][j_next])
 
 
 def beyond(difference, tolerance):
@@ -91,7 +122,11 @@ def cell_of(library, name):
 
 
 def arcs(cell, related):
-    found = [timing for pin in cell.find("pin") for timing in pin.find("timing")
+    """Delay arcs from a pin. They are taken from the outputs alone, because an
+    input's own timing groups are setup, hold or pulse-width checks."""
+    found = [timing for pin in cell.find("pin")
+             if pin.attributes.get("direction", "").strip('"') == "output"
+             for timing in pin.find("timing")
              if timing.attributes.get("related_pin") == related]
     if not found:
         raise CharacteriseError(f"{cell.args[0]} has no arc from {related}")
@@ -164,6 +199,92 @@ def crossover(cml_watts, kit_leakage, kit_energy):
     return (cml_watts - kit_leakage) / kit_energy
 
 
+#=== Latches ===================================================================
+
+def latch_of(cell):
+    """State, inverted state, enable and data pin of a latch, or None."""
+    name = cell.args[0]
+    found = cell.find("latch")
+    if not found:
+        return None
+    if len(found) != 1 or len(found[0].args) != 2:
+        raise CharacteriseError(f"{name} has {len(found)} latch groups, or one without two states")
+    group = found[0]
+    for key in ("enable", "data_in"):
+        if key not in group.attributes:
+            raise CharacteriseError(f"the latch of {name} has no {key}")
+    return {"state": group.args[0], "state_n": group.args[1],
+            "enable": group.attributes["enable"], "data": group.attributes["data_in"]}
+
+
+def check_latches(name, kit_name, ours, theirs, kit_pins):
+    """Both cells are latches or neither is, and the kit's enable and data are
+    our own under the pin map."""
+    if (ours is None) != (theirs is None):
+        latch, other = (name, kit_name) if theirs is None else (kit_name, name)
+        raise CharacteriseError(f"{latch} is a latch and {other} is not")
+    if ours is None:
+        return
+    for key in ("enable", "data"):
+        wanted = kit_pins.get(ours[key], ours[key])
+        if theirs[key] != wanted:
+            raise CharacteriseError(f"the {key} of {kit_name} is {theirs[key]}, not {wanted}")
+
+
+def constraint(library, cell, data, enable, kind, edge,
+               constrained=CONSTRAINT_SLEW, related=CONSTRAINT_SLEW):
+    """Setup or hold (ns) of a rising or falling data pin against the falling
+    enable, at a slew of each."""
+    name = cell.args[0]
+    found = [timing for timing in cell.one("pin", data).find("timing")
+             if timing.attributes.get("related_pin") == enable
+             and timing.attributes.get("timing_type") == f"{kind}_falling"]
+    if len(found) != 1:
+        raise CharacteriseError(f"{data} of {name} has {len(found)} {kind}_falling groups "
+                                f"from {enable}")
+    group = table(found[0], f"{edge}_constraint")
+    templates = library.find("lu_table_template", group.args[0]) if group.args else []
+    if len(templates) != 1:
+        raise CharacteriseError(f"the {kind} table of {name} has no template of its own")
+    axes = [templates[0].attributes.get(f"variable_{n}") for n in (1, 2)]
+    if axes != ["constrained_pin_transition", "related_pin_transition"]:
+        raise CharacteriseError(f"the {kind} table of {name} is indexed by "
+                                f"{' and '.join(map(str, axes))}")
+    return interpolate(group, constrained, related)
+
+
+def constraints(library, cell, latch):
+    """Setup and hold (ps) of the data pin, rising and falling."""
+    return {(kind, edge): constraint(library, cell, latch["data"], latch["enable"], kind,
+                                     edge) * 1e3
+            for kind in ("setup", "hold") for edge in ("rise", "fall")}
+
+
+def check_constraints(name, found, measured, report):
+    """Setup and hold of the Liberty must be those of the report, so that a
+    Liberty file older than the report is refused."""
+    given = measured[name].get("constraint_ps")
+    if not isinstance(given, dict):
+        raise CharacteriseError(f"{report} has no setup and hold of {name}")
+    for (kind, edge), value in found.items():
+        try:
+            stated = float(given[f"{kind}/{edge}"])
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{report} has no {kind}/{edge} of {name}") from None
+        if not math.isfinite(stated) or beyond(value - stated, TIME_TOLERANCE):
+            raise CharacteriseError(f"{name}: the Liberty gives a {kind}/{edge} of {value:.3f} ps "
+                                    f"and {report} {stated:.3f} ps")
+
+
+def described(function, latch):
+    """A function with a latch's states named by the data they hold."""
+    if latch and function == latch["state"]:
+        return f"{latch['data']}, held while {latch['enable']} is low"
+    if latch and function == latch["state_n"]:
+        return f"!{latch['data']}, held while {latch['enable']} is low"
+    return function
+
+
 #=== Pins, levels and limits ===================================================
 
 def levels(config, name):
@@ -220,6 +341,7 @@ def pins(cell, name, depths):
     """Signal and bias pins of a cell with their direction, role and levels."""
     inputs, outputs = (LOGIC[name][0], LOGIC[name][1]) if name in LOGIC else ({}, {})
     complements = {pin_n: pin for pairs in (inputs, outputs) for pin, pin_n in pairs.items()}
+    latch = latch_of(cell)
     found = []
     for pin in cell.find("pin"):
         pin_name = pin.args[0]
@@ -235,7 +357,9 @@ def pins(cell, name, depths):
         if direction == "output":
             if "function" not in pin.attributes:
                 raise CharacteriseError(f"output {pin_name} of {name} has no function")
-            role = pin.attributes["function"]
+            role = described(pin.attributes["function"], latch)
+        elif latch and pin_name == latch["enable"]:
+            role = "enable, transparent while high"
         elif pin_name in complements:
             role = f"complement of {complements[pin_name]}"
         else:
@@ -388,21 +512,60 @@ def served(bench):
     return max(counts)
 
 
-#=== Chain and report ==========================================================
+#=== Bench logs and report =====================================================
 
-def chain_rate(log, corner="tt"):
-    """The chain bench's highest passing rate, from the line signoff sim prints."""
+def bench_line(log, bench, corner):
+    """Figures of the one line that signoff sim prints for a bench at a corner."""
     try:
         text = Path(log).read_text()
     except OSError as problem:
         raise CharacteriseError(f"cannot read {log}: {problem}") from None
-    lines = [line for line in text.splitlines() if line.startswith(f"chain {corner}:")]
+    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}:")]
     if len(lines) != 1:
-        raise CharacteriseError(f"{log} has {len(lines)} chain lines at {corner}")
-    found = re.findall(r"\bmax_ghz=([0-9.eE+-]+)", lines[0])
-    if len(found) != 1:
+        raise CharacteriseError(f"{log} has {len(lines)} {bench} lines at {corner}")
+    found = {}
+    for part in lines[0].split(":", 1)[1].split(","):
+        match = re.fullmatch(r"\s*(\w+)=(\S+)\s*", part)
+        try:
+            value = float(match[2])
+        except (TypeError, ValueError):
+            raise CharacteriseError(f"{log}: '{part.strip()}' of the {bench} line at {corner} "
+                                    "is not read") from None
+        if not math.isfinite(value) or match[1] in found:
+            raise CharacteriseError(f"{log}: '{part.strip()}' of the {bench} line at {corner} "
+                                    "is not read")
+        found[match[1]] = value
+    return found
+
+
+def chain_rate(log, corner="tt"):
+    """The chain bench's highest passing rate."""
+    found = bench_line(log, "chain", corner)
+    if "max_ghz" not in found:
         raise CharacteriseError(f"{log} gives no max_ghz at {corner}")
-    return float(found[0])
+    return found["max_ghz"]
+
+
+def divider_figures(log, corner):
+    """Highest clock (GHz) of the divider bench and its openings (mV) at 1.28
+    and 2.56 GHz. The bench takes its highest passing clock, so a named clock
+    below it that opens less than the minimum swing is refused."""
+    found = bench_line(log, "divider", corner)
+    keys = ["max_ghz"] + list(DIVIDER_OPENINGS.values())
+    for key in keys:
+        if key not in found:
+            raise CharacteriseError(f"{log} gives no {key} at {corner}")
+    for rate, key in DIVIDER_OPENINGS.items():
+        if rate <= found["max_ghz"] and found[key] < MIN_SWING * 1e3:
+            raise CharacteriseError(f"{log}: the divider opens {found[key]:g} mV at {rate:g} GHz, "
+                                    f"below its max_ghz of {found['max_ghz']:g} at {corner}")
+    return {key: found[key] for key in keys}
+
+
+def kit_divider(corner):
+    if corner not in KIT_DIVIDER:
+        raise CharacteriseError(f"no divider clock of {KIT_DIVIDER_CELL} is known at {corner}")
+    return KIT_DIVIDER[corner]
 
 
 def report_cells(report, corner):
@@ -437,6 +600,29 @@ def bias_share(bias_watts, units_served, units):
     return bias_watts / units_served * units
 
 
+def toggles(measured, name, inputs, enable, report):
+    """Toggle rate (GHz) of one stage from each input. A latch's enable has
+    none, and one in the report is refused rather than dropped."""
+    rates = measured[name].get("toggle_ghz")
+    if not isinstance(rates, dict):
+        raise CharacteriseError(f"{report} has no toggle rates of {name}")
+    found = {}
+    for pin in inputs:
+        if pin == enable:
+            if pin in rates:
+                raise CharacteriseError(f"{report} gives the enable {pin} of {name} a toggle rate")
+            found[pin] = None
+            continue
+        try:
+            found[pin] = float(rates[pin])
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{report} has no toggle rate of {name} {pin}") from None
+        if not found[pin] > 0:
+            raise CharacteriseError(f"{report} gives {name} {pin} a toggle rate of "
+                                    f"{found[pin]:g} GHz")
+    return found
+
+
 def least_toggle(corners, name):
     """Least toggle rate of one stage over the inputs and corners: (GHz, pin, corner)."""
     found = [(rate, pin, corner) for corner, data in corners.items()
@@ -463,8 +649,8 @@ def restriction(name, rate, toggle, clock=CLOCK_RATE):
 #=== Figures of one corner =====================================================
 
 def figures(paths, corner):
-    """Every figure of one corner from its report, Liberty files, chain log,
-    configuration, bias bench and netlists."""
+    """Every figure of one corner from its report, Liberty files, chain and
+    divider logs, configuration, bias bench and netlists."""
     measured = report_cells(paths["report"], corner)
     ours, kit = read(paths["lib"]), read(paths["kit_lib"])
     for library in (ours, kit):
@@ -487,8 +673,10 @@ def figures(paths, corner):
                      "pins": pins(bias, BIAS, {})},
             "cells": {}, "rows": []}
     chain = chain_rate(paths["chain"], corner)
+    divider = divider_figures(paths["divider"], corner)
+    divider["kit_ghz"] = kit_divider(corner)
 
-    for name, kit_name, inputs in PAIRS:
+    for name, kit_name, inputs, kit_pins in PAIRS:
         if name not in measured:
             raise CharacteriseError(f"{paths['report']} has no figures of {name}")
         cml, cmos = cell_of(ours, name), cell_of(kit, kit_name)
@@ -500,28 +688,47 @@ def figures(paths, corner):
                            paths["netlist"].format(cell=UNIT))
         cml_watts = leakage(ours, cml)
         share = bias_share(vdd * current, units_served, units)
+        latch, kit_latch = latch_of(cml), latch_of(cmos)
+        check_latches(name, kit_name, latch, kit_latch, kit_pins)
+        output = next(iter(LOGIC[name][1]))
         data["cells"][name] = {"area": float(cml.attributes["area"]), "units": units,
-                               "pins": found_pins, "levels": depths,
-                               "function": cml.one("pin", next(iter(LOGIC[name][1])))
-                                           .attributes["function"],
+                               "pins": found_pins, "levels": depths, "output": output,
+                               "function": described(cml.one("pin", output)
+                                                     .attributes["function"], latch),
                                "max_capacitance": limit, "rate": rate,
                                "x1_inputs": x1_inputs(limit, unit_input),
                                "max_transition": slew_limit(cml, name),
                                "power_uw": cml_watts * 1e6, "share_uw": share * 1e6}
 
+        # per input, and the clock's complement beside the enable
+        enable = latch["enable"] if latch else None
+        toggle = toggles(measured, name, inputs, enable, paths["report"])
         found = {}
         for pin in inputs:
-            cml_fo1, kit_fo1 = fan_out_of_one(cml, pin), fan_out_of_one(cmos, pin)
-            found[pin] = {"capacitance_ff": (cml_fo1["load"] * 1e3, kit_fo1["load"] * 1e3),
+            theirs = kit_pins.get(pin, pin)
+            cml_fo1, kit_fo1 = fan_out_of_one(cml, pin), fan_out_of_one(cmos, theirs)
+            found[pin] = {"kit_pin": theirs,
+                          "capacitance_ff": (cml_fo1["load"] * 1e3, kit_fo1["load"] * 1e3),
                           "delay_ps": (cml_fo1["delay"] * 1e3, kit_fo1["delay"] * 1e3),
                           "common_ps": (common_delay(cml, pin) * 1e3,
-                                        common_delay(cmos, pin) * 1e3),
-                          "toggle_ghz": measured[name]["toggle_ghz"][pin],
+                                        common_delay(cmos, theirs) * 1e3),
+                          "toggle_ghz": toggle[pin], "complement": None,
                           "kit_slew": kit_fo1["slew"], "kit_load": kit_fo1["load"]}
+            if pin == enable:
+                other = LOGIC[name][0][pin]
+                found[pin]["complement"] = (other, float(cml.one("pin", other)
+                                                         .attributes["capacitance"]) * 1e3)
         first = found[inputs[0]]
         kit_watts = leakage(kit, cmos)
-        energy = switching_energy(cmos, inputs[0], first["kit_slew"], first["kit_load"], vdd)
+        energy = switching_energy(cmos, first["kit_pin"], first["kit_slew"], first["kit_load"],
+                                  vdd)
         energy *= 1e-12
+
+        setup_hold = None
+        if latch:
+            cml_times, kit_times = constraints(ours, cml, latch), constraints(kit, cmos, kit_latch)
+            check_constraints(name, cml_times, measured, paths["report"])
+            setup_hold = {key: (cml_times[key], kit_times[key]) for key in cml_times}
         data["rows"].append({"cell": name, "kit": kit_name, "corner": corner, "inputs": found,
                              "area": (float(cml.attributes["area"]),
                                       float(cmos.attributes["area"])),
@@ -530,6 +737,8 @@ def figures(paths, corner):
                              "static_uw": cml_watts * 1e6, "total_uw": (cml_watts + share) * 1e6,
                              "kit_leakage_nw": kit_watts * 1e9,
                              "chain_ghz": chain if name in CHAINED else None,
+                             "divider": divider if name in DIVIDED else None,
+                             "latch": latch, "constraints_ps": setup_hold,
                              "kit_energy_fj": energy * 1e15,
                              "crossover_ghz": crossover(cml_watts + share, kit_watts,
                                                         energy) * 1e-9})
@@ -593,7 +802,7 @@ def cell_section(sections, number):
         f"count is its width of NMOS gated by VBN over that of {UNIT}, read from the",
         "cell's netlist. The areas are those of the Liberty files, equal to the LEF",
         "sizes.")
-    rows = [[name, f"Z = {cell['function']}", str(cell["units"]), f"{cell['area']:.2f}"]
+    rows = [[name, f"{cell['output']} = {cell['function']}", str(cell["units"]), f"{cell['area']:.2f}"]
             for name, cell in first["cells"].items()]
     rows.append([BIAS, "drives VBN", "none (a replica of one)", f"{first['bias']['area']:.2f}"])
     lines += list_table(["Cell", "Function", "Tail units", "Area (µm²)"], rows)
@@ -703,6 +912,20 @@ def power_section(sections, number):
     return lines
 
 
+def fastest(row):
+    """Greatest rate (GHz) the CML cell is shown to run: a stage's toggle rate,
+    the chain's or the divider's clock."""
+    found = [found["toggle_ghz"] for found in row["inputs"].values()
+             if found["toggle_ghz"] is not None]
+    if row["chain_ghz"] is not None:
+        found.append(row["chain_ghz"])
+    if row["divider"] is not None:
+        found.append(row["divider"]["max_ghz"])
+    if not found:
+        raise CharacteriseError(f"no rate of {row['cell']} is known")
+    return max(found)
+
+
 def comparison_lines(row):
     cml, kit = row["cell"], row["kit"]
     load = f"{COMMON_LOAD * 1e3:g} fF and {COMMON_SLEW * 1e3:g} ps"
@@ -710,12 +933,22 @@ def comparison_lines(row):
                ("Single-ended swing (mV)", f"{row['swing_mv']:.1f}", "rail to rail"),
                ("Tail current (µA)", f"{row['tail_ua']:.1f}", "none")]
     for pin, found in row["inputs"].items():
-        entries += [(f"Input capacitance of {pin} (fF)", f"{found['capacitance_ff'][0]:.2f}",
-                     f"{found['capacitance_ff'][1]:.2f}"),
-                    (f"Delay from {pin} at {load} (ps)", f"{found['common_ps'][0]:.1f}",
+        entries.append((f"Input capacitance of {pin} (fF)", f"{found['capacitance_ff'][0]:.2f}",
+                        f"{found['capacitance_ff'][1]:.2f}"))
+        if found["complement"]:
+            other, capacitance = found["complement"]
+            entries.append((f"Input capacitance of {other} (fF)", f"{capacitance:.2f}",
+                            f"none ({found['kit_pin']} is single-ended)"))
+        entries += [(f"Delay from {pin} at {load} (ps)", f"{found['common_ps'][0]:.1f}",
                      f"{found['common_ps'][1]:.1f}"),
                     (f"Delay from {pin} at a fan-out of one (ps)", f"{found['delay_ps'][0]:.1f}",
                      f"{found['delay_ps'][1]:.1f}")]
+    if row["latch"]:
+        data, enable = row["latch"]["data"], row["latch"]["enable"]
+        words = {"setup": "before", "hold": "after", "rise": "rising", "fall": "falling"}
+        for (kind, edge), (ours, theirs) in row["constraints_ps"].items():
+            entries.append((f"{kind.capitalize()} of a {words[edge]} {data} {words[kind]} "
+                            f"{enable} falls (ps)", f"{ours:.1f}", f"{theirs:.1f}"))
     entries += [("Static power", f"{row['static_uw']:.1f} µW", f"{row['kit_leakage_nw']:.3f} nW"),
                 ("Static power with the bias share", f"{row['total_uw']:.1f} µW", "no bias cell"),
                 ("Energy of one input cycle at a fan-out of one (fJ)",
@@ -723,24 +956,39 @@ def comparison_lines(row):
     if row["chain_ghz"] is not None:
         entries.append(("Maximum toggle rate of a chain (GHz)", f"{row['chain_ghz']:.2f}",
                         "not measured"))
+    if row["divider"] is not None:
+        divider = row["divider"]
+        entries.append(("Highest clock of a divide-by-two (GHz)", f"{divider['max_ghz']:.2f}",
+                        f"{divider['kit_ghz']:.2f} ({KIT_DIVIDER_CELL})"))
+        for rate, key in DIVIDER_OPENINGS.items():
+            entries.append((f"Opening of a divide-by-two at {rate:g} GHz (mV)",
+                            f"{divider[key]:.1f}", "not measured"))
     for pin, found in row["inputs"].items():
-        entries.append((f"Toggle rate of one stage from {pin} at the weakest drive (GHz)",
-                        f"{found['toggle_ghz']:.2f}", "not measured"))
-    chain = []
+        if found["toggle_ghz"] is not None:
+            entries.append((f"Toggle rate of one stage from {pin} at the weakest drive (GHz)",
+                            f"{found['toggle_ghz']:.2f}", "not measured"))
+    sources = []
+    mapped = [(pin, found["kit_pin"]) for pin, found in row["inputs"].items()
+              if found["kit_pin"] != pin]
+    for pin, theirs in mapped:
+        sources.append(f"The pin {theirs} of {kit} is set beside {pin}.")
     if row["chain_ghz"] is not None:
-        chain = ["The chain rate is printed by",
-                 f"``signoff sim signoff/cml.toml chain --corner {row['corner']}``."]
+        sources += ["The chain rate is printed by",
+                    f"``signoff sim signoff/cml.toml chain --corner {row['corner']}``."]
+    if row["divider"] is not None:
+        sources += ["The divider's clock and openings are printed by",
+                    f"``signoff sim signoff/cml.toml divider --corner {row['corner']}``,",
+                    f"and that of {KIT_DIVIDER_CELL} with Q_N fed back to D is cited from the",
+                    f"{KIT_DIVIDER_NOTE}."]
     lines = paragraph(
         f"The table below sets {cml} beside {kit}. The CML figures are from",
         "``make characterise`` and its Liberty file, and the kit's from its own Liberty",
         "file. The delays and the energy are computed from both Liberty files by",
-        "``make datasheet``.", *chain)
+        "``make datasheet``.", *sources)
     lines += list_table(["Figure", cml, kit], [list(entry) for entry in entries])
     note = [f"Above a toggle rate of {row['crossover_ghz']:.2f} GHz {kit} at a fan-out of one",
             f"would draw more power than {cml} with its bias share."]
-    fastest = max([found["toggle_ghz"] for found in row["inputs"].values()]
-                  + [row["chain_ghz"] or 0.0])
-    if row["crossover_ghz"] > fastest:
+    if row["crossover_ghz"] > fastest(row):
         note += [f"The crossover lies above the maximum toggle rate of {cml}, so at every",
                  "rate the CML cell can run it draws more power than the kit's cell."]
     return lines + paragraph(*note)
@@ -780,6 +1028,29 @@ def method_lines(sections, number):
         "is that of a square wave at the weakest legal levels with 30 ps edges into one",
         f"{UNIT} input and 5 fF, with the other inputs of the cell holding the levels in",
         "which the output follows.")
+    latches = [row for row in next(iter(sections.values()))["rows"] if row["latch"]]
+    for row in latches:
+        data, enable = row["latch"]["data"], row["latch"]["enable"]
+        lines += paragraph(
+            f"The delay of {row['cell']} from {enable} is that of the rising edge, on which",
+            f"the output takes {data}. Setup and hold are those of a rising and a falling {data}",
+            f"against the falling {enable}, with {CONSTRAINT_SLEW * 1e3:g} ps edges on both pins.",
+            f"Those of {row['cell']} are measured by ``make characterise`` with",
+            f"{COMMON_LOAD * 1e3:g} fF on each output and are the one point of its Liberty",
+            f"tables. Setup is the least lead of {data} that stores the new value, and hold",
+            "the least lag that keeps the old one with the outputs moving by less than half",
+            f"their difference. Those of {row['kit']} are interpolated in its Liberty tables",
+            f"at {CONSTRAINT_SLEW * 1e3:g} ps on both pins. A negative hold lets {data} change",
+            f"before {enable} falls.")
+        if row["divider"] is not None:
+            lines += paragraph(
+                f"The enable of {row['cell']} has no toggle rate of one stage. Its clock is",
+                f"that of the divider bench, two {row['cell']} in a divide-by-two with Q_N",
+                f"fed back to D, 5 fF on every net, one {UNIT} as load and the clock at the",
+                "weakest legal levels with 30 ps edges. The highest clock is the highest",
+                "rate of its list at which Q opens 250 mV at every bit. That of",
+                f"{KIT_DIVIDER_CELL} is the clock of the same loop of one flip-flop,",
+                f"extracted and loaded by 5 fF on every net ({KIT_DIVIDER_NOTE}).")
     lines += paragraph(
         "The kit cell's energy of one input cycle is the internal power of one rise and",
         "one fall of the input at a fan-out of one, plus the load's C·VDD². The",
@@ -789,7 +1060,7 @@ def method_lines(sections, number):
 
 
 def write(path, sections):
-    names = [name for name, _, _ in PAIRS] + [BIAS]
+    names = [pair[0] for pair in PAIRS] + [BIAS]
     lines = [".. datasheet.rst: generated by python -m ignis_cml.datasheet; do not edit",
              "",
              "===================",
@@ -821,6 +1092,7 @@ def main(argv=None):
     parser.add_argument("--lib", default="views/lib/ignis_cml_{corner}.lib")
     parser.add_argument("--kit-lib", default=None)
     parser.add_argument("--chain", default="build/lib/chain_{corner}.txt")
+    parser.add_argument("--divider", default="build/lib/divider_{corner}.txt")
     parser.add_argument("--config", default="signoff/cml.toml")
     parser.add_argument("--bench", default="benches/bias.sp")
     parser.add_argument("--netlist", default="views/spice/{cell}.spice")
@@ -839,11 +1111,12 @@ def main(argv=None):
                 kit_lib = Path(os.environ["PDK_ROOT"]) / KIT_LIBS[corner]
             paths = {"report": args.report.format(corner=corner),
                      "lib": args.lib.format(corner=corner), "kit_lib": kit_lib,
-                     "chain": args.chain.format(corner=corner), "config": args.config,
+                     "chain": args.chain.format(corner=corner),
+                     "divider": args.divider.format(corner=corner), "config": args.config,
                      "bench": args.bench, "netlist": args.netlist}
-            needed = [paths[key]
-                      for key in ("report", "lib", "kit_lib", "chain", "config", "bench")]
-            needed += [args.netlist.format(cell=name) for name, _, _ in PAIRS]
+            needed = [paths[key] for key in ("report", "lib", "kit_lib", "chain", "divider",
+                                             "config", "bench")]
+            needed += [args.netlist.format(cell=pair[0]) for pair in PAIRS]
             for path in needed:
                 if not Path(path).is_file():
                     raise CharacteriseError(f"no file {path}")
@@ -867,6 +1140,12 @@ def main(argv=None):
                       f"against {found['common_ps'][1]:.1f} ps at {COMMON_LOAD * 1e3:g} fF, "
                       f"{found['delay_ps'][0]:.1f} ps against {found['delay_ps'][1]:.1f} ps "
                       f"at a fan-out of one")
+            for (kind, edge), (ours, theirs) in (row["constraints_ps"] or {}).items():
+                print(f"datasheet: {corner} {row['cell']} {kind} {edge}: {ours:.1f} ps against "
+                      f"{theirs:.1f} ps")
+            if row["divider"] is not None:
+                print(f"datasheet: {corner} {row['cell']} divider: {row['divider']['max_ghz']:g} GHz "
+                      f"against {row['divider']['kit_ghz']:g} GHz of {KIT_DIVIDER_CELL}")
     return 0
 
 

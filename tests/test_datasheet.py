@@ -15,7 +15,7 @@ from ignis_cml.characterise.cells import LOADS, SLEWS
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
 TT    = ROOT / "views" / "lib" / "ignis_cml_tt.lib"
-KIT   = CASES / "kit_tt.lib"
+KIT   = ROOT / "tests" / "fixtures" / "datasheet" / "kit_tt.lib"
 
 BUF = library.Cell("cml_buf_x1", ["A", "A_N", "Z", "Z_N", "VBN", "VDD", "VSS"], {"A": "A_N"},
                    {"Z": "Z_N"}, {"Z": "A", "Z_N": "!A"},
@@ -86,6 +86,7 @@ def replaced(tmp_path, source, pattern, values):
 
 def test_common_load_is_the_middle_table_point():
     assert (datasheet.COMMON_SLEW, datasheet.COMMON_LOAD) == (0.06, 0.012)
+    assert datasheet.CONSTRAINT_SLEW == 0.06
 
 
 @pytest.mark.parametrize("order", [KEYS, KEYS[::-1]])
@@ -367,7 +368,7 @@ def netlist(tmp_path, text):
 
 
 def test_committed_cells_have_one_unit():
-    for name in ("cml_buf_x1", "cml_and2_x1"):
+    for name in ("cml_buf_x1", "cml_and2_x1", "cml_dlat_x1"):
         assert datasheet.tail_units(ROOT / "views" / "spice" / f"{name}.spice", name,
                                     ROOT / "views" / "spice" / "cml_buf_x1.spice") == 1
 
@@ -467,32 +468,248 @@ def test_bias_share_rule():
         datasheet.bias_share(332.232e-6, 0, 1)
 
 
+#=== Latch =====================================================================
+
+ONE_POINT = r'_constraint \(cml_constraint_1x1\) \{\s*index_1 \("[^"]+"\);\s*index_2 \("[^"]+"\);' \
+            r'\s*values \( \\\s*"([^"]+)"'
+
+
+def kit_latch(path=KIT):
+    top = liberty.read(path)
+    return top, top.one("cell", "sg13g2_dlhq_1")
+
+
+def our_latch(path=TT):
+    top = liberty.read(path)
+    return top, top.one("cell", "cml_dlat_x1")
+
+
+def test_kit_latch_arcs_are_taken_from_its_output():
+    _, cell = kit_latch()
+    assert [arc.attributes["timing_type"] for arc in datasheet.arcs(cell, "GATE")] == ["rising_edge"]
+    assert [arc.attributes["timing_type"] for arc in datasheet.arcs(cell, "D")] == ["combinational"]
+    # Hand calculation: every slew of the case is 30 ps and the GATE fall is
+    # 0.13 + 0.5 s + 3 C ns, so at the 2.28336 fF of GATE it is
+    # 0.13 + 0.015 + 0.00685008 ns.
+    assert datasheet.fan_out_of_one(cell, "GATE")["delay"] == pytest.approx(0.15185008, abs=1e-9)
+
+
+def test_kit_setup_by_hand():
+    top, cell = kit_latch()
+    # Hand calculation from the kit's table: 60 ps lies 0.0414 / 0.49776 =
+    # 0.08317 of the way from 18.6 to 516.36 ps on both axes, so the rising
+    # setup is 0.91683² · 102.698 + 0.91683 · 0.08317 · (87.6004 + 214.394)
+    # + 0.08317² · 190.985 ps.
+    found = datasheet.constraint(top, cell, "D", "GATE", "setup", "rise") * 1e3
+    assert found == pytest.approx(110.675, abs=1e-3)
+
+
+@pytest.mark.parametrize("constrained, related, expected", [(0.0186, 0.51636, 0.0876004),
+                                                            (0.51636, 0.0186, 0.214394)])
+def test_constraint_rows_are_the_constrained_slew(constrained, related, expected):
+    top, cell = kit_latch()
+    found = datasheet.constraint(top, cell, "D", "GATE", "setup", "rise", constrained, related)
+    assert found == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("first, fails", [("0.06", False), ("0.0601", True)])
+def test_kit_constraint_past_its_table_fails(tmp_path, first, fails):
+    top, cell = kit_latch(edited(tmp_path, KIT, '("0.0186, 0.51636', f'("{first}, 0.51636', -1))
+    if fails:
+        with pytest.raises(CharacteriseError, match="outside the table"):
+            datasheet.constraint(top, cell, "D", "GATE", "hold", "fall")
+    else:
+        assert datasheet.constraint(top, cell, "D", "GATE", "hold", "fall") == pytest.approx(-0.0366779)
+
+
+def test_our_constraints_are_the_one_point(tmp_path):
+    path = replaced(tmp_path, TT, ONE_POINT, ["0.011000", "0.012000", "-0.013000", "-0.014000"])
+    top, cell = our_latch(path)
+    found = datasheet.constraints(top, cell, datasheet.latch_of(cell))
+    assert found == pytest.approx({("setup", "rise"): 11.0, ("setup", "fall"): 12.0,
+                                   ("hold", "rise"): -13.0, ("hold", "fall"): -14.0})
+
+
+@pytest.mark.parametrize("point", ["0.060001", "0.059999"])
+def test_our_constraint_off_its_point_fails(tmp_path, point):
+    top, cell = our_latch(edited(tmp_path, TT, 'index_1 ("0.060000");', f'index_1 ("{point}");', -1))
+    with pytest.raises(CharacteriseError, match="outside the table"):
+        datasheet.constraint(top, cell, "D", "G", "setup", "rise")
+
+
+@pytest.mark.parametrize("source, old, new, message", [
+    (TT, "timing_type : setup_falling;", "timing_type : setup_rising;", "0 setup_falling groups"),
+    (TT, "lu_table_template (cml_constraint_1x1)", "lu_table_template (other)",
+     "no template of its own"),
+    (KIT, "variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
+     "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;",
+     "indexed by related_pin_transition and constrained_pin_transition"),
+    (KIT, '("0.0186, 0.51636, 1.263, 2.5074")', '("0.0186, 0.51636, 0.51636, 2.5074")',
+     "does not rise"),
+])
+def test_garbled_constraint_fails(tmp_path, source, old, new, message):
+    path = edited(tmp_path, source, old, new, -1)
+    top, cell = kit_latch(path) if source == KIT else our_latch(path)
+    pins = ("D", "GATE") if source == KIT else ("D", "G")
+    with pytest.raises(CharacteriseError, match=message):
+        datasheet.constraint(top, cell, *pins, "setup", "rise")
+
+
+def test_one_point_table_of_two_values_fails(tmp_path):
+    top, cell = our_latch(replaced(tmp_path, TT, ONE_POINT, ["0.05, 0.06"]))
+    with pytest.raises(CharacteriseError, match="does not match its 1 by 1 index"):
+        datasheet.constraint(top, cell, "D", "G", "setup", "rise")
+
+
+@pytest.mark.parametrize("given, message", [
+    ({"setup/rise": 11.0005}, None),
+    ({"setup/rise": 11.0006}, "setup/rise of 11.000 ps and report 11.001 ps"),
+    ({"setup/rise": None}, "no setup/rise"),
+    ({"setup/rise": "fast"}, "no setup/rise"),
+    ({"setup/rise": float("nan")}, "report nan ps"),
+    (None, "no setup and hold"),
+])
+def test_liberty_constraints_must_be_the_reports(given, message):
+    found = {("setup", "rise"): 11.0, ("hold", "fall"): -14.0}
+    report = None if given is None else {"hold/fall": -14.0, **given}
+    measured = {"x": {} if report is None else {"constraint_ps": report}}
+    if message:
+        with pytest.raises(CharacteriseError, match=message):
+            datasheet.check_constraints("x", found, measured, "report")
+    else:
+        datasheet.check_constraints("x", found, measured, "report")
+
+
+def test_latch_groups():
+    assert datasheet.latch_of(liberty.read(TT).one("cell", "cml_buf_x1")) is None
+    assert datasheet.latch_of(kit_latch()[1]) == {"state": "IQ", "state_n": "IQN",
+                                                  "enable": "GATE", "data": "D"}
+
+
+@pytest.mark.parametrize("old, new, message", [('enable : "G";', "", "has no enable"),
+                                               ("latch (IQ, IQN)", "latch (IQ)", "two states")])
+def test_garbled_latch_group_fails(tmp_path, old, new, message):
+    with pytest.raises(CharacteriseError, match=message):
+        datasheet.latch_of(our_latch(edited(tmp_path, TT, old, new))[1])
+
+
+@pytest.mark.parametrize("ours, theirs, message", [
+    ({"enable": "G", "data": "D"}, {"enable": "G", "data": "D"}, "enable of kit is G, not GATE"),
+    ({"enable": "G", "data": "D"}, None, "cml is a latch and kit is not"),
+    (None, {"enable": "GATE", "data": "D"}, "kit is a latch and cml is not"),
+])
+def test_latch_against_another_kit_cell_fails(ours, theirs, message):
+    with pytest.raises(CharacteriseError, match=message):
+        datasheet.check_latches("cml", "kit", ours, theirs, {"G": "GATE"})
+
+
+def test_pins_of_the_latch():
+    cell = liberty.read(TT).one("cell", "cml_dlat_x1")
+    depths = datasheet.levels(ROOT / "signoff" / "cml.toml", "cml_dlat_x1")
+    found = {pin["pin"]: pin["role"] for pin in datasheet.pins(cell, "cml_dlat_x1", depths)}
+    assert found["G"] == "enable, transparent while high"
+    assert found["G_N"] == "complement of G"
+    assert (found["Q"], found["Q_N"]) == ("D, held while G is low", "!D, held while G is low")
+
+
+#=== Toggle rates and divider ==================================================
+
+
+@pytest.mark.parametrize("rates, message", [
+    ({"D": 2.02}, None),
+    ({"D": 2.02, "G": 3.0}, "gives the enable G of x a toggle rate"),
+    ({}, "no toggle rate of x D"),
+    ({"D": "fast"}, "no toggle rate of x D"),
+    ({"D": 0.0}, "toggle rate of 0 GHz"),
+])
+def test_toggle_rates_of_a_latch(rates, message):
+    measured = {"x": {"toggle_ghz": rates}}
+    if message:
+        with pytest.raises(CharacteriseError, match=message):
+            datasheet.toggles(measured, "x", ("D", "G"), "G", "report")
+    else:
+        assert datasheet.toggles(measured, "x", ("D", "G"), "G", "report") == {"D": 2.02, "G": None}
+
+
+@pytest.mark.parametrize("toggle, clock, fastest", [(2.02, 2.75, 2.75), (3.1, 2.75, 3.1)])
+def test_fastest_rate_either_order(toggle, clock, fastest):
+    row = {"cell": "x", "chain_ghz": None, "divider": {"max_ghz": clock},
+           "inputs": {"D": {"toggle_ghz": toggle}, "G": {"toggle_ghz": None}}}
+    assert datasheet.fastest(row) == fastest
+
+
+def test_divider_figures_from_the_sim_line():
+    assert datasheet.divider_figures(CASES / "divider_tt.txt", "tt") == \
+        {"max_ghz": 2.75, "open_1g28_mv": 410.06, "open_2g56_mv": 283.43}
+    assert (datasheet.kit_divider("tt"), datasheet.kit_divider("ss")) == (2.5, 1.5)
+    with pytest.raises(CharacteriseError, match="no divider clock of sg13g2_dfrbp_1"):
+        datasheet.kit_divider("ff")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("divider tt: open_1g28_mv=410, open_2g56_mv=250, max_ghz=2.75\n", None),
+    ("divider tt: open_1g28_mv=410, open_2g56_mv=200, max_ghz=2.5\n", None),
+    ("divider tt: open_1g28_mv=410, open_2g56_mv=249.99, max_ghz=2.75\n", "249.99 mV at 2.56 GHz"),
+    ("divider tt: open_1g28_mv=249.99, open_2g56_mv=300, max_ghz=1.28\n", "249.99 mV at 1.28 GHz"),
+    ("divider tt: open_1g28_mv=410, open_2g56_mv=283, max_ghz=2.7.5\n", "'max_ghz=2.7.5'"),
+    ("divider tt: open_1g28_mv=410, open_2g56_mv=283 max_ghz=2.75\n", "is not read"),
+    ("divider tt: open_1g28_mv=410, open_2g56_mv=200\n", "gives no max_ghz"),
+    ("divider tt: open_1g28_mv=410, max_ghz=2.5\n", "gives no open_2g56_mv"),
+    ("divider ss: open_1g28_mv=410, open_2g56_mv=283, max_ghz=2.75\n", "0 divider lines"),
+    ("", "0 divider lines"),
+])
+def test_divider_line(tmp_path, text, message):
+    path = tmp_path / "divider.txt"
+    path.write_text(text)
+    if message:
+        with pytest.raises(CharacteriseError, match=message):
+            datasheet.divider_figures(path, "tt")
+    else:
+        datasheet.divider_figures(path, "tt")
+
+
 #=== Whole datasheet ===========================================================
 
 
-def paths(**changes):
-    found = {"report": CASES / "report_tt.json", "lib": TT, "kit_lib": KIT,
-             "chain": CASES / "chain_tt.txt", "config": ROOT / "signoff" / "cml.toml",
+def case_report(folder):
+    """The case report with the latch's setup and hold of the committed Liberty,
+    which the datasheet holds the two to."""
+    data = json.loads((CASES / "report_tt.json").read_text())
+    values = [float(value) * 1e3 for value in re.findall(ONE_POINT, TT.read_text())]
+    assert len(values) == 4
+    keys = ["setup/rise", "setup/fall", "hold/rise", "hold/fall"]
+    data["cells"]["cml_dlat_x1"]["constraint_ps"] = dict(zip(keys, values))
+    path = folder / "report_tt.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def paths(folder, **changes):
+    found = {"lib": TT, "kit_lib": KIT,
+             "chain": CASES / "chain_tt.txt", "divider": CASES / "divider_tt.txt",
+             "config": ROOT / "signoff" / "cml.toml",
              "bench": ROOT / "benches" / "bias.sp",
              "netlist": str(ROOT / "views" / "spice" / "{cell}.spice")}
     found.update(changes)
+    if "report" not in found:
+        found["report"] = case_report(folder)
     return found
 
 
-def test_bias_share_by_hand():
-    data = datasheet.figures(paths(), "tt")
+def test_bias_share_by_hand(tmp_path):
+    data = datasheet.figures(paths(tmp_path), "tt")
     # Hand calculation from the case report (276.86 uA), the Liberty's 1.2 V,
     # the bench's forty buffers and one tail unit in each cell's netlist:
     # 1.2 * 276.86 = 332.232 uW, over 40 is 8.3058 uW a unit.
     assert data["bias"]["power_uw"] == pytest.approx(332.232, rel=1e-9)
     assert data["bias"]["served"] == 40
-    for name in ("cml_buf_x1", "cml_and2_x1"):
+    for name in ("cml_buf_x1", "cml_and2_x1", "cml_dlat_x1"):
         assert data["cells"][name]["units"] == 1
         assert data["cells"][name]["share_uw"] == pytest.approx(8.3058, rel=1e-9)
 
 
-def test_crossover_by_hand():
-    data = datasheet.figures(paths(), "tt")
+def test_crossover_by_hand(tmp_path):
+    data = datasheet.figures(paths(tmp_path), "tt")
     row = data["rows"][0]
     top = liberty.read(TT)
     own = float(top.one("cell", "cml_buf_x1").attributes["cell_leakage_power"]) * 1e-9
@@ -507,10 +724,12 @@ def test_crossover_by_hand():
 
 def test_datasheet_end_to_end(tmp_path, capsys):
     out = tmp_path / "datasheet.rst"
-    args = ["--corners", "tt", "--report", str(CASES / "report_{corner}.json"),
+    case_report(tmp_path)
+    args = ["--corners", "tt", "--report", str(tmp_path / "report_{corner}.json"),
             "--lib", str(ROOT / "views" / "lib" / "ignis_cml_{corner}.lib"),
-            "--kit-lib", str(CASES / "kit_{corner}.lib"),
+            "--kit-lib", str(KIT.parent / "kit_{corner}.lib"),
             "--chain", str(CASES / "chain_{corner}.txt"),
+            "--divider", str(CASES / "divider_{corner}.txt"),
             "--config", str(ROOT / "signoff" / "cml.toml"),
             "--bench", str(ROOT / "benches" / "bias.sp"),
             "--netlist", str(ROOT / "views" / "spice" / "{cell}.spice"), "--out", str(out)]
@@ -526,6 +745,11 @@ def test_datasheet_end_to_end(tmp_path, capsys):
     assert "VDD − 350 mV" in text and "VDD − 40 mV" in text
     assert "0.850 V and 1.160 V at tt" in text
     assert "Restrictions on use" not in text
+    assert re.search(r"Setup of a rising D before G falls \(ps\)\n     - -?[0-9.]+\n     - 110.7\n", text)
+    assert re.search(r"Input capacitance of G_N \(fF\)\n     - [0-9.]+\n     - none \(GATE", text)
+    assert "     - 2.75\n     - 2.50 (sg13g2_dfrbp_1)" in text
+    assert "Toggle rate of one stage from D" in text
+    assert "Toggle rate of one stage from G" not in text
     assert str(ROOT) not in text and str(CASES) not in text and str(tmp_path) not in text
     for number, line in enumerate(lines):
         if line == ".. list-table::":
@@ -538,15 +762,16 @@ def test_datasheet_end_to_end(tmp_path, capsys):
 
 
 def test_datasheet_without_the_bias_current_fails(tmp_path, capsys):
-    report = json.loads((CASES / "report_tt.json").read_text())
+    path = case_report(tmp_path)
+    report = json.loads(path.read_text())
     del report["cells"]["cml_bias_x1"]["supply_ua"]
-    path = tmp_path / "report_tt.json"
     path.write_text(json.dumps(report))
     with pytest.raises(CharacteriseError, match="no supply current of cml_bias_x1"):
-        datasheet.figures(paths(report=path), "tt")
+        datasheet.figures(paths(tmp_path, report=path), "tt")
     out = tmp_path / "d.rst"
     assert datasheet.main(["--corners", "tt", "--report", str(path), "--lib", str(TT),
                            "--kit-lib", str(KIT), "--chain", str(CASES / "chain_{corner}.txt"),
+                           "--divider", str(CASES / "divider_{corner}.txt"),
                            "--config", str(ROOT / "signoff" / "cml.toml"),
                            "--bench", str(ROOT / "benches" / "bias.sp"),
                            "--netlist", str(ROOT / "views" / "spice" / "{cell}.spice"),
@@ -564,6 +789,7 @@ def test_datasheet_without_the_bias_current_fails(tmp_path, capsys):
     lambda path: datasheet.rates(path),
     lambda path: datasheet.levels(path, "cml_buf_x1"),
     lambda path: datasheet.report_cells(path, "tt"),
+    lambda path: datasheet.divider_figures(path, "tt"),
 ])
 def test_missing_input_fails(tmp_path, read):
     with pytest.raises(CharacteriseError, match="cannot read"):
