@@ -193,6 +193,13 @@ size is the SIZE line of its macro in the kit's sg13g2_stdcell.lef.
      - two rppd halves 0.5 µm by 3.88 µm in series (one x1 load)
      - 42 slices (20.16 µm)
      - 76.2 µm²
+   * - cml_dlat_x1
+     - 2.8 µm / 0.5 µm, four fingers
+     - G and G_N 11.2 µm in five fingers, D, D_N and the hold pair 4.48 µm in
+       two, 0.13 µm long, in the tall strip
+     - two rppd halves 0.5 µm by 3.88 µm in series (one x1 load)
+     - 48 slices (23.04 µm)
+     - 87.1 µm²
    * - cml_bias_x1
      - replica tail as cml_buf_x1
      - replica pair as cml_buf_x1
@@ -211,6 +218,12 @@ size is the SIZE line of its macro in the kit's sg13g2_stdcell.lef.
      -
      - 5 slices (2.40 µm)
      - 9.07 µm²
+   * - sg13g2_dlhq_1 (kit, for comparison)
+     -
+     -
+     -
+     - 17 slices (8.16 µm)
+     - 30.84 µm²
 
 In cml_and2_x1 the lower pair takes B and the upper pair A, as the ignis-cml
 architecture asks in section 2.5. Its outputs are joined only on Metal2 (Z on
@@ -218,6 +231,19 @@ track 5, Z_N on track 4), so their pins and labels are on Metal2, and its
 inputs are Metal1 wires on track 7. B_N is as wide as B, so Z_N rises and
 falls through like devices. The widths come from the ignis-cml sizing study,
 section 7.
+
+In cml_dlat_x1 the clock pair is the lower level and the data pair and the
+cross-coupled hold pair share the upper level, all in one tall strip of
+2.24 µm fingers. The strip runs D, D_N, G, G_N and then the hold devices
+whose gates are Q_N and Q, so each group shares its end diffusion with the
+next. The tail node joins the tail strip on Metal2 track 3, Q_N and Q run on
+Metal2 tracks 4 and 5, and the data and hold pairs' common sources (SD and
+SH) share Metal2 track 6 without overlapping. Each hold gate reaches the
+bridge of the output that drives it. The inputs are Metal1 wires on track 7.
+The clock pair has the sizing study's 16 fingers of 0.70 µm (11.2 µm). Its
+data and hold pairs of 6 such fingers (4.2 µm) are drawn as two tall fingers
+of 4.48 µm, because one finger width serves the whole strip and 2.24 µm is
+the narrowest that keeps the gate pads clear of straps reaching track 6.
 
 In cml_buf_x1 the A_N half of the pair lies left of the load heads and the A
 half right of them, so Z and Z_N run from their heads to their drains in
@@ -295,7 +321,8 @@ and VDD − 40 mV with 30 ps edges.
    * - divider
      - cml_dff_x1 with Q_N fed back to D (two cml_dlat_x1 until it exists),
        Q into one x1 input and 5 fF
-     - divides by two with Q opening 250 mV at a 1.28 GHz clock
+     - divides by two with Q opening 250 mV at a 1.28 GHz clock, and at
+       0.25 GHz with clock edges of the clock pins' max_transition
      - 2.56 GHz
    * - mux
      - cml_mux2_x1 selected by a clock at half the bit rate, each data input
@@ -337,10 +364,46 @@ the list is the chain's maximum toggle rate. The figures below were printed by
 
 At the first cut's set point of 0.28·VDD the same chain reached 2.25 GHz at
 tt and 1.28 GHz at ss, and its first stage opened only 235.9 mV at ss. The
-stretch rate of 2.56 GHz is met at tt and missed at ss by 8.9 mV. The
-divider and mux rows need cml_dlat_x1 and cml_mux2_x1. Before layout, at the
-second cut, the latch divides a 1.28 GHz clock with a 378.6 mV opening at ss
-and the mux opens 339.1 mV at 2.56 Gb/s (ignis-cml sizing study, section 8).
+stretch rate of 2.56 GHz is met at tt and missed at ss by 8.9 mV.
+
+The divider bench (benches/divider.sp) holds two cml_dlat_x1 as master and
+slave with Q_N fed back to D, clocked from an ideal source at the weakest
+legal levels with 30 ps edges, and Q into one x1 input and 5 fF, with 5 fF on
+the master's outputs too. It runs ten clock periods at each rate of a fixed
+list from 1.0 GHz to 3.5 GHz in steps of 0.25 GHz, with 1.28 GHz and
+2.56 GHz added, and judges the last eight. A rate passes when Q crosses Q_N
+once a clock period, give or take one, and every output bit opens 250 mV at
+its centre. Both latches are partly open while a slow clock edge passes, so
+the bench also runs a 0.25 GHz clock whose edges take 0.48 ns from 20 % to
+80 %, the max_transition of the clock pins in Liberty (row
+divider_slow_clock). With edges of 0.96 ns the divider fails at ss (three
+times the crossings). The figures below were printed by
+``signoff sim signoff/cml.toml divider --corner tt,ss`` on the extracted
+cells. The kit's sg13g2_dfrbp_1 divides up to 2.5 GHz at tt and 1.5 GHz at
+ss (ignis-cml architecture, section 2.7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of the cml_dlat_x1 divider
+     - tt
+     - ss
+   * - Q opening at a 1.28 GHz clock
+     - 410.1 mV
+     - 350.5 mV
+   * - Q opening at a 2.56 GHz clock (stretch)
+     - 283.4 mV
+     - 214.3 mV
+   * - Q opening at 0.25 GHz with 0.48 ns clock edges
+     - 397.5 mV
+     - 347.5 mV
+   * - Highest clock of the list opening 250 mV
+     - 2.75 GHz
+     - 2.0 GHz
+
+The stretch rate is met at tt and missed at ss by 35.7 mV. The mux rows need
+cml_mux2_x1. Before layout, at the second cut, the mux opens 339.1 mV at
+2.56 Gb/s at ss (ignis-cml sizing study, section 8).
 
 5 Bias cell
 ===========
@@ -750,9 +813,10 @@ take a third of its time.
      - 55.0 fF
      - 38.2 fF
 
-At ss the max_capacitance holds five x1 inputs, so a cml_buf_x1 driven at the
-weakest legal levels can drive the clock pins of a latch pair with wiring at
-the floor rate. The delay is a little longer than the first cut's (46.2 ps at
+At ss the max_capacitance holds five x1 inputs. It is set by the 250 mV
+opening, which is weaker than the legal levels, so one cml_buf_x1 cannot drive
+the clock pins of the two latches of a divider at the floor rate (section
+6.4). The delay is a little longer than the first cut's (46.2 ps at
 tt), because each load is 1.41 times the resistance, and the input is 0.63
 times the capacitance.
 
@@ -891,3 +955,128 @@ klayout-pex netlist's delays are about 3 % shorter than the Magic netlist's.
    * - Level misses
      - 0
      - 0
+
+6.4 Latch
+---------
+
+cml_dlat_x1 is characterised like the gates, with a latch group (enable G,
+data D, state IQ) in Liberty and the arcs below. Its static levels and
+currents come from a 3 ns transient in each state, because a closed latch has
+a balanced operating point. A closed state is reached by opening on the
+stored value, closing at 1 ns and turning D to its state at 1.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Run
+   * - D to Q and Q_N, combinational
+     - G held high, D rising then falling, as for a gate input
+   * - G to Q and Q_N, rising_edge
+     - the latch closes on the old value, D turns, and G opens it again, once
+       with D rising and once falling, 2.5 ns apart
+   * - setup_falling of D against G
+     - the latch is open on the old value; D turns before G falls, and passes
+       when Q − Q_N has the new value's sign and at least half its open
+       difference 1.5 ns after G falls
+   * - hold_falling of D against G
+     - D turns after G falls, and passes when Q − Q_N keeps the old value and
+       never moves by more than half its open difference
+
+Setup and hold are measured between the 50 % points of the two edges, each a
+straight ramp whose slew is 60 ps, with 12 fF on Q and Q_N. Each is found by
+bisection in ten steps between 600 ps and −300 ps, after the passing end has
+been shown to pass and the failing end to fail, and is written as a table of
+one point at 60 ps on both pins. A grid of two slews on each pin would take
+192 runs a corner where the single point takes 48. The Verilog model's
+$setup and $hold are the greater of the rise and fall entries. The toggle
+rate and max_capacitance are those of D with G high.
+
+The figures below were written by ``make characterise`` to
+build/lib/ignis_cml_CORNER.json. The delays are at 60 ps and 12 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of cml_dlat_x1
+     - tt
+     - ss
+   * - Swing, least over the states
+     - 475.6 mV
+     - 416.1 mV
+   * - VDD − V_OH, greatest
+     - 7.2 mV
+     - 11.1 mV
+   * - Supply current, greatest
+     - 115.3 µA
+     - 93.2 µA
+   * - Delay, D to Q rising and falling
+     - 107.0 ps, 89.9 ps
+     - 119.1 ps, 102.9 ps
+   * - Delay, G to Q rising and falling
+     - 137.5 ps, 168.2 ps
+     - 157.0 ps, 191.2 ps
+   * - Setup of D rising and falling
+     - 51.6 ps, 50.7 ps
+     - 50.7 ps, 50.7 ps
+   * - Hold of D rising and falling
+     - −4.7 ps, −3.8 ps
+     - −1.2 ps, −0.3 ps
+   * - Capacitance of D and D_N
+     - 8.96 fF, 8.98 fF
+     - 8.22 fF, 8.23 fF
+   * - Capacitance of G and G_N
+     - 19.85 fF, 17.76 fF
+     - 18.67 fF, 17.05 fF
+   * - Maximum toggle rate of D
+     - 2.02 GHz
+     - 1.54 GHz
+   * - max_capacitance of Q and Q_N (1.28 GHz)
+     - 36.8 fF
+     - 21.3 fF
+
+The hold is close to zero, because the hold run does not let an output move
+by more than half its open difference. A D that turns between about 50 ps and
+5 ps ahead of the falling G still loses to the hold pair, but only after Q has
+swung most of the way over, and that is counted as a failure.
+
+The review script ``sh benches/review/run_dlat_review.sh`` runs the extracted
+latch through the bias cell at tt and ss. Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Hold for 100 ns with G low and D toggling at 2.56 Gb/s, least Q − Q_N
+     - 431.0 mV
+     - 372.0 mV
+   * - The same, VDD − V_OH and VDD − V_OL of Q and Q_N, worst
+     - 26.9 mV, 456.4 mV
+     - 30.7 mV, 402.4 mV
+   * - Setup of D rising and falling, hand sweep in 1 ps steps
+     - 51 ps, 51 ps
+     - 51 ps, 50 ps
+   * - Capacitance of G and G_N, 2 ns after a 30 ps edge, largest
+     - 19.11 fF, 17.60 fF
+     - 18.10 fF, 16.82 fF
+   * - One cml_buf_x1 into the clock pins of a divider's two latches at
+       1.28 GHz: opening, VDD − V_OH, VDD − V_OL at the pins
+     - 304.4 mV, 86.6 mV, 390.6 mV
+     - 249.6 mV, 86.3 mV, 335.4 mV
+
+The latch holds both values for the whole 100 ns at both corners. The hand
+sweep of the setup time is a second deck written apart from the
+characteriser, and it lands within one of its 1 ps steps of the Liberty
+figures. The gate area of the clock devices (11.2 µm by 0.13 µm, with the
+oxide of the kit's sg13g2_lv_nmos model) gives 22.4 fF at tt, against 19.1 fF
+simulated, which leaves out overlap and wiring and counts the whole channel.
+
+One cml_buf_x1 cannot drive the clock pins of two latches at 1.28 GHz with the
+legal levels. Each of its outputs carries one G and one G_N (about 37 fF) and
+5 fF of wiring, so its high level stays 86 mV below VDD at the bit centres at
+both corners, and at ss its opening falls just under 250 mV. The divider still
+divides with that clock. A divider in a row therefore takes a clock buffer of
+its own for each latch, or a stronger buffer, as the ignis-cml architecture
+asks in section 2.7.

@@ -2,7 +2,7 @@
 
 ## 1 Overview
 
-ignis-cml is a library of MOS current-mode logic (CML) cells for the IHP SG13G2 process at a 1.2 V supply. Each cell is described by an Hdl21 schematic and a layout generator, from which its SPICE netlist, GDS and LEF views are built. The project's characteriser simulates the extracted netlists with ngspice and writes the Liberty files at tt and ss, from which the Verilog models with specify blocks are written. doc/datasheet.rst sets the cells beside the kit's. The cells are cml_buf_x1, a differential buffer with an NMOS pair, an NMOS tail current source and rppd polysilicon loads, cml_and2_x1, a two-input AND gate that stacks its A pair on its B pair over one tail, and cml_bias_x1, the replica bias cell that sets the tail current of every cell on its row's VBN line.
+ignis-cml is a library of MOS current-mode logic (CML) cells for the IHP SG13G2 process at a 1.2 V supply. Each cell is described by an Hdl21 schematic and a layout generator, from which its SPICE netlist, GDS and LEF views are built. The project's characteriser simulates the extracted netlists with ngspice and writes the Liberty files at tt and ss, from which the Verilog models with specify blocks are written. doc/datasheet.rst sets the cells beside the kit's. The cells are cml_buf_x1, a differential buffer with an NMOS pair, an NMOS tail current source and rppd polysilicon loads, cml_and2_x1, a two-input AND gate that stacks its A pair on its B pair over one tail, cml_dlat_x1, a latch that stacks its data pair and cross-coupled hold pair on a clock pair over one tail, and cml_bias_x1, the replica bias cell that sets the tail current of every cell on its row's VBN line.
 
 ## 2 Building and testing
 
@@ -71,6 +71,7 @@ Views are written under build/. The build runs the steps below in this order, an
 | `sh benches/study/run_set_point.sh`    | `make venvs extract`                          |
 | `PYTHONPATH=. .venv/main/bin/python benches/study/and2_tall.py --cut second` | `make venvs extract` |
 | `sh benches/study/run_second_stack.sh` | `make venvs`                                  |
+| `sh benches/review/run_dlat_review.sh` | `make venvs extract`                          |
 
 The ff review bench, the set-point study, the and2's second sizing and the
 second-cut stacked study run at the second cut's 0.40·VDD. The other scripts
@@ -80,7 +81,7 @@ again. run_chain.sh, run_stack_study.sh and and2_tall.py without `--cut
 second` read the extracted cells of build/extracted, which are now the second
 cut's, so they no longer print the figures that doc/design_review.rst and
 doc/sizing_study.rst give for them, which were made on the first cut's cells.
-run_bias_review.sh reads the committed views and runs at 0.40·VDD.
+run_bias_review.sh reads the committed views and runs at 0.40·VDD. run_dlat_review.sh runs the extracted cml_dlat_x1 at 0.40·VDD: its hold under a toggling input, the load of two latches' clock pins on one cml_buf_x1, the clock pins' capacitance and a hand sweep of the setup time.
 
 ## 3 Tools from the machine
 
