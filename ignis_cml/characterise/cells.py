@@ -64,6 +64,28 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
 
 
+def pair_sources(names, nodes, points, low, high):
+    """A pwl source on a true pin and the mirrored one on its complement, from
+    points of (time, share of the way from low to high)."""
+    true = [(time, low + share * (high - low)) for time, share in points]
+    false = [(time, high - share * (high - low)) for time, share in points]
+    return [f"{names[0]} {nodes[0]} 0 {pwl(true)}", f"{names[1]} {nodes[1]} 0 {pwl(false)}"]
+
+
+def input_sources(cell, corner, pin, points):
+    pin_n = cell.pairs[pin]
+    return pair_sources((f"v{pin.lower()}", f"v{pin_n.lower()}"), (pin, pin_n), points,
+                        *cell.level(pin, corner))
+
+
+def output_loads(cell, load_pf):
+    lines = []
+    for out, out_n in cell.outputs.items():
+        lines.append(f"cload_{out.lower()} {out} 0 {load_pf * 1e-12:g}")
+        lines.append(f"cload_{out_n.lower()} {out_n} 0 {load_pf * 1e-12:g}")
+    return lines
+
+
 def sources(cell, corner, driven=None, points=None):
     """Sources on every input pair: the driven pair follows points, the others hold
     the side state in which it moves the outputs, or sit low with nothing driven."""
@@ -74,10 +96,8 @@ def sources(cell, corner, driven=None, points=None):
         if side.get(pin):
             low, high = high, low
         if pin == driven:
-            true = [(time, low + share * (high - low)) for time, share in points]
-            false = [(time, high - share * (high - low)) for time, share in points]
-            lines.append(f"v{pin.lower()} {pin} 0 {pwl(true)}")
-            lines.append(f"v{pin_n.lower()} {pin_n} 0 {pwl(false)}")
+            lines += pair_sources((f"v{pin.lower()}", f"v{pin_n.lower()}"), (pin, pin_n), points,
+                                  low, high)
         else:
             lines.append(f"v{pin.lower()} {pin} 0 {low:g}")
             lines.append(f"v{pin_n.lower()} {pin_n} 0 {high:g}")
@@ -102,10 +122,7 @@ def arc_body(cell, corner, pin, slew_ns, load_pf):
     fall = START + WINDOW
     points = [(0, 0), (START, 0), (START + ramp, 1), (fall, 1), (fall + ramp, 0),
               (fall + WINDOW, 0)]
-    lines = sources(cell, corner, pin, points)
-    for out, out_n in cell.outputs.items():
-        lines.append(f"cload_{out.lower()} {out} 0 {load_pf * 1e-12:g}")
-        lines.append(f"cload_{out_n.lower()} {out_n} 0 {load_pf * 1e-12:g}")
+    lines = sources(cell, corner, pin, points) + output_loads(cell, load_pf)
     vectors = [f"v({pin})" for pin in cell.ports if pin not in ("VDD", "VSS", "VBN")]
     vectors += [f"i(v{pin.lower()})" for pair in cell.pairs.items() for pin in pair]
     lines.append(tran(fall + WINDOW, vectors))
@@ -167,16 +184,8 @@ def enable_body(cell, corner, slew_ns, load_pf):
         value += [(turn, old), (turn + ramp, new)]
     clock.append((stop, 1))
     value.append((stop, value[-1][1]))
-    lines = []
-    for pin, points in ((enable, clock), (data, value)):
-        low, high = cell.level(pin, corner)
-        true = [(time, low + share * (high - low)) for time, share in points]
-        false = [(time, high - share * (high - low)) for time, share in points]
-        lines.append(f"v{pin.lower()} {pin} 0 {pwl(true)}")
-        lines.append(f"v{cell.pairs[pin].lower()} {cell.pairs[pin]} 0 {pwl(false)}")
-    for out, out_n in cell.outputs.items():
-        lines.append(f"cload_{out.lower()} {out} 0 {load_pf * 1e-12:g}")
-        lines.append(f"cload_{out_n.lower()} {out_n} 0 {load_pf * 1e-12:g}")
+    lines = input_sources(cell, corner, enable, clock) + input_sources(cell, corner, data, value)
+    lines += output_loads(cell, load_pf)
     vectors = [f"v({pin})" for pin in cell.ports if pin not in ("VDD", "VSS", "VBN")]
     vectors += [f"i(v{pin.lower()})" for pin in (enable, cell.pairs[enable])]
     lines.append(tran(stop, vectors))
@@ -281,10 +290,8 @@ def latch_sources(cell, corner, index, state, nodes):
         else:
             points = [(0, state["IQ"]), (LATCH_TURN, state["IQ"]),
                       (LATCH_TURN + TOGGLE_EDGE, state[data])]
-        true = [(time, low + share * (high - low)) for time, share in points]
-        false = [(time, high - share * (high - low)) for time, share in points]
-        lines.append(f"vs{index}_{pin.lower()} {nodes[pin]} 0 {pwl(true)}")
-        lines.append(f"vs{index}_{pin_n.lower()} {nodes[pin_n]} 0 {pwl(false)}")
+        lines += pair_sources((f"vs{index}_{pin.lower()}", f"vs{index}_{pin_n.lower()}"),
+                              (nodes[pin], nodes[pin_n]), points, low, high)
     return lines
 
 
@@ -508,17 +515,10 @@ def constraint_body(cell, corner, kind, rising, constrained_ns, related_ns, offs
                       (stop, 0)],
              data: [(0, old), (turn - data_ramp / 2, old), (turn + data_ramp / 2, new),
                     (stop, new)]}
-    lines = []
-    for pin, points in edges.items():
-        low, high = cell.level(pin, corner)
-        true = [(time, low + share * (high - low)) for time, share in points]
-        false = [(time, high - share * (high - low)) for time, share in points]
-        lines.append(f"v{pin.lower()} {pin} 0 {pwl(true)}")
-        lines.append(f"v{cell.pairs[pin].lower()} {cell.pairs[pin]} 0 {pwl(false)}")
-    load = LOADS[MIDDLE[1]]
+    lines = [line for pin, points in edges.items()
+             for line in input_sources(cell, corner, pin, points)]
+    lines += output_loads(cell, LOADS[MIDDLE[1]])
     out, out_n = next(iter(cell.outputs.items()))
-    lines.append(f"cload_{out.lower()} {out} 0 {load * 1e-12:g}")
-    lines.append(f"cload_{out_n.lower()} {out_n} 0 {load * 1e-12:g}")
     lines.append(tran(stop, [f"v({out})", f"v({out_n})"]))
     return "\n".join(lines), stop
 

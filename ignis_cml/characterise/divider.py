@@ -4,34 +4,18 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 from . import CharacteriseError
 from .cells import MIN_SWING, NoBits, opening
+from .chain import rates
 from .waveform import Waves
 
 PERIODS = 10
 SKIP    = 2
 NAMED   = {1.28e9: "open_1g28_mv", 2.56e9: "open_2g56_mv"}
 SLOW    = 0.25e9                                  # Hz, clock of the slow-edge run
-
-
-def rates(deck):
-    """The clock rates of the deck's foreach loop, in the deck's order."""
-    try:
-        text = Path(deck).read_text()
-    except OSError as problem:
-        raise CharacteriseError(f"cannot read {deck}: {problem}") from None
-    loops = re.findall(r"^\s*foreach\s+rate\s+(.+)$", text, re.M)
-    if len(loops) != 1:
-        raise CharacteriseError(f"{deck} has {len(loops)} foreach rate loops")
-    words = loops[0].split()
-    try:
-        return words, [float(word) for word in words]
-    except ValueError:
-        raise CharacteriseError(f"{deck}: a rate of '{loops[0]}' is no number") from None
 
 
 def judge(text, rate):
