@@ -370,8 +370,8 @@ The divider bench (benches/divider.sp) holds two cml_dlat_x1 as master and
 slave with Q_N fed back to D, clocked from an ideal source at the weakest
 legal levels with 30 ps edges, and Q into one x1 input and 5 fF, with 5 fF on
 the master's outputs too. It runs ten clock periods at each rate of a fixed
-list from 1.0 GHz to 3.5 GHz in steps of 0.25 GHz, with 1.28 GHz and
-2.56 GHz added, and judges the last eight. A rate passes when Q crosses Q_N
+list from 1.28 GHz to 3.25 GHz in steps of 0.25 GHz, with 2.56 GHz added, and
+judges the last eight. A rate passes when Q crosses Q_N
 once a clock period, give or take one, and every output bit opens 250 mV at
 its centre. Both latches are partly open while a slow clock edge passes, so
 the bench also runs a 0.25 GHz clock whose edges take 0.48 ns from 20 % to
@@ -389,11 +389,11 @@ ss (ignis-cml architecture, section 2.7).
      - tt
      - ss
    * - Q opening at a 1.28 GHz clock
-     - 410.1 mV
-     - 350.5 mV
+     - 410.3 mV
+     - 350.7 mV
    * - Q opening at a 2.56 GHz clock (stretch)
-     - 283.4 mV
-     - 214.3 mV
+     - 283.7 mV
+     - 214.7 mV
    * - Q opening at 0.25 GHz with 0.48 ns clock edges
      - 397.5 mV
      - 347.5 mV
@@ -401,7 +401,7 @@ ss (ignis-cml architecture, section 2.7).
      - 2.75 GHz
      - 2.0 GHz
 
-The stretch rate is met at tt and missed at ss by 35.7 mV. The mux rows need
+The stretch rate is met at tt and missed at ss by 35.3 mV. The mux rows need
 cml_mux2_x1. Before layout, at the second cut, the mux opens 339.1 mV at
 2.56 Gb/s at ss (ignis-cml sizing study, section 8).
 

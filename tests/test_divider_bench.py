@@ -175,7 +175,8 @@ def test_the_bench_lists_its_floor_and_stretch_rates():
     _, values = divider.rates(DECK)
     assert 1.28e9 in values and 2.56e9 in values
     steps = sorted(values)
-    assert steps[0] <= 1.0e9 and steps[-1] >= 3.5e9
+    # from the floor to a rate past the highest that divides at tt (2.75 GHz)
+    assert steps[0] == 1.28e9 and steps[-1] >= 3.0e9
     assert max(b - a for a, b in zip(steps, steps[1:])) <= 0.25e9 + 1
     periods = re.findall(r"let stop = (\d+) / \$rate", DECK.read_text())
     assert periods == [str(divider.PERIODS)]
