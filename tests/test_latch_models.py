@@ -110,7 +110,7 @@ def test_closed_states_open_on_the_stored_value_then_turn_d():
 # settled before the enable opens again.
 def test_enable_run_keeps_its_edges_apart():
     body, ramp = cells.enable_body(LATCH, TT, SLEWS[-1], LOADS[0])
-    for close, turn, opening in cells.enable_times(ramp):
+    for close, turn, opening in cells.enable_times():
         assert close + ramp < turn
         assert turn + ramp < opening
     enable, data = source(body, "G"), source(body, "D")
@@ -121,7 +121,7 @@ def test_enable_run_keeps_its_edges_apart():
 
 def enable_waves(q_rises_first=True, ramp=20e-12):
     """Q and Q_N that move 100 ps after each opening edge."""
-    halves = cells.enable_times(ramp)
+    halves = cells.enable_times()
     stop = halves[-1][2] + cells.WINDOW
     times = [0.0]
     q = [0.72]

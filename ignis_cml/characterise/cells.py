@@ -163,7 +163,7 @@ def arc_measure(cell, corner, pin, text, ramp):
 HOLDING = WINDOW
 
 
-def enable_times(ramp):
+def enable_times():
     """Closing, data and opening edges of the two halves of an enable run."""
     halves = []
     for index in range(2):
@@ -175,7 +175,7 @@ def enable_times(ramp):
 def enable_body(cell, corner, slew_ns, load_pf):
     enable, data = cell.latch
     ramp = slew_ns * 1e-9 / RAMP
-    halves = enable_times(ramp)
+    halves = enable_times()
     stop = halves[-1][2] + WINDOW
     clock, value = [(0, 1)], [(0, 0)]
     for index, (close, turn, open_) in enumerate(halves):
@@ -199,7 +199,7 @@ def enable_measure(cell, corner, text, ramp):
     low, high = cell.level(enable, corner)
     waves = Waves(text)
     found = {"tables": {}, "charge": {}}
-    for index, (close, _, open_) in enumerate(enable_times(ramp)):
+    for index, (close, _, open_) in enumerate(enable_times()):
         rising = index == 0
         stop = open_ + WINDOW
         middle = open_ + ramp / 2
@@ -217,8 +217,8 @@ def enable_measure(cell, corner, text, ramp):
                                             got["last"])
         if index == 0:
             swing = high - low
-            for name, start, end, edge_name in ((enable, open_, stop, "rise"),
-                                                (enable, close, close + HOLDING / 2, "fall")):
+            for start, end, edge_name in ((open_, stop, "rise"),
+                                          (close, close + HOLDING / 2, "fall")):
                 charge = waves.integral(f"i(v{enable.lower()})", start, end)
                 charge_n = waves.integral(f"i(v{enable_n.lower()})", start, end)
                 found["charge"][(enable, edge_name)] = abs(charge) / swing
