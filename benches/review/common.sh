@@ -81,3 +81,20 @@ run_corners() {
     done
   done
 }
+
+# run_workers starts the caller's worker function $workers times, numbered
+# from 0, and stops once all have ended if any failed
+run_workers() {
+  pids=""
+  k=0
+  while [ "$k" -lt "$workers" ]; do
+    worker "$k" &
+    pids="$pids $!"
+    k=$((k + 1))
+  done
+  failed=0
+  for pid in $pids; do
+    wait "$pid" || failed=1
+  done
+  [ "$failed" -eq 0 ] || fail "a worker failed"
+}

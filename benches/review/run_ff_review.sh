@@ -271,18 +271,7 @@ worker() {
   done
 }
 
-pids=""
-k=0
-while [ "$k" -lt "$workers" ]; do
-  worker "$k" &
-  pids="$pids $!"
-  k=$((k + 1))
-done
-failed=0
-for pid in $pids; do
-  wait "$pid" || failed=1
-done
-[ "$failed" -eq 0 ] || fail "a worker failed"
+run_workers
 
 #=== Figures ===================================================================
 for name in $(cat "$work/jobs.txt"); do

@@ -129,6 +129,11 @@ def arc_body(cell, corner, pin, slew_ns, load_pf):
     return "\n".join(lines), ramp
 
 
+def entry(got, middle):
+    """Delay from the input's middle, slew and settled levels of one output edge."""
+    return got["mid"] - middle, got["slew"], got["first"], got["last"]
+
+
 def arc_measure(cell, corner, pin, text, ramp):
     """Delays, slews and input charges of one run: a rising then a falling input edge."""
     waves = Waves(text)
@@ -146,8 +151,7 @@ def arc_measure(cell, corner, pin, text, ramp):
             if got["rises"] != (rising == (sense == "positive_unate")):
                 raise CharacteriseError(f"{cell.name}: {out} {'rises' if got['rises'] else 'falls'} "
                                         f"on a {name} of {pin}, against its {sense} sense")
-            kind = "rise" if got["rises"] else "fall"
-            found["tables"][(out, kind)] = (got["mid"] - middle, got["slew"], got["first"], got["last"])
+            found["tables"][(out, "rise" if got["rises"] else "fall")] = entry(got, middle)
         swing = high - low
         charge = waves.integral(f"i(v{pin.lower()})", start, stop)
         charge_n = waves.integral(f"i(v{pin_n.lower()})", start, stop)
@@ -212,9 +216,7 @@ def enable_measure(cell, corner, text, ramp):
                 raise CharacteriseError(f"{cell.name}: {out} {'rises' if got['rises'] else 'falls'} "
                                         f"when {enable} opens on {'a rising' if rising else 'a falling'} "
                                         f"data input")
-            kind = "rise" if got["rises"] else "fall"
-            found["tables"][(out, kind)] = (got["mid"] - middle, got["slew"], got["first"],
-                                            got["last"])
+            found["tables"][(out, "rise" if got["rises"] else "fall")] = entry(got, middle)
         if index == 0:
             swing = high - low
             for start, end, edge_name in ((open_, stop, "rise"),
