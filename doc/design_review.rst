@@ -785,6 +785,12 @@ review of the second cut's drawn cells (W) and the build of the second cut
        share against hand calculations, limits in both orders, a Liberty
        without max_capacitance or its rate and a report without the bias
        current fail).
+   * - K13 (review of the landed work)
+     - Limits claimed at unnamed corners, table lookups read as chain or
+       path delays, and only the buffer's ff tail named.
+     - low
+     - The documents state the corners and these bounds.
+     - no test (documents only).
    * - V1 (review of the second cut's plan)
      - An x1 buffer through the resized bias cell, 500 samples: at ff the
        mean plus three sigma of its tail was 155.9 µA, and at ss with the

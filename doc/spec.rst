@@ -12,8 +12,9 @@ VBN that the row's bias cell drives.
 
 A CML output is differential, and each of its two nets swings between V_OH and
 V_OL below VDD. The swing of an output is V_OH − V_OL of one net, measured with
-the inputs driven at the weakest legal levels. The limits below hold at every
-corner, after extraction. A cell with more than one input is judged over every
+the inputs driven at the weakest legal levels. The limits below hold at the tt
+corner (1.2 V, 25 °C) and the ss corner (1.08 V, 125 °C), after extraction.
+Section 5.4 reviews ff. A cell with more than one input is judged over every
 input vector, and the swing of each net is its lowest V_OH less its highest
 V_OL, which may come from different vectors.
 
@@ -298,7 +299,7 @@ target. The binding floor is a 2.56 Gb/s link serialised at half rate, twice
 the 1.28 Gb/s lane rate of the RD53 pixel read-out chips, so the fastest clock
 is 1.28 GHz. The 5.12 Gb/s uplink rate of the LHC low-power GBT, with a
 2.56 GHz clock, is written as stretch rows, which are measured and printed but
-gate nothing. Every row holds at every corner on extracted netlists, with
+gate nothing. Every row holds at tt and ss on extracted netlists, with
 cml_bias_x1 on VBN. A swing at speed is the smallest opening over the pattern,
 taken as the level change between the centres of neighbouring bits, where the
 bits are bounded by the crossings of the two nets of the pair.
@@ -467,7 +468,7 @@ it at ss and 9.3 mV above it at ff.
 ----------
 
 The bias bench (benches/bias.sp) runs the bias cell with x1 buffers on VBN at
-every corner. Its rows are listed below. The level rows are those of section 1.
+tt and ss. Its rows are listed below. The level rows are those of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -693,6 +694,11 @@ figures are listed below.
      - 0 mV at least
      - −23.5 mV
 
+The tails of cml_and2_x1 and cml_dlat_x1, and an x1 tail on a VSS 3.5 mV below
+the bias cell's, also exceed 146 µA at the mean plus three sigma. With fast
+devices at 1.32 V and 125 °C the V_OH of every cell falls below VDD − 40 mV,
+which fails the limit of section 1.
+
 The and2's lower pair works in triode at every corner, as the ignis-cml
 architecture expects in section 2.5, because both of its levels take the same
 input levels. Its upper pair runs 9 mV to 24 mV into triode at ff. Neither
@@ -736,6 +742,10 @@ The conditions of every table are listed below.
      - VDD times the static supply current, in each legal input state
    * - Transient
      - Gear integration, steps of at most 5 ps, one ngspice thread
+
+The tables hold for the characterisation ramps. Over a path of real cells
+OpenSTA's sum differs from the path by more than 5 %, and at ss it is shorter
+than the path through B of cml_and2_x1 and through D of cml_dlat_x1.
 
 Liberty declares the drive and output levels in input_voltage and
 output_voltage groups named cml, and its thresholds are 50 % for delays and
@@ -1034,6 +1044,9 @@ build/lib/ignis_cml_CORNER.json. The delays are at 60 ps and 12 fF.
    * - max_capacitance of Q and Q_N (1.28 GHz)
      - 36.8 fF
      - 21.3 fF
+
+The ss file does not bound a slow die at −40 °C, where the setup is longer and
+the hold later than it gives.
 
 The hold is close to zero, because the hold run does not let an output move
 by more than half its open difference. A D that turns between about 50 ps and

@@ -984,7 +984,9 @@ def comparison_lines(row):
         f"The table below sets {cml} beside {kit}. The CML figures are from",
         "``make characterise`` and its Liberty file, and the kit's from its own Liberty",
         "file. The delays and the energy are computed from both Liberty files by",
-        "``make datasheet``.", *sources)
+        "``make datasheet``. For a CML cell a delay at a fan-out of one so computed is",
+        "a lookup of the tables, not the delay of a chain of like cells, which is",
+        "shorter between the crossings of its pairs.", *sources)
     lines += list_table(["Figure", cml, kit], [list(entry) for entry in entries])
     note = [f"Above a toggle rate of {row['crossover_ghz']:.2f} GHz {kit} at a fan-out of one",
             f"would draw more power than {cml} with its bias share."]
